@@ -1,0 +1,49 @@
+# Voust: 16-word by 16-bit radiation-hardened SRAM macro (SCCS-18T-EV), IHP SG13G2.
+#   make            regenerate the level netlists and the macro decks from their generators
+#   make march      the main job: the macro's march at typical (critical row and column as
+#                   cells, every other cell as its load; one ngspice run)
+#   make march-full the recorded longer run: the march on all 256 cells at typical
+#   make test       pytest, then the whole sign-off (only SIGNOFF PASS is signed off;
+#                   OPEN means everything that failed is on signoff/pending)
+#   make pytest     the project's own tests alone
+#   make signoff    the whole sign-off alone
+PYTHON ?= python3
+CONFIG := signoff/voust.toml
+
+.PHONY: all netlists decks march march-full test pytest signoff sim-% clean
+
+all: netlists decks
+
+netlists:
+	$(PYTHON) tools/gen_levels.py
+
+decks:
+	$(PYTHON) benches/gen_march.py
+
+march: all
+	signoff sim $(CONFIG) march --corner tt
+
+# the recorded longer run: the march on the whole 256-cell macro at typical (about an hour)
+march-full: all
+	mkdir -p runs
+	signoff sim $(CONFIG) march_full --corner tt 2>&1 | tee runs/march_full_tt.txt
+	grep -E '^(bits_checked|reset_q_errors|q_transitions_outside_reads|bit_errors|clk_to_q_ns) = ' \
+	  build/signoff/voust.sim.march_full/spec/march_full/tt/run.log >> runs/march_full_tt.txt
+
+# one bench at one corner while designing: make sim-upset CORNER=fs_hot
+CORNER ?= tt
+sim-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on SIGNOFF PASS and SIGNOFF OPEN (all that failed is on signoff/pending),
+# non-zero on FAIL or ERROR; only SIGNOFF PASS is signed off.
+signoff: all
+	signoff run $(CONFIG)
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

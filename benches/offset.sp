@@ -1,0 +1,143 @@
+offset: input-referred offset of the Voust sense amplifier, one colio with its bitline loads
+* One colio (precharge and equalizer, idle write driver, StrongARM with its output latch) on
+* bitline loads. Figure: offset_mv.
+*
+* Sign convention: offset_mv is the bitline difference v(BL) - v(BLN) at sense enable at which
+* DOUT turns from 0 to 1. Positive: BL must exceed BLN by offset_mv for DOUT = 1; negative: DOUT
+* is already 1 with BL that much below BLN.
+*
+* Method: bisection over SAE cycles in one ngspice run (the run's mismatch sample is drawn once,
+* when the deck is read, and kept across alter and each transient). Each trial is one transient
+* from reset:
+*   0       RST_N low (DOUT = 0), PCH_N low (precharge on), SAE low
+*   0.3 ns  RST_N released
+*   0.8 ns  PCH_N rises: the bitlines settle through their 5 kohm source resistors onto the trial
+*           split, symmetric about a common mode 20 mV below VDDA. (In a read at the 150 mV split
+*           the common mode is ~40 mV below VDDA: PCH_N's edge leaves the high line ~35 mV above
+*           VDDA, colio_check at tt. At tt the latch NMOS's weight in the offset is 0.95 at -40 mV,
+*           0.98 at -20 mV and 1.13 at +30 mV, so -20 mV is not the optimistic side.)
+*   3.0 ns  SAE source rises (2.2 ns = 7 time constants of 5 kohm on ~60 fF after PCH_N)
+*   3.8 ns  DOUT read (1 above VDD/2)
+* The difference used in the figure is the one measured on the bitline nodes at 3.0 ns, the last
+* point before SAE starts to move, not the source setting. First the two ends of the range
+* (+-100 mV, over 6 sigma of the 15 mV limit) must read 1 and 0; if not, the decision does not
+* flip inside the range and nothing is printed (the row then fails). Then 12 halvings leave a
+* 0.05 mV bracket; offset_mv is the middle of the two measured differences that bound it.
+* Step: tran 20p (the largest step; ngspice shortens it through the decision). On three samples at
+* tt, 5 ps steps gave the same offset within 0.1 mV in twice the time.
+* A trial near the offset that has not resolved 0.8 ns after SAE reads as 0 (DOUT stays at its
+* reset value). Estimate: the decision times at 3 mV and 150 mV give effective regeneration time
+* constants of 22 ps (tt) and 40 ps (ss, 1.08 V, 125 C), so 0.8 ns leaves such a band of a few
+* microvolts, well under the 0.05 mV bracket.
+.include cells/colio.spice
+
+.csparam vddc = {vdd}
+.csparam vddac = {vdda}
+
+vvdd  vdd  0 {vdd}
+vvdda vdda 0 {vdda}
+vvss  vss  0 0
+
+* control edges through kit buffers (real source impedance and edges). In the macro the timing
+* block drives SAE and PCH_N to all 16 columns, so the other 15 columns hang on them here as kit
+* MOS gates (m = 15 copies of the tail device and of the four 0.5 um reset PMOS on SAE, of the
+* precharge's 2.5 um of PMOS on PCH_N) plus ~100 um of wire (20 fF, estimated): SAE from a buf_16
+* (100 ps edges at tt with these loads in benches/colio_check), PCH_N from a buf_8
+vpchs pchs 0 pwl(0 0 0.8n 0 0.85n {vdd})
+vsaes saes 0 pwl(0 0 3.0n 0 3.05n {vdd})
+vrsts rsts 0 pwl(0 0 0.3n 0 0.35n {vdd})
+xbpch pch_n pchs vdd vss sg13g2_buf_8
+xbsae sae   saes vdd vss sg13g2_buf_16
+xbrst rst_n rsts vdd vss sg13g2_buf_2
+xlsae vss sae   vss vss sg13_lv_nmos w=6u l=0.13u m=15
+xlsap vdd sae   vdd vdd sg13_lv_pmos w=2u l=0.13u m=15
+xlpch vdd pch_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u m=15
+cwsae sae   vss 20f
+cwpch pch_n vss 20f
+* write driver idle: WEN and DW held low by a kit tie-low path (a buffer from VSS)
+xbwen wen vss vdd vss sg13g2_buf_1
+xbdw  dw  vss vdd vss sg13g2_buf_1
+
+* the device under test
+xcol bl bln pch_n dw wen sae rst_n dout vdd vdda vss colio
+* DOUT load: a kit sg13g2_buf_1 input plus 20 fF of wire to the Q pin
+xbq q dout vdd vss sg13g2_buf_1
+cwq dout vss 20f
+
+* bitline loads outside colio: 48 access drains (~0.5 fF each, 24 fF) and 100 um of Metal2
+* (20 fF), about 45 fF a line; with the colio's own devices the line is in the 50 to 65 fF range
+cbl  bl  vss 45f
+cbln bln vss 45f
+
+* the trial split: two sources at vcm +- split/2 through 5 kohm a line (set by alter below)
+vbls bls 0 dc {vdda-0.02}
+vbns bns 0 dc {vdda-0.02}
+rbl  bls bl  5k
+rbln bns bln 5k
+
+.control
+set noaskquit
+* search state in shell variables, which outlive each transient's plot
+let vh = vddc / 2
+let vcm = vddac - 0.02
+set lo = -0.1
+set hi = 0.1
+set ok = 1
+* first the two ends of the range: +100 mV must read 1, -100 mV must read 0
+let vb = vcm + 0.05
+alter vbls dc = $&vb
+let vb = vcm - 0.05
+alter vbns dc = $&vb
+tran 20p 3.9n
+meas tran vbl find v(bl) at=3.0n
+meas tran vbn find v(bln) at=3.0n
+meas tran vq find v(dout) at=3.8n
+let d = vbl - vbn
+set dhi = "$&d"
+if vq < vh
+  set ok = 0
+end
+destroy all
+let vb = vcm - 0.05
+alter vbls dc = $&vb
+let vb = vcm + 0.05
+alter vbns dc = $&vb
+tran 20p 3.9n
+meas tran vbl find v(bl) at=3.0n
+meas tran vbn find v(bln) at=3.0n
+meas tran vq find v(dout) at=3.8n
+let d = vbl - vbn
+set dlo = "$&d"
+if vq > vh
+  set ok = 0
+end
+destroy all
+* bisection: the source split lo reads 0, hi reads 1
+if $ok = 1
+  repeat 12
+    let mid = ($lo + $hi) / 2
+    let vb = vcm + mid / 2
+    alter vbls dc = $&vb
+    let vb = vcm - mid / 2
+    alter vbns dc = $&vb
+    tran 20p 3.9n
+    meas tran vbl find v(bl) at=3.0n
+    meas tran vbn find v(bln) at=3.0n
+    meas tran vq find v(dout) at=3.8n
+    let d = vbl - vbn
+    if vq > vh
+      set hi = "$&mid"
+      set dhi = "$&d"
+    else
+      set lo = "$&mid"
+      set dlo = "$&d"
+    end
+    destroy all
+  end
+  let offset_mv = 1000 * ($dlo + $dhi) / 2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset: DOUT did not flip between -100 mV and +100 mV of split, no figure"
+end
+.endc
+.end

@@ -1,0 +1,267 @@
+Voust split: bitline split at sense enable, critical cell on the critical column
+* split_mv: at SAE 50% (rising), the difference at the sense amplifier's inputs (the bitlines of
+* column 15) in the direction the stored value should give: BL - BLN reading a 1, BLN - BL
+* reading a 0; the smaller of the two reads. A split of the wrong sign is negative, so it fails.
+* Netlist: the critical column (cells/critcol.spice) with real ctrl, timing, saedelay and rowdec.
+* One read of word 15 a transient, twice in one run (one mismatch sample): the critical cell holds
+* sv = 1, then sv = 0, set by .ic (alterparam and reset between the two); the rest of column 15
+* holds the other value, whose leakage works against the read; row 15's other cells hold a
+* checkerboard. RST_N low until 0.5 ns, inputs (CE = 1, WE = 0, A = 15) at 0.5 ns, CLK rises at
+* 2 ns; the transient stops at 5.5 ns, after sense enable at every corner (about 1.2 to 1.6 ns after
+* CLK). One read from .ic, not a write then a read, keeps 40 mismatch runs near the bench's time
+* budget; what is measured (the split at the first sense enable of a read) is the same.
+* The SAE edge is looked for after the CLK rise and must lie within 3.5 ns of it.
+.include cells/column.spice
+.include cells/colio.spice
+.include cells/critcol.spice
+.param sv = 1
+vvdd vdd 0 {vdd}
+vvdda vdda 0 {vdda}
+xcc clk rst_n ce we a0 a1 a2 a3 d q vdd vdda 0 critcol
+* Q drives a kit buffer, as the macro's user would
+xqload qb q vdd 0 sg13g2_buf_1
+* inputs: 100 ps edges through a 1 kohm source resistance
+vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rclk clk_src clk 1k
+vrst rst_n_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rrst rst_n_src rst_n 1k
+vce ce_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rce ce_src ce 1k
+vwe we_src 0 0
+rwe we_src we 1k
+vd d_src 0 0
+rd d_src d 1k
+va0 a0_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+ra0 a0_src a0 1k
+va1 a1_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+ra1 a1_src a1 1k
+va2 a2_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+ra2 a2_src a2 1k
+va3 a3_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+ra3 a3_src a3 1k
+* Operating point: RST_N and CLK low (CEQ = 0, no access). The loop through ctrl and timing
+* (PCH_N -> latch resets -> CEQ -> PCH_N) can keep Newton from converging at ss_cold; these
+* start values of the one consistent state help it.
+.nodeset v(xcc.pch_n)=0 v(xcc.ceq)=0 v(xcc.wlen)=0 v(xcc.xtiming.rwl)=0 v(xcc.xtiming.det)={vdd}
+* cell states at the start
+.ic v(xcc.xcol15.xc0.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc0.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc0.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc0.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc0.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc0.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc1.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc1.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc1.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc1.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc1.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc1.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc2.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc2.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc2.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc2.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc2.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc2.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc3.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc3.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc3.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc3.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc3.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc3.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc4.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc4.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc4.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc4.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc4.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc4.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc5.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc5.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc5.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc5.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc5.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc5.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc6.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc6.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc6.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc6.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc6.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc6.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc7.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc7.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc7.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc7.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc7.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc7.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc8.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc8.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc8.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc8.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc8.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc8.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc9.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc9.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc9.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc9.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc9.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc9.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc10.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc10.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc10.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc10.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc10.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc10.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc11.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc11.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc11.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc11.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc11.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc11.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc12.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc12.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc12.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc12.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc12.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc12.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc13.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc13.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc13.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc13.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc13.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc13.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc14.I1)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc14.I2)={sv*vdda}
+.ic v(xcc.xcol15.xc14.I3)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc14.I4)={sv*vdda}
+.ic v(xcc.xcol15.xc14.I5)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc14.I6)={sv*vdda}
+.ic v(xcc.xcol15.xc15.I1)={sv*vdda}
+.ic v(xcc.xcol15.xc15.I2)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc15.I3)={sv*vdda}
+.ic v(xcc.xcol15.xc15.I4)={(1-sv)*vdda}
+.ic v(xcc.xcol15.xc15.I5)={sv*vdda}
+.ic v(xcc.xcol15.xc15.I6)={(1-sv)*vdda}
+.ic v(xcc.xr15c0.I1)={vdda}
+.ic v(xcc.xr15c0.I2)=0
+.ic v(xcc.xr15c0.I3)={vdda}
+.ic v(xcc.xr15c0.I4)=0
+.ic v(xcc.xr15c0.I5)={vdda}
+.ic v(xcc.xr15c0.I6)=0
+.ic v(xcc.xr15c1.I1)=0
+.ic v(xcc.xr15c1.I2)={vdda}
+.ic v(xcc.xr15c1.I3)=0
+.ic v(xcc.xr15c1.I4)={vdda}
+.ic v(xcc.xr15c1.I5)=0
+.ic v(xcc.xr15c1.I6)={vdda}
+.ic v(xcc.xr15c2.I1)={vdda}
+.ic v(xcc.xr15c2.I2)=0
+.ic v(xcc.xr15c2.I3)={vdda}
+.ic v(xcc.xr15c2.I4)=0
+.ic v(xcc.xr15c2.I5)={vdda}
+.ic v(xcc.xr15c2.I6)=0
+.ic v(xcc.xr15c3.I1)=0
+.ic v(xcc.xr15c3.I2)={vdda}
+.ic v(xcc.xr15c3.I3)=0
+.ic v(xcc.xr15c3.I4)={vdda}
+.ic v(xcc.xr15c3.I5)=0
+.ic v(xcc.xr15c3.I6)={vdda}
+.ic v(xcc.xr15c4.I1)={vdda}
+.ic v(xcc.xr15c4.I2)=0
+.ic v(xcc.xr15c4.I3)={vdda}
+.ic v(xcc.xr15c4.I4)=0
+.ic v(xcc.xr15c4.I5)={vdda}
+.ic v(xcc.xr15c4.I6)=0
+.ic v(xcc.xr15c5.I1)=0
+.ic v(xcc.xr15c5.I2)={vdda}
+.ic v(xcc.xr15c5.I3)=0
+.ic v(xcc.xr15c5.I4)={vdda}
+.ic v(xcc.xr15c5.I5)=0
+.ic v(xcc.xr15c5.I6)={vdda}
+.ic v(xcc.xr15c6.I1)={vdda}
+.ic v(xcc.xr15c6.I2)=0
+.ic v(xcc.xr15c6.I3)={vdda}
+.ic v(xcc.xr15c6.I4)=0
+.ic v(xcc.xr15c6.I5)={vdda}
+.ic v(xcc.xr15c6.I6)=0
+.ic v(xcc.xr15c7.I1)=0
+.ic v(xcc.xr15c7.I2)={vdda}
+.ic v(xcc.xr15c7.I3)=0
+.ic v(xcc.xr15c7.I4)={vdda}
+.ic v(xcc.xr15c7.I5)=0
+.ic v(xcc.xr15c7.I6)={vdda}
+.ic v(xcc.xr15c8.I1)={vdda}
+.ic v(xcc.xr15c8.I2)=0
+.ic v(xcc.xr15c8.I3)={vdda}
+.ic v(xcc.xr15c8.I4)=0
+.ic v(xcc.xr15c8.I5)={vdda}
+.ic v(xcc.xr15c8.I6)=0
+.ic v(xcc.xr15c9.I1)=0
+.ic v(xcc.xr15c9.I2)={vdda}
+.ic v(xcc.xr15c9.I3)=0
+.ic v(xcc.xr15c9.I4)={vdda}
+.ic v(xcc.xr15c9.I5)=0
+.ic v(xcc.xr15c9.I6)={vdda}
+.ic v(xcc.xr15c10.I1)={vdda}
+.ic v(xcc.xr15c10.I2)=0
+.ic v(xcc.xr15c10.I3)={vdda}
+.ic v(xcc.xr15c10.I4)=0
+.ic v(xcc.xr15c10.I5)={vdda}
+.ic v(xcc.xr15c10.I6)=0
+.ic v(xcc.xr15c11.I1)=0
+.ic v(xcc.xr15c11.I2)={vdda}
+.ic v(xcc.xr15c11.I3)=0
+.ic v(xcc.xr15c11.I4)={vdda}
+.ic v(xcc.xr15c11.I5)=0
+.ic v(xcc.xr15c11.I6)={vdda}
+.ic v(xcc.xr15c12.I1)={vdda}
+.ic v(xcc.xr15c12.I2)=0
+.ic v(xcc.xr15c12.I3)={vdda}
+.ic v(xcc.xr15c12.I4)=0
+.ic v(xcc.xr15c12.I5)={vdda}
+.ic v(xcc.xr15c12.I6)=0
+.ic v(xcc.xr15c13.I1)=0
+.ic v(xcc.xr15c13.I2)={vdda}
+.ic v(xcc.xr15c13.I3)=0
+.ic v(xcc.xr15c13.I4)={vdda}
+.ic v(xcc.xr15c13.I5)=0
+.ic v(xcc.xr15c13.I6)={vdda}
+.ic v(xcc.xr15c14.I1)={vdda}
+.ic v(xcc.xr15c14.I2)=0
+.ic v(xcc.xr15c14.I3)={vdda}
+.ic v(xcc.xr15c14.I4)=0
+.ic v(xcc.xr15c14.I5)={vdda}
+.ic v(xcc.xr15c14.I6)=0
+.control
+save v(vdd) v(xcc.sae) v(xcc.bl15) v(xcc.bln15)
+set bad = 0
+set splits = ( )
+foreach s 1 0
+  alterparam sv = $s
+  reset
+  tran 20p 5.5n
+  meas tran vsup find v(vdd) at=1.9n
+  let half = 0.5*vsup
+  let ts = -1
+  meas tran ts when v(xcc.sae)=$&half rise=1 td=2n
+  if (ts le 2n) or (ts gt 5.5n)
+    set bad = 1
+    echo "split: no sense enable within 3.5 ns of CLK rise (stored $s)"
+  else
+    meas tran b find v(xcc.bl15) at=$&ts
+    meas tran n find v(xcc.bln15) at=$&ts
+    if $s eq 1
+      let sp = 1e3*(b - n)
+    else
+      let sp = 1e3*(n - b)
+    end
+    echo "split_stored$s = $&sp mV"
+    set splits = ( $splits $&sp )
+  end
+end
+if $bad eq 0
+  let s1 = $splits[1]
+  let s0 = $splits[2]
+  let split_mv = (s1 lt s0)*s1 + (s1 ge s0)*s0
+  echo "split_mv = $&split_mv"
+end
+.endc
+.end

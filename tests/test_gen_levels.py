@@ -1,0 +1,67 @@
+"""Tests of the level netlist generator (tools/gen_levels.py)."""
+import re
+
+import gen_levels as gl
+
+
+def test_committed_levels_are_the_generated_ones(tmp_path):
+    gl.main(["gen", str(tmp_path)])
+    for name in gl.FILES:
+        assert (tmp_path / name).read_text() == (gl.Path(gl.__file__).parent.parent / "cells" / name).read_text(), name
+
+
+def test_column_has_16_cells_each_on_its_own_word_line():
+    text = gl.column()
+    cells = re.findall(r"^xc(\d+) BL BLN WL(\d+) VDDA VSS bitcell$", text, re.M)
+    assert len(cells) == 16 and all(a == b for a, b in cells)
+
+
+def test_array_word_line_k_reaches_row_k_of_every_column():
+    text = gl.array()
+    for c in range(16):
+        line = next(l for l in text.splitlines() if l.startswith(f"xcol{c} "))
+        nets = line.split()[3:19]
+        assert nets == [f"wl{r}_c{c}" for r in range(16)]
+    # the word line is a chain from the driver to column 15
+    assert "rwl7_0 WL7 wl7_c0 5" in text and "rwl7_15 wl7_c14 wl7_c15 5" in text
+
+
+def test_macro_data_bit_j_goes_to_column_j():
+    text = gl.voust()
+    for c in range(16):
+        assert f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio" in text
+    ctrl = next(l for l in text.splitlines() if l.startswith("xctrl"))
+    assert ctrl.split()[10:26] == [f"D{b}" for b in range(16)]
+    assert ctrl.split()[32:48] == [f"DQ{b}" for b in range(16)]
+
+
+def test_critcol_keeps_the_critical_cell_and_row():
+    text = gl.critcol()
+    assert "xcol15 BL15 BLN15" in text and "xcolio15 BL15 BLN15 PCH_N DQ15 WEN SAE RST_N Q VDD VDDA VSS colio" in text
+    assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 15
+
+
+def test_reduced_macros_keep_row_15_and_their_whole_columns():
+    for make, whole in ((gl.critmacro, [15]), (gl.distmacro, [12, 13, 14, 15])):
+        text = make()
+        cols = [int(x) for x in re.findall(r"^xcol(\d+) BL\d+ BLN\d+ ", text, re.M)]
+        assert cols == whole
+        row15 = [int(x) for x in re.findall(r"^xr15c(\d+) BL(?:\d+) ", text, re.M)]
+        assert sorted(row15 + whole) == list(range(16))
+        # each word line 0..14 carries six access gates for each left-out cell
+        for r in range(15):
+            m = re.search(rf"^xwlload{r} VSS wl{r}_m VSS VSS sg13_lv_nmos .* m=(\d+)$", text, re.M)
+            assert int(m.group(1)) == 6 * (16 - len(whole))
+        assert len(re.findall(r"^xcolio\d+ ", text, re.M)) == 16
+
+
+def test_load_device_size_is_the_cells_access_device():
+    cell = (gl.Path(gl.__file__).parent.parent / "cells" / "bitcell.spice").read_text()
+    lines = [l for l in cell.splitlines() if re.match(r"^XN(7|8|9|10|11|12) ", l)]
+    assert len(lines) == 6
+    params = dict(re.findall(r"^\.param (.*)$", cell, re.M) and
+                  re.findall(r"(\w+)=([\w.]+)", " ".join(re.findall(r"^\.param (.*)$", cell, re.M))))
+    for l in lines:
+        w = re.search(r" w=\{?(\w[\w.]*)\}?", l).group(1)
+        ln = re.search(r" l=\{?(\w[\w.]*)\}?", l).group(1)
+        assert params.get(w, w) == gl.ACCESS_W and params.get(ln, ln) == gl.ACCESS_L, l

@@ -1,0 +1,311 @@
+# Voust: design failures
+
+Each failure met on the way, with its cause and fix (or why it stays). Figures are schematic
+unless a note says otherwise; each note names the run that gave it. Rows still unmet are on
+signoff/pending.
+
+## Macro benches: march, distinct, leak, read, split
+
+Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BENCH --corner tt`;
+"timing run" means a copy of that run's deck with a shorter stop time, run by hand to time it
+(machine shared with other simulations, load 4 to 7 on 8 cores).
+
+### March far over its 10-minute budget on the whole macro
+- Seen: the march on the whole 256-cell macro (about 6 300 devices) had not ended after 20 min at
+  tt (signoff sim); the first 80 ns took 574 s with a 20 ps step ceiling and 375 s with 100 ps
+  (timing runs), i.e. about an hour for the 740 ns march.
+- Cause: every one of the 4 608 bitcell devices is evaluated at every time step, and the march
+  needs 71 cycles of 10 ns (checkerboard and inverse to all 16 words and back, resets,
+  write-then-read).
+- Attempts:
+  1. 100 ps step ceiling (the inputs have 100 ps edges; the simulator steps finer where anything
+     moves): 1.5 times faster, kept.
+  2. The march on cells/critmacro.spice: the specification's function netlist, the critical row
+     and critical column as cells and every other cell as its load (access-device gates on the
+     word lines, access-device junctions on the bitlines, wire): about 2 000 devices, 113 s for
+     the first 80 ns (timing run). Kept; the whole macro runs as the recorded longer run
+     (make march-full, benches/march_full.sp).
+  3. Relative tolerance 1e-3 in the march deck: 57 s for the first 80 ns, but the whole march
+     stopped with "timestep too small" at 662 ns on a node inside ctrl's OR2 (signoff sim). At
+     3e-4 the march ended at tt in 15 min with 0 bit errors (timing run); at 1e-4 it had not
+     ended after 20 min (signoff sim). Kept 3e-4.
+- Not fixed: 15 to 20 min a run at the five corners in CI (CI run of commit 7c6cd65 on a clean
+  clone), against the 10-minute budget; the bench's limit in signoff/voust.toml is 30 min. The
+  whole CI took 36.5 min against 30.
+
+### A read held its word line for the whole CLK-high half
+- Seen: in the read waveforms (docs/img/read_tt.png, first version) word line 15 stayed high from
+  0.3 ns after CLK rise to CLK fall, 5 ns, long after sense enable at 1.2 ns, and the low bitline
+  went on falling to 0.1 V. With the upset bench's read cases made as long (5 ns), the strikes on
+  0 nodes recovered only in 4.87 ns (-40 C) and 5.47 ns (125 C) at tt, over the 5 ns row, where
+  with a 1 ns word line they had recovered in 3.6 ns (signoff sim upset tt).
+- Cause: WLEN = ACC and PCH_N ends only with CLK; nothing ended a read once the sense amplifier
+  had decided.
+- Fix: a read-done latch in timing, set by SAE delayed by two of saedelay's stages and cleared
+  while CLK is low; it ends WLEN (and with it SAE) about 1 ns after sense enable at tt and 1.5 ns
+  at ss_cold. A read's word line is now up 1.9 ns at tt and 2.5 ns at ss_cold (timing_check);
+  the upset bench's read cases hold it 2.5 ns, and their strikes on 0 nodes recover in 3.43 ns
+  (-40 C) and 4.32 ns (125 C) at tt (signoff sim upset tt). Writes keep the word line up until
+  CLK falls. March at tt: 0 bit errors with the change (signoff sim march tt).
+
+### Operating point of the critical column failed at ss_cold
+- Seen: read at ss_cold, -40 C, and 17 of the 40 split runs at ss_cold stopped with "Transient op
+  failed, timestep too small" (signoff run).
+- Cause: the loop PCH_N -> ctrl's latch resets -> CEQ -> timing -> PCH_N at -40 C, as in
+  timing_check (see the control notes below).
+- Fix: a .nodeset of the one consistent reset state in the read, split and leak decks; read at
+  ss_cold then ran at both temperatures (signoff sim read ss_cold).
+
+### Cell benches used only the array supply
+- Seen: the upset, dnu and qcrit rows were not measured: "the deck never uses {vdd}" (signoff run).
+- Cause: the decks drove the word line and PCH_N from VDDA, and held them low through 100 ohm
+  to ground; in the macro both come from the periphery on VDD.
+- Fix: in the read cases the word line and PCH_N sources sit at VDD; in the hold cases the
+  drivers' NMOS (gates at VDD) hold them low.
+
+### Leak and split benches printed nothing
+- Seen: "no such vector as v(a)-v(b)" for every cell state check (leak) and for the split (split).
+- Cause: ngspice's `meas ... find` takes one vector, not an expression of two.
+- Fix: one `find` for each node, and the difference taken with `let`.
+
+### Leak bench over its 1-minute budget
+- Seen: 225 s at tt (hand run of the signoff deck with rusage): 214 s of analysis, of which the
+  operating point of the whole macro with every cell set by .ic took 205 of 341 iterations.
+- Attempt: `uic` (no operating point): 34 s, but the array current had not settled (+1.3 uA at
+  2 ns, -78 nA at 12 ns; nA currents on fF of bitline and well take tens of ns), so the figure
+  was wrong by far more than itself. Kept the operating point and a 12 ns transient (was 30 ns).
+- Not fixed: the leak bench stays over its 1-minute budget (2 runs).
+
+### Split bench: 40 mismatch runs of four cycles
+- Seen: the split bench shared the read bench's four cycles (write 1, read, write 0, read:
+  50 ns), about 100 s a run, against 30 s for each of 40 runs.
+- Attempts: (1) the critical cell starts at 1 from .ic and the first write is dropped (three
+  cycles, 28 to 30 ns): 50 s a read run at tt (signoff sim). (2) The split bench reads word 15
+  once a transient, twice in one run (stored 1, then 0 after alterparam and reset of the .ic),
+  5.5 ns each: 87 s a run at ss_cold, no faster: of 42 s for one read, the operating point took
+  4 s and the 5.5 ns of activity (clock, word line, sense enable) 38 s, 475 time points, the same
+  with a 20 ps or 100 ps step ceiling (hand run with rusage).
+- Not fixed: 78 to 102 s a run in CI against 30 s (CI run of commit 7c6cd65).
+
+### A checkerboard cannot see aliased addresses or crossed data bits
+- Seen (by reading the march): a checkerboard depends only on the parity of the row and the bit,
+  so two addresses that select one row, or two crossed data bits of equal parity, pass it.
+- Fix: benches/distinct.sp and the row function_distinct_words: 16 different words in four whole
+  columns (cells/distmacro.spice), then four bit-index patterns in word 15. 0 bit errors at tt
+  (signoff sim).
+
+## The bitcell and its cell benches
+All figures are schematic (cells/bitcell.spice, kit junction areas, no wiring). "Sizing run"
+means a run of the named bench deck on one cell with the sizes given, made outside signoff
+while sizing; "signoff run" means `signoff sim signoff/voust.toml BENCH --corner C`.
+
+### Contended nodes crossed |Vtp| (first-cut sizes)
+
+The first-cut cell (pull-up 0.3/0.13 um, pull-down 0.15/0.3 um, access 0.35/0.13 um) left a
+contended node 488 mV below VDD at fs_hot against |Vtp| = 367 mV (sizing run of the fight deck
+of the time: 500 ps hold, uic), and 422 mV at tt, so the PMOS it gates turns on and the cell is
+not PMOS-dominant. Cause: a
+0.15 um NMOS carries much more current per width than a wide one, and 0.3 um of length barely
+slows it (0.15/0.3 um: 51 uA against 64 uA for the 0.3 um PMOS at tt). Fix: pull-downs 0.15/2.5
+um, 1/7 of the 0.3/0.13 um pull-up at fs_hot; the settled excursion is now 46 mV at fs_hot
+against |Vtp| = 382 mV (signoff run of fight at fs_hot).
+
+### Upset bench printed no recovery and zero excursion for nodes at 1
+
+Every strike on a node at 1 printed excursion 0 and failed the "source reaches its node" check,
+so recovery_ns was never printed. The polarity was right: the node went to -0.98 V. Cause: the
+deck used "minimum below -0.5 V" as its sign that a measure had failed, and zeroed the
+excursion. Fix: the excursion is taken from the node's vector after the strike (no sentinel),
+and the last-entry measure runs only when the node is known to have left and re-entered its
+band, so no measure can fail.
+
+### Write-margin bench failed on a vector it had not saved
+
+`vector hi is not available`: the deck saved only the cell and bitline nodes, then read v(hi).
+Fix: the supply is read from v(vdda), which is saved. While fixing it, the end-state checks
+`if v(xw1.I{$k})[e] ...` turned out never to run (ngspice does not substitute `{$k}` inside an
+`if` condition; it printed a warning and the margin anyway). Fix: each level goes into a vector
+by `let` first, then `if` tests that. Checked by a sizing run with 0.15/2.0 um access devices,
+which cannot write: the deck now prints "no write found" and no margin.
+
+### Cells jumped at t = 0 under uic
+
+With `tran ... uic` the cells' nodes sat at 0.3 to 0.6 V within 0.1 ps instead of their .ic
+levels (fight deck, fs_hot). Cause: with uic the kit's MOS models start from uncharged
+capacitances. The fight deck read those disturbed levels, and its |Vtp| reference (a
+diode-connected PMOS starting at 0 V) had not settled at 600 ps (369 mV against 386 mV). Fix:
+every cell bench uses .ic without uic (the levels are held through an operating point) and
+fight takes |Vtp| from an operating point before the transient.
+
+### Contended level not settled after 500 ps
+
+With 2 um pull-downs the fight deck read 123 mV at 600 ps and 69 mV at 1.6 ns for the same
+case (sizing run, fs_hot). Cause: the held node's 50 ps edge kicks the contended node through
+the long NMOS's gate-drain capacitance, and the node settles through the PMOS slowly. Fix: a
+1.5 ns hold, and a case whose contended node still moves more than 2 mV in the last 200 ps is
+reported as not settled and voids the figure.
+
+### A strike early in a read is not recovered (row upset_single_node unmet)
+
+In the read cases of the upset bench (word line high, bitlines floating at 60 fF), a strike on
+a node at 1 on the high bitline (stored 1: I1, I3, I5; stored 0: I2, I4, I6) flips the cell at
+every corner and both temperatures; all twelve hold cases and the six read strikes on nodes at
+0 recover (slowest 3.31 ns, hold, ss_cold at 125 C; 3.64 ns, read; signoff runs of upset at all
+five corners). The row prints no recovery_ns.
+
+Cause (by simulation, read from the node waveforms): the struck node (I1) turns off the
+pull-down of a 0 node (N6 of I6); with the word line high that node is tied through its access
+device to the high bitline and charges up within about 0.4 ns, turning on N1 and weakening P3
+while I4, flipped by P4, turns on N3; I3 and I5 fall and the loop flips. With a strong access
+device the strike also drains the bitline through N7 and the low bitline then writes the cell.
+The charging current is the access device's, the same current that must overpower the pull-up
+to write with the bitline at 200 mV, so sizing cannot separate them.
+
+Attempts (sizing runs of the upset read cases at tt 27 C, ff_hot and fs_hot at 125 C, sf_cold
+and ss_cold at -40 C, ff_hot at -40 C; write margin at sf_cold, nominal):
+1. Access 0.15 and 0.3 um wide, 0.13 um long (pull-up 0.3 um, pull-down 0.15/1.5 um): every
+   1-node read strike flips, everywhere; the 0-node read strikes also flip at ff_hot (both
+   temperatures) and at tt, 125 C. Margin 293 to 298 mV.
+2. Longer access devices, 0.4 to 1.2 um: the 0-node read strikes recover at 0.8 um and longer
+   (ff_hot included); the 1-node read strikes still flip everywhere; the margin falls to
+   311 mV (0.4 um), 173 mV (0.8 um) and 12 mV (1.2 um).
+3. Stronger pull-ups (0.6 and 1.0 um) with 0.5 to 1.2 um access devices: the 1-node read
+   strikes recover at most corners only with 1.0 um pull-ups and 1.2 um access devices, where
+   the wmargin sweep finds no write at all.
+Best figure kept: hold recovery 3.31 ns worst; six read cases unrecovered at every corner. The
+cell's sizes stay chosen for the rows it can meet (write margin, split, hold recovery).
+
+### Claimed node pairs fail at 100 fC (stretch row upset_claimed_pairs unmet)
+
+At 2.5 um pull-downs all eight claimed pairs fail at 100 fC at every corner and temperature,
+except sf_cold at 125 C (three fail: <I1,I3>, <I1,I5> stored 1, <I2,I4> stored 0) (signoff runs
+of dnu at all five corners). qcrit gives 41 to 78 fC a node for the pairs against 9 to 11 fC
+for the 6T cell of the same devices (signoff runs of qcrit at all five corners). Cause: a pair
+struck for 0.5 ns or more (200 ps tail) holds both devices of a third node, directly or through
+a node that the PMOS-dominant rule flips, and the third node discharges through its pull-down
+before the struck nodes return. Longer pull-downs slow that discharge: at 4 um (pull-up 0.3
+um) all eight pairs recovered at every corner and temperature (sizing runs of dnu), but the
+same slow discharge brings a node struck from 0 to 1 back late: hold recovery 5.94 ns at
+ss_cold, 125 C, against the 5 ns row (sizing run of upset). 3 um gave 4.08 ns with pairs
+failing at -40 C. Kept 2.5 um (3.31 ns), leaving room for the drawn cell's wiring capacitance,
+which slows recovery further.
+
+### Long pull-downs leak more when hot
+
+The 0.15/2.5 um pull-downs leak 11 nA each at ff_hot, against 2 nA for a 0.15/0.13 um device
+(reverse short-channel effect: the short device's pocket implants raise its threshold). A
+0.4 um access device leaks 17 nA. Fix: access devices kept at 0.13 um; one cell leaks 70 nA
+mean at ff_hot over 40 samples (sizing run), about 18 uA for 256 cells against the 20 uA
+stretch limit, and 1.2 nA at tt (0.32 uA for the array, limit 1 uA). The leak bench judges it.
+
+## Column periphery: precharge, write driver, sense amplifier
+Figures are schematic. "offset" runs are `signoff sim signoff/voust.toml offset --corner C --samples 40`;
+"colio_check" runs are `signoff sim signoff/voust.toml colio_check --corner C` (ss at 125 C is
+`--corner ss_cold --at temp=125`). "Scratch" marks a smaller deck built from the same cells and
+bench lines (nominal models, 5 kohm bitline sources), run while sizing and not kept in the project.
+
+### Offset bench printed no figure
+- Seen: every tt sample printed "DOUT did not flip between -100 mV and +100 mV" after
+  "meas tran vq find v(dout) at=6.2n failed: out of interval".
+- Cause: the transient ended at the measure point (6.2 ns), so the measure fell outside it; and the
+  search state was kept as `const.x` vectors, which ngspice does not create, so the range check
+  read a missing vector.
+- Fix: each trial is 3.9 ns with DOUT read at 3.8 ns; the search state lives in shell variables,
+  which outlive each transient's plot. 20 ps largest step (same offset within 0.1 mV as 5 ps on three
+  tt samples, in half the time): 5 s a run.
+
+### Systematic offset of ~55 mV (first cut)
+- Seen: offset_mv 55 and 59 mV on the first two tt samples; at nominal models DOUT read 0 up to
+  +10 mV of split (scratch).
+- Cause: SA and SB drove the SR latch's NAND gates directly. With DOUT = 0 held, the gate on SA had
+  both NMOS on (a channel at 0 V under SA's device), the gate on SB an off stack, so SA carried more
+  capacitance than SB and always lost the race near zero split.
+- Fix: SA and SB each drive one identical inverter; the next stage and dummies give both inverters
+  the same load in the same state whatever DOUT holds. -0.17 mV at tt with DOUT held at 0 and
+  -0.22 mV with DOUT held at 1 (scratch).
+
+### Offset sigma 17.3 mV at tt (limit 15)
+- Seen: 17.3 mV over 40 samples at tt (offset run) after the latch fix, against an estimate of
+  ~6.5 mV from the input pair alone.
+- Cause: the cross-coupled NMOS (3 um x 0.15 um, 5.8 mV each) weighed 2.0 in the offset (a 10 mV
+  gate step moved the offset by 20 mV; scratch): the tail discharges XA and XB in ~10 ps, the input
+  pair falls into triode and the latch NMOS set the discharge currents of SA and SB. A wider input
+  pair, a smaller tail or a longer latch NMOS did not lower that weight (1.65 to 2.3, scratch).
+- Fix: 2 um x 1 um MOS capacitors on XA and XB (weight 1.0), latch NMOS 3 um x 0.3 um, input pair
+  4 um x 0.3 um. Offset runs, 40 samples: tt 8.6 mV, ss_cold 6.8, sf_cold 7.1, fs_hot 9.3,
+  ff_hot 11.9 mV. The 15 mV limit holds at all five corners; the 8 mV design target is missed at
+  tt, fs_hot and ff_hot and stays missed (see the next note: more area or capacitance costs decision
+  time that is already over budget at ss).
+
+### Sense decision over 0.3 ns at ss (1.08 V), both temperatures
+- Seen (colio_check, 150 mV split from a real cell, worse of DOUT rising and falling): ss at 125 C
+  0.352 ns, ss_cold 0.328 ns; met at tt 0.216, sf_cold 0.266, fs_hot 0.286, ff_hot 0.174 ns.
+- Cause: at ss and 1.08 V, Vtn + |Vtp| is ~1.02 V, so both cross-coupled pairs regenerate near
+  threshold (SA and SB hang at 0.55 to 0.7 V for ~100 ps at ss_cold, scratch); then two gates (a 0)
+  or three (a 1) reach DOUT, at 45 to 80 ps each there. The XA/XB capacitors add 36 ps.
+- Attempts, all colio_check at ss, 125 C (run before the bench's word-line load took the cell's
+  0.15 um access width; the kept design reads 0.352 ns with either load):
+  1. the design as kept (tail 6 um, XA/XB capacitors 2 um x 1 um): 0.352 ns;
+  2. tail 10 um (the other 15 columns' SAE load scaled with it): 0.338 ns, SAE edge 146 -> 206 ps;
+  3. XA/XB capacitors 1.2 um x 1 um: 0.332 ns;
+  4. no XA/XB capacitors: 0.316 ns, with the latch NMOS weighing 2.0 again (offset sigma ~13 mV
+     at tt, estimated from the weights).
+  Before these, the output path behind the inverters was reworked in scratch runs at ss_cold: an
+  AOI/NOR latch with a NOR output, 0.58 ns with small gates and 0.39 ns resized; then the set/reset
+  latch with keeper kept now, 0.32 ns.
+- Not fixed: no sizing tried reaches 0.3 ns at ss even without the offset capacitors. The design
+  keeps the offset row's margin; the 50 ps over budget comes out of the read access budget
+  (1.5 ns, limit 5 ns).
+
+## Control: row decoder, sense-enable delay, timing, input latches
+Figures are schematic, from `signoff sim signoff/voust.toml timing_check --corner C` unless a note
+says "design run" (a smaller deck of timing and rowdec alone, not kept).
+
+### CLK rise to WLEN over budget at the slow runs
+- Seen: the first-cut timing gave 0.29 ns at tt and 0.41 ns at fs_hot in a design run; the budget is
+  0.3 ns at the slowest runs (ss_cold, fs_hot).
+- Cause: six stages from CLK to WLEN (NAND2, NAND2, two inverters to PCH_N, NAND2, inverter), with
+  PCH_N's ~200 fF in the middle of the path: the word lines wait for the real PCH_N edge.
+- Fix: PCH_N = not (ACC_N and DET) drives PCH_N directly (40 um PMOS), and WLEN's NAND takes PCH_N,
+  CLK and CEQ; every gate skewed toward its critical edge. Four stages: 0.27 ns at ss_cold, 0.22 ns
+  at fs_hot, PCH_N still 0.06 to 0.12 ns ahead of WLEN at every corner.
+
+### CLK fall to PCH_N fall too long for the precharge
+- Seen: 1.4 ns at tt with the first cut (PCH_N 50% at 11.45 ns after CLK's fall at ~10.05 ns), 1.3
+  to 2.5 ns at ss_cold in design runs of early resizings. The clock-low half is 5 ns, of which 3 ns
+  are the precharge and 1 ns is slack, so the precharge must start within 1 ns of CLK fall.
+- Cause: the replica detector (0.15/1 um PMOS and two minimum inverters, for margin) made an R1 gap
+  of 0.73 ns at tt and 1.05 ns at fs_hot (design run); WLEN's fall went through ACC_N and an
+  inverter; the word-line driver NMOS was 2 um.
+- Fix: one detector inverter (2 um NMOS, 1 um PMOS) with a heavier replica line (176 gates) for the
+  margin instead; CLK and CEQ in the WLEN gate (two stages from CLK fall to WLEN fall); driver NMOS
+  4 um in rowdec and in the replica. Now 0.89 ns at ss_cold, 0.76 ns at fs_hot; R1 gap 70 ps at
+  ff_hot (smallest), 180 ps at ss_cold.
+
+### DET pulled 0.4 V above VDD
+- Seen: the detector output DET reached 1.72 V at ff_hot (VDD 1.32 V) as an access started.
+- Cause: DET was at the top of PCH_N's NMOS stack; that NMOS is on with its channel tied to PCH_N
+  when PCH_N rises, and DET is held only by the detector's 1 um PMOS.
+- Fix: DET at the bottom of the stack, ACC_N at the top. DET now peaks 27 mV above VDD.
+
+### Operating point failed at ss_cold
+- Seen: timing_check at ss_cold stopped at t = 0 (gmin and source stepping failed, node voltages
+  NaN). Timing and rowdec alone, and ctrl alone, converged.
+- Cause: the loop PCH_N -> ctrl's latch resets -> CEQ -> timing -> PCH_N at -40 C.
+- Fix: .nodeset of the one consistent reset state (PCH_N, CEQ, WLEN and the replica low, DET high) in
+  the bench; the circuit is unchanged.
+
+### First-cut bench read wrong vectors
+- Seen: the first-cut timing_check logged "k.c15: no such variable" and reset_other_wl_max_mv =
+  1200 mV.
+- Cause: ngspice did not expand `v(xl$k.c15)` (it reads the dot as part of the variable name), so the
+  word-line maximum and the far-end decode check did not run; and the reset window (56 to 76 ns) took
+  in the next cycle's CLK rise, a legitimate access of word 7.
+- Fix: each word-line load has a port FAR (nodes WF0..WF15); windows end before the next CLK rise;
+  every figure is preset, checked and printed only when its events were found.
+
+### Bench over its 1 minute budget
+- Seen: 1 min 54 s at tt.
+- Cause: a 10 ps step ceiling from `.tran 10p`, 256 word-line load devices, buffers on every input.
+- Fix: word-line loads in two sections (32 devices), inputs other than CLK through 1 kohm, step
+  ceiling 250 ps (figures unchanged to 0.5 ps at ss_cold). Now 39 to 54 s a corner.
