@@ -7,10 +7,12 @@
 #                   OPEN means everything that failed is on signoff/pending)
 #   make pytest     the project's own tests alone
 #   make signoff    the whole sign-off alone
+#   make nodesets   rewrite the operating-point start values of the read, split and leak decks
+#                   from their typical runs (after a change to the circuit; about 5 min)
 PYTHON ?= python3
 CONFIG := signoff/voust.toml
 
-.PHONY: all netlists decks march march-full test pytest signoff sim-% clean
+.PHONY: all netlists decks march march-full test pytest signoff sim-% nodesets clean
 
 all: netlists decks
 
@@ -34,6 +36,18 @@ march-full: all
 CORNER ?= tt
 sim-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# Operating-point start values (.nodeset) of every node: the critical column's reset state from
+# the read bench and the idle macro from the leak bench, both at tt, 27 C. Start values only: a
+# stale file slows the operating point, it cannot change what a bench computes.
+SIMRUN = build/signoff/voust.sim
+nodesets: all
+	signoff sim $(CONFIG) read --corner tt --at temp=27
+	$(PYTHON) tools/gen_nodeset.py $(SIMRUN).read/spec/read/tt_temp_27.0/run.log benches/critcol_nodeset.inc \
+	  --vdd 1.2 --what "critcol (read and split benches): reset state, RST_N and CLK low, from the read bench at tt, 27 C"
+	signoff sim $(CONFIG) leak --corner tt
+	$(PYTHON) tools/gen_nodeset.py $(SIMRUN).leak/spec/leak/tt/run.log benches/voust_nodeset.inc \
+	  --vdd 1.2 --what "voust (leak bench): idle state, CLK and CE low, RST_N high, from the leak bench at tt, 27 C"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

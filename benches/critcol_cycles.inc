@@ -37,9 +37,13 @@ ra2 a2_src a2 1k
 va3 a3_src 0 pwl(0 0 3n 0 3.1n {vdd})
 ra3 a3_src a3 1k
 * Operating point: RST_N and CLK low (CEQ = 0, no access). The loop through ctrl and timing
-* (PCH_N -> latch resets -> CEQ -> PCH_N) can keep Newton from converging at ss_cold (the read
-* deck's operating point failed there); these start values of the one consistent state help it.
-.nodeset v(xcc.pch_n)=0 v(xcc.ceq)=0 v(xcc.wlen)=0 v(xcc.xtiming.rwl)=0 v(xcc.xtiming.det)={vdd}
+* (PCH_N -> latch resets -> CEQ -> PCH_N) kept Newton from converging at ss_cold, and from the
+* kit's defaults the operating point took about 350 Newton iterations (dynamic gmin stepping).
+* Start values of every node (not the cells, set by .ic below), from the operating point of this
+* reset state at tt (make nodesets), bring it to about 4; the solved point is the circuit's. The
+* read bench at tt (both temperatures, two runs at once, machine loaded) went from 136 s to 77 s,
+* access_ns unchanged to 0.1 ps.
+.include benches/critcol_nodeset.inc
 * cell states at the start (critical cell 1, rest of column 15 at 0, row 15's other cells a checkerboard)
 .ic v(xcc.xcol15.xc0.I1)=0
 .ic v(xcc.xcol15.xc0.I2)={vdda}

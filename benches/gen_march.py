@@ -322,10 +322,11 @@ def leak_deck():
         L.append(f"r{n} {n}_src {n} 1k")
     L.append("xmac clk rst_n ce we a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(NBITS)) + " "
              + " ".join(f"q{b}" for b in range(NBITS)) + " vdd vdda 0 voust")
-    L.append("* operating point: start values of the idle state (CEQ = 0, PCH_N low, no word line); the")
-    L.append("* loop through ctrl and timing (PCH_N -> latch resets -> CEQ -> PCH_N) can keep Newton from")
-    L.append("* converging without them")
-    L.append(".nodeset v(xmac.pch_n)=0 v(xmac.ceq)=0 v(xmac.wlen)=0 v(xmac.xtiming.rwl)=0 v(xmac.xtiming.det)={vdd}")
+    L.append("* operating point: start values of every node of the idle state (CEQ = 0, PCH_N low, no word")
+    L.append("* line; not the cells, set by .ic below), from the operating point of this deck at tt (make")
+    L.append("* nodesets). From the kit's defaults the operating point took 205 of the run's 341 iterations;")
+    L.append("* the values only start Newton, the solved point is the circuit's.")
+    L.append(".include benches/voust_nodeset.inc")
     L.append("* checkerboard: cell (row r, column c) holds (r + c) mod 2 (a 1: I1 = I3 = I5 high)")
     for r in range(NWORDS):
         for c in range(NBITS):

@@ -11,10 +11,19 @@ Voust split: bitline split at sense enable, critical cell on the critical column
 * CLK). One read from .ic, not a write then a read, keeps 40 mismatch runs near the bench's time
 * budget; what is measured (the split at the first sense enable of a read) is the same.
 * The SAE edge is looked for after the CLK rise and must lie within 3.5 ns of it.
+* Cost of one run (ss_cold, sample 1, CPU seconds on this machine, which vary by a third with its
+* load): 91 s with the configuration's relative tolerance of 1e-4, 76 s at 3e-4 (split within
+* 0.2 mV); with start values for every node (make nodesets) the operating point takes 4 Newton
+* iterations instead of about 350, and the run 41 to 56 s, split unchanged. Of what is left, about
+* 9 s a read is loading the netlist (twice, as reset reloads it) and 17 to 23 s the transient;
+* stopping at 4.5 ns saved nothing measurable.
 .include cells/column.spice
 .include cells/colio.spice
 .include cells/critcol.spice
 .param sv = 1
+* Relative tolerance 3e-4 for this deck (the configuration sets 1e-4): the split moved by 0.2 mV
+* of 511 mV at ss_cold.
+.option reltol=3e-4
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
 xcc clk rst_n ce we a0 a1 a2 a3 d q vdd vdda 0 critcol
@@ -40,9 +49,12 @@ ra2 a2_src a2 1k
 va3 a3_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 ra3 a3_src a3 1k
 * Operating point: RST_N and CLK low (CEQ = 0, no access). The loop through ctrl and timing
-* (PCH_N -> latch resets -> CEQ -> PCH_N) can keep Newton from converging at ss_cold; these
-* start values of the one consistent state help it.
-.nodeset v(xcc.pch_n)=0 v(xcc.ceq)=0 v(xcc.wlen)=0 v(xcc.xtiming.rwl)=0 v(xcc.xtiming.det)={vdd}
+* (PCH_N -> latch resets -> CEQ -> PCH_N) kept Newton from converging at ss_cold, and from the
+* kit's defaults the operating point took about 350 Newton iterations (dynamic gmin stepping),
+* half of each read. Start values of every node (not the cells, set by .ic below), from the
+* operating point of the read bench's reset state at tt (make nodesets), bring it to about 4;
+* the solved point is the circuit's.
+.include benches/critcol_nodeset.inc
 * cell states at the start
 .ic v(xcc.xcol15.xc0.I1)={(1-sv)*vdda}
 .ic v(xcc.xcol15.xc0.I2)={sv*vdda}

@@ -74,7 +74,12 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
 - Attempt: `uic` (no operating point): 34 s, but the array current had not settled (+1.3 uA at
   2 ns, -78 nA at 12 ns; nA currents on fF of bitline and well take tens of ns), so the figure
   was wrong by far more than itself. Kept the operating point and a 12 ns transient (was 30 ns).
-- Not fixed: the leak bench stays over its 1-minute budget (2 runs).
+- Attempt 2 (fixed): start values (.nodeset) of every node of the idle macro, written by
+  tools/gen_nodeset.py from the operating point of the leak bench at tt (make nodesets,
+  benches/voust_nodeset.inc). Newton then starts next to the answer and the operating point no
+  longer needs gmin stepping: 26 s at tt and 35 s at ff_hot (signoff sim leak, one run at a time),
+  against 350 s before on the same machine; array_ua unchanged (0.31778 uA at tt, 18.061 uA at
+  ff_hot). The values only start Newton; the point is solved from the circuit.
 
 ### Split bench: 40 mismatch runs of four cycles
 - Seen: the split bench shared the read bench's four cycles (write 1, read, write 0, read:
@@ -85,7 +90,26 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   5.5 ns each: 87 s a run at ss_cold, no faster: of 42 s for one read, the operating point took
   4 s and the 5.5 ns of activity (clock, word line, sense enable) 38 s, 475 time points, the same
   with a 20 ps or 100 ps step ceiling (hand run with rusage).
-- Not fixed: 78 to 102 s a run in CI against 30 s (CI run of commit 7c6cd65).
+- Attempt 3: the operating point from the kit's defaults took about 350 Newton iterations (failed
+  direct Newton, then dynamic gmin stepping), half of each read; start values for every node of
+  the reset state (make nodesets, benches/critcol_nodeset.inc) bring it to 4. With relative
+  tolerance 3e-4 in the deck (split within 0.2 mV): 41 to 56 s of CPU a run at ss_cold against
+  91 to 121 s before (hand runs of the signoff deck, sample 1, split 511.07 mV against 511.22 mV);
+  stopping the transient at 4.5 ns instead of 5.5 ns saved nothing measurable and was not kept.
+  Of what is left, loading the netlist takes about 9 s a read (reset reloads it) and the
+  transient 17 to 23 s.
+- Not fixed: about 40 to 56 s a run against 30 s (three attempts).
+
+### Read bench over its 1-minute budget
+- Seen: 74 to 104 s a run in CI (CI run of commit 7c6cd65), against 1 min.
+- Attempts (hand runs of the signoff deck at tt, 125 C, CPU seconds; access_ns in brackets):
+  1. start values for every node (the split's attempt 3): 136 s to 77 s for the two tt runs side
+     by side (signoff sim read tt), access_ns unchanged;
+  2. relative tolerance 3e-4 in the deck: 81 s to 67 s (1.1021 to 1.1029 ns);
+  3. a 50 ps step ceiling instead of 20 ps (1 500 of the 2 100 time points came from the ceiling):
+     54 s (1.1057 ns); 100 ps saved no more. At ss_cold, 125 C: 44 s, 1.5521 ns against 1.5463 ns
+     (signoff sim read ss_cold, against the CI run of commit 5542b8b).
+- Fixed: under a minute a run; the figure moves by 0.4% at most.
 
 ### A checkerboard cannot see aliased addresses or crossed data bits
 - Seen (by reading the march): a checkerboard depends only on the parity of the row and the bit,
