@@ -24,7 +24,7 @@ cases. The macro now ends a read's word line once the sense amplifier has decide
 to hold it for the whole CLK-high half (5 ns): that shortens the exposure, and the
 strikes on 0 nodes now recover at every corner but ff_hot. Still open: the six strikes on nodes at 1 on the high bitline
 flip the cell at every corner, and at ff_hot the strikes on 0 nodes do too
-(CI run of commit 7c6cd65, schematic); the access device that
+(CI run of commit 735a5e7, schematic); the access device that
 charges the unheld 0 node is the one that must overpower the pull-up to write,
 and three sizing attempts did not separate them (docs/failures.md). The row
 upset_single_node stays unmet on signoff/pending.
@@ -46,7 +46,7 @@ The march applies RST_N in the middle of a read of word 15 and in the middle of 
 write of word 15 whose data is the complement of word 0, and then reads words 0
 and 15 back. Fixed: with RST_N falling 1 ns into a read and 1 ns into a write of word
 15, the march reads words 0 and 15 back correctly and Q is 0 after each reset, at
-all five corners (CI run of commit 7c6cd65); in timing_check at tt no other word line rises above
+all five corners (CI run of commit 735a5e7); in timing_check at tt no other word line rises above
 1.01 mV, and the address and data latches clear 0.51 ns after PCH_N has fallen
 (signoff sim timing_check tt).
 
@@ -64,5 +64,5 @@ in bits 15..12, in four columns that are cells in every row, and bit k alone of
 bits 11..0), reads all 16 back, then writes and reads word 15 with four
 bit-index patterns in which every data bit has its own 4-bit code. Two addresses
 that select one row read back the later write in bits 15..12; two crossed or
-merged data bits read back wrong in one of the four patterns. Fixed: 0 bit errors of 156 at tt (CI run of commit 7c6cd65; the reduced netlist
+merged data bits read back wrong in one of the four patterns. Fixed: 0 bit errors of 156 at tt (CI run of commit 735a5e7; the reduced netlist
 cells/distmacro.spice keeps row 15 and columns 12 to 15 as cells).

@@ -28,7 +28,7 @@ access ends it at once; the address and data latches clear only once every word 
 
 ## Characteristics
 
-All from the CI run of commit 7c6cd65 on a clean clone, 2026-12-23 (`.ci/run`: SIGNOFF OPEN, 2193 s), schematic, except where a row names another run.
+All from the CI run of commit 735a5e7 on a clean clone, 2026-12-23 (`.ci/run`: SIGNOFF OPEN, 1882 s), schematic, except where a row names another run.
 
 | parameter | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ All from the CI run of commit 7c6cd65 on a clean clone, 2026-12-23 (`.ci/run`: S
 | temperature | | -40 | 27 | 125 | C |
 | clock period (bench) | 50% duty | | 10 | | ns |
 | CLK rise to Q (march, Q15) | five corners | 1.05 | 1.25 | 1.75 | ns |
-| read access, word line 50% to DOUT 50% | five corners, -40 and 125 C | 0.67 | 0.91 / 1.10 | 1.55 | ns |
+| read access, word line 50% to DOUT 50% | five corners, -40 and 125 C | 0.67 | 0.91 / 1.11 | 1.55 | ns |
 | bitline split at sense enable | ss_cold, 40 mismatch runs | 462 | | | mV |
 | sense amplifier offset sigma | 40 runs a corner | 6.8 | 8.5 | 11.9 | mV |
 | write margin (bitline at the flip) | 40 runs a corner | 255 | 445 (minimum at tt) | | mV |
@@ -51,7 +51,8 @@ All from the CI run of commit 7c6cd65 on a clean clone, 2026-12-23 (`.ci/run`: S
 ![read waveforms](img/read_tt.png)
 
 Read of word 15, bit 15 (the cell farthest from the decoder and from the sense amplifier), tt,
-1.2 V, 125 C, schematic: `signoff sim signoff/voust.toml read --corner tt`, drawn by
+1.2 V, 125 C, schematic: `signoff sim signoff/voust.toml read --corner tt` with the read deck of
+commit 735a5e7, drawn by
 `tools/plot_read.py`. Word line at column 15, the critical column's bitlines, SAE and Q.
 
 ## Upset behaviour

@@ -29,9 +29,11 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
      stopped with "timestep too small" at 662 ns on a node inside ctrl's OR2 (signoff sim). At
      3e-4 the march ended at tt in 15 min with 0 bit errors (timing run); at 1e-4 it had not
      ended after 20 min (signoff sim). Kept 3e-4.
-- Not fixed: 15 to 20 min a run at the five corners in CI (CI run of commit 7c6cd65 on a clean
-  clone), against the 10-minute budget; the bench's limit in signoff/voust.toml is 30 min. The
-  whole CI took 36.5 min against 30.
+- Not fixed: 15.6 to 19.5 min a run at the five corners in CI (CI run of commit 735a5e7 on a
+  clean clone), against the 10-minute budget; the bench's limit in signoff/voust.toml is 30 min.
+  The whole CI took 31.4 min against 30 in that run (36.5 to 43.8 min before the start values
+  below); distinct, the other long macro bench (14 min), was listed last in signoff/voust.toml
+  and started 18 min in, so it now stands second in the list, after march.
 
 ### A read held its word line for the whole CLK-high half
 - Seen: in the read waveforms (docs/img/read_tt.png, first version) word line 15 stayed high from
@@ -79,7 +81,8 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   benches/voust_nodeset.inc). Newton then starts next to the answer and the operating point no
   longer needs gmin stepping: 26 s at tt and 35 s at ff_hot (signoff sim leak, one run at a time),
   against 350 s before on the same machine; array_ua unchanged (0.31778 uA at tt, 18.061 uA at
-  ff_hot). The values only start Newton; the point is solved from the circuit.
+  ff_hot). The values only start Newton; the point is solved from the circuit. 24 to 32 s a run
+  in the CI run of commit 735a5e7.
 
 ### Split bench: 40 mismatch runs of four cycles
 - Seen: the split bench shared the read bench's four cycles (write 1, read, write 0, read:
@@ -98,10 +101,12 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   stopping the transient at 4.5 ns instead of 5.5 ns saved nothing measurable and was not kept.
   Of what is left, loading the netlist takes about 9 s a read (reset reloads it) and the
   transient 17 to 23 s.
-- Not fixed: about 40 to 56 s a run against 30 s (three attempts).
+- Not fixed: 33 to 44 s a run in the CI run of commit 735a5e7 against 30 s (three attempts);
+  bitline_split 462.40 mV there against 462.29 mV in the CI run of commit 5542b8b.
 
 ### Read bench over its 1-minute budget
-- Seen: 74 to 104 s a run in CI (CI run of commit 7c6cd65), against 1 min.
+- Seen: 96 to 129 s a run in CI (CI run of commit 5542b8b on a clean clone, machine also loaded
+  by design runs), against 1 min.
 - Attempts (hand runs of the signoff deck at tt, 125 C, CPU seconds; access_ns in brackets):
   1. start values for every node (the split's attempt 3): 136 s to 77 s for the two tt runs side
      by side (signoff sim read tt), access_ns unchanged;
@@ -109,7 +114,8 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   3. a 50 ps step ceiling instead of 20 ps (1 500 of the 2 100 time points came from the ceiling):
      54 s (1.1057 ns); 100 ps saved no more. At ss_cold, 125 C: 44 s, 1.5521 ns against 1.5463 ns
      (signoff sim read ss_cold, against the CI run of commit 5542b8b).
-- Fixed: under a minute a run; the figure moves by 0.4% at most.
+- Fixed: 45 to 54 s a run in the CI run of commit 735a5e7; the figure moves by 0.4% at most
+  (read_access 1.5521 ns there, 1.5463 ns in the CI run of commit 5542b8b).
 
 ### A checkerboard cannot see aliased addresses or crossed data bits
 - Seen (by reading the march): a checkerboard depends only on the parity of the row and the bit,
