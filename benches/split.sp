@@ -17,18 +17,11 @@ Voust split: bitline split at sense enable, critical cell on the critical column
 * iterations instead of about 350, and the run 41 to 56 s, split unchanged. Of what is left, about
 * 9 s a read is loading the netlist (twice, as reset reloads it) and 17 to 23 s the transient;
 * stopping at 4.5 ns saved nothing measurable.
-.include cells/column.spice
-.include cells/colio.spice
-.include cells/critcol.spice
 .param sv = 1
 * Relative tolerance 3e-4 for this deck (the configuration sets 1e-4): the split moved by 0.2 mV
 * of 511 mV at ss_cold.
 .option reltol=3e-4
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdda}
-xcc clk rst_n ce we a0 a1 a2 a3 d q vdd vdda 0 critcol
-* Q drives a kit buffer, as the macro's user would
-xqload qb q vdd 0 sg13g2_buf_1
+.include benches/critcol_setup.inc
 * inputs: 100 ps edges through a 1 kohm source resistance
 vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd})
 rclk clk_src clk 1k
@@ -48,14 +41,7 @@ va2 a2_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 ra2 a2_src a2 1k
 va3 a3_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 ra3 a3_src a3 1k
-* Operating point: RST_N and CLK low (CEQ = 0, no access). The loop through ctrl and timing
-* (PCH_N -> latch resets -> CEQ -> PCH_N) kept Newton from converging at ss_cold, and from the
-* kit's defaults the operating point took about 350 Newton iterations (dynamic gmin stepping),
-* half of each read. Start values of every node (not the cells, set by .ic below), from the
-* operating point of the read bench's reset state at tt (make nodesets), bring it to about 4;
-* the solved point is the circuit's.
-.include benches/critcol_nodeset.inc
-* cell states at the start
+* column 15 at the start: the critical cell holds sv, the rest of the column the other value
 .ic v(xcc.xcol15.xc0.I1)={(1-sv)*vdda}
 .ic v(xcc.xcol15.xc0.I2)={sv*vdda}
 .ic v(xcc.xcol15.xc0.I3)={(1-sv)*vdda}
@@ -152,96 +138,6 @@ ra3 a3_src a3 1k
 .ic v(xcc.xcol15.xc15.I4)={(1-sv)*vdda}
 .ic v(xcc.xcol15.xc15.I5)={sv*vdda}
 .ic v(xcc.xcol15.xc15.I6)={(1-sv)*vdda}
-.ic v(xcc.xr15c0.I1)={vdda}
-.ic v(xcc.xr15c0.I2)=0
-.ic v(xcc.xr15c0.I3)={vdda}
-.ic v(xcc.xr15c0.I4)=0
-.ic v(xcc.xr15c0.I5)={vdda}
-.ic v(xcc.xr15c0.I6)=0
-.ic v(xcc.xr15c1.I1)=0
-.ic v(xcc.xr15c1.I2)={vdda}
-.ic v(xcc.xr15c1.I3)=0
-.ic v(xcc.xr15c1.I4)={vdda}
-.ic v(xcc.xr15c1.I5)=0
-.ic v(xcc.xr15c1.I6)={vdda}
-.ic v(xcc.xr15c2.I1)={vdda}
-.ic v(xcc.xr15c2.I2)=0
-.ic v(xcc.xr15c2.I3)={vdda}
-.ic v(xcc.xr15c2.I4)=0
-.ic v(xcc.xr15c2.I5)={vdda}
-.ic v(xcc.xr15c2.I6)=0
-.ic v(xcc.xr15c3.I1)=0
-.ic v(xcc.xr15c3.I2)={vdda}
-.ic v(xcc.xr15c3.I3)=0
-.ic v(xcc.xr15c3.I4)={vdda}
-.ic v(xcc.xr15c3.I5)=0
-.ic v(xcc.xr15c3.I6)={vdda}
-.ic v(xcc.xr15c4.I1)={vdda}
-.ic v(xcc.xr15c4.I2)=0
-.ic v(xcc.xr15c4.I3)={vdda}
-.ic v(xcc.xr15c4.I4)=0
-.ic v(xcc.xr15c4.I5)={vdda}
-.ic v(xcc.xr15c4.I6)=0
-.ic v(xcc.xr15c5.I1)=0
-.ic v(xcc.xr15c5.I2)={vdda}
-.ic v(xcc.xr15c5.I3)=0
-.ic v(xcc.xr15c5.I4)={vdda}
-.ic v(xcc.xr15c5.I5)=0
-.ic v(xcc.xr15c5.I6)={vdda}
-.ic v(xcc.xr15c6.I1)={vdda}
-.ic v(xcc.xr15c6.I2)=0
-.ic v(xcc.xr15c6.I3)={vdda}
-.ic v(xcc.xr15c6.I4)=0
-.ic v(xcc.xr15c6.I5)={vdda}
-.ic v(xcc.xr15c6.I6)=0
-.ic v(xcc.xr15c7.I1)=0
-.ic v(xcc.xr15c7.I2)={vdda}
-.ic v(xcc.xr15c7.I3)=0
-.ic v(xcc.xr15c7.I4)={vdda}
-.ic v(xcc.xr15c7.I5)=0
-.ic v(xcc.xr15c7.I6)={vdda}
-.ic v(xcc.xr15c8.I1)={vdda}
-.ic v(xcc.xr15c8.I2)=0
-.ic v(xcc.xr15c8.I3)={vdda}
-.ic v(xcc.xr15c8.I4)=0
-.ic v(xcc.xr15c8.I5)={vdda}
-.ic v(xcc.xr15c8.I6)=0
-.ic v(xcc.xr15c9.I1)=0
-.ic v(xcc.xr15c9.I2)={vdda}
-.ic v(xcc.xr15c9.I3)=0
-.ic v(xcc.xr15c9.I4)={vdda}
-.ic v(xcc.xr15c9.I5)=0
-.ic v(xcc.xr15c9.I6)={vdda}
-.ic v(xcc.xr15c10.I1)={vdda}
-.ic v(xcc.xr15c10.I2)=0
-.ic v(xcc.xr15c10.I3)={vdda}
-.ic v(xcc.xr15c10.I4)=0
-.ic v(xcc.xr15c10.I5)={vdda}
-.ic v(xcc.xr15c10.I6)=0
-.ic v(xcc.xr15c11.I1)=0
-.ic v(xcc.xr15c11.I2)={vdda}
-.ic v(xcc.xr15c11.I3)=0
-.ic v(xcc.xr15c11.I4)={vdda}
-.ic v(xcc.xr15c11.I5)=0
-.ic v(xcc.xr15c11.I6)={vdda}
-.ic v(xcc.xr15c12.I1)={vdda}
-.ic v(xcc.xr15c12.I2)=0
-.ic v(xcc.xr15c12.I3)={vdda}
-.ic v(xcc.xr15c12.I4)=0
-.ic v(xcc.xr15c12.I5)={vdda}
-.ic v(xcc.xr15c12.I6)=0
-.ic v(xcc.xr15c13.I1)=0
-.ic v(xcc.xr15c13.I2)={vdda}
-.ic v(xcc.xr15c13.I3)=0
-.ic v(xcc.xr15c13.I4)={vdda}
-.ic v(xcc.xr15c13.I5)=0
-.ic v(xcc.xr15c13.I6)={vdda}
-.ic v(xcc.xr15c14.I1)={vdda}
-.ic v(xcc.xr15c14.I2)=0
-.ic v(xcc.xr15c14.I3)={vdda}
-.ic v(xcc.xr15c14.I4)=0
-.ic v(xcc.xr15c14.I5)={vdda}
-.ic v(xcc.xr15c14.I6)=0
 .control
 save v(vdd) v(xcc.sae) v(xcc.bl15) v(xcc.bln15)
 set bad = 0

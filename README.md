@@ -54,7 +54,7 @@ schematic until the layout exists.
 | qcrit_double_node (stretch) | reported | 40.9 to 78.1 fC (58.4 fC tt) | all five | reported |
 | read_access: word line 50% to DOUT 50% | <= 5 ns | 1.55 ns worst (0.67 ns best, ff_hot -40 C) | ss_cold, 125 C | met |
 | bitline_split, 40 mismatch runs | >= 150 mV | 462 mV minimum | ss_cold | met |
-| sa_offset, sigma of 40 runs | <= 15 mV | 11.9 mV worst; 8.5 mV tt, 6.8 mV ss_cold | ff_hot | met |
+| sa_offset, sigma of 40 runs | <= 15 mV | 11.9 mV worst; 8.6 mV tt, 6.8 mV ss_cold | ff_hot | met |
 | write_margin, 40 runs each | >= 200 mV | 255 mV minimum | sf_cold | met |
 | hold_leakage | <= 1 uA | 0.318 uA | tt, 27 C, 1.2 V | met |
 | hold_leakage_hot (stretch) | <= 20 uA | 18.1 uA | ff_hot | met (stretch) |

@@ -38,7 +38,7 @@ All from the CI run of commit 735a5e7 on a clean clone, 2026-12-23 (`.ci/run`: S
 | CLK rise to Q (march, Q15) | five corners | 1.05 | 1.25 | 1.75 | ns |
 | read access, word line 50% to DOUT 50% | five corners, -40 and 125 C | 0.67 | 0.91 / 1.11 | 1.55 | ns |
 | bitline split at sense enable | ss_cold, 40 mismatch runs | 462 | | | mV |
-| sense amplifier offset sigma | 40 runs a corner | 6.8 | 8.5 | 11.9 | mV |
+| sense amplifier offset sigma | 40 runs a corner | 6.8 | 8.6 | 11.9 | mV |
 | write margin (bitline at the flip) | 40 runs a corner | 255 | 445 (minimum at tt) | | mV |
 | array hold leakage I(VDDA) | tt 27 C / ff_hot 125 C | | 0.318 | 18.1 | uA |
 | single-node upset recovery, hold, 100 fC | five corners, -40 and 125 C | | 2.77 (125 C) | 3.31 | ns |

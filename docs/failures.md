@@ -33,7 +33,8 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   clean clone), against the 10-minute budget; the bench's limit in signoff/voust.toml is 30 min.
   The whole CI took 31.4 min against 30 in that run (36.5 to 43.8 min before the start values
   below); distinct, the other long macro bench (14 min), was listed last in signoff/voust.toml
-  and started 18 min in, so it now stands second in the list, after march.
+  and started 18 min in, so it now stands second in the list, after march: 1800 s (30.0 min)
+  in the CI run of commit 9edfcea, still not under 30 min.
 
 ### A read held its word line for the whole CLK-high half
 - Seen: in the read waveforms (docs/img/read_tt.png, first version) word line 15 stayed high from
