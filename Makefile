@@ -12,7 +12,7 @@
 PYTHON ?= python3
 CONFIG := signoff/voust.toml
 
-.PHONY: all netlists decks march march-full test pytest signoff sim-% nodesets clean
+.PHONY: all netlists decks march march-full crossings test pytest signoff sim-% nodesets clean
 
 all: netlists decks
 
@@ -31,6 +31,10 @@ march-full: all
 	signoff sim $(CONFIG) march_full --corner tt 2>&1 | tee runs/march_full_tt.txt
 	grep -E '^(bits_checked|reset_q_errors|q_transitions_outside_reads|bit_errors|clk_to_q_ns) = ' \
 	  build/signoff/voust.sim.march_full/spec/march_full/tt/run.log >> runs/march_full_tt.txt
+
+# each block's shortest bench at the crossings of the ranges (outside CI; writes runs/crossings.md)
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 # one bench at one corner while designing: make sim-upset CORNER=fs_hot
 CORNER ?= tt

@@ -104,7 +104,7 @@ cwwl  wl15  vss 17f
 
 .control
 set noaskquit
-save v(vdd) v(vdda) v(bl) v(bln) v(pch_n) v(wen) v(sae) v(dout) v(rst_n) v(wl15) v(saes)
+save v(vdd) v(vdda) v(bl) v(bln) v(pch_n) v(wen) v(sae) v(dout) v(rst_n) v(wl15) v(saes) v(xcol.xc15.I1) v(xcol.xc15.I2) v(xcol.xc15.I3) v(xcol.xc15.I4) v(xcol.xc15.I5) v(xcol.xc15.I6)
 * ---------- pass 1: SAE late in each read; find the 150 mV points and the SAE buffer delay
 tran 20p 30n
 let vd = v(vdd)[0]
@@ -238,6 +238,15 @@ if sok
   meas tran sp4 find sn at=$&ts4
   let sa_split_1_mv = 1e3*sp2
   let sa_split_0_mv = 1e3*sp4
+  * kickback: the split 50 ps after SAE 50%, while the latch regenerates on floating lines
+  let ts2k = ts2 + 50p
+  let ts4k = ts4 + 50p
+  meas tran sp2k find sp at=$&ts2k
+  meas tran sp4k find sn at=$&ts4k
+  let sa_split_1_50ps_mv = 1e3*sp2k
+  let sa_split_0_50ps_mv = 1e3*sp4k
+  echo "sa_split_1_50ps_mv = $&sa_split_1_50ps_mv"
+  echo "sa_split_0_50ps_mv = $&sa_split_0_50ps_mv"
   let sa_decision_1_ns = 1e9*(td2 - ts2)
   let sa_decision_0_ns = 1e9*(td4 - ts4)
   let sa_decision_ns = (sa_decision_1_ns gt sa_decision_0_ns)*sa_decision_1_ns + (sa_decision_1_ns le sa_decision_0_ns)*sa_decision_0_ns
@@ -248,6 +257,28 @@ if sok
   echo "sa_decision_ns = $&sa_decision_ns"
 else
   echo "colio_check: a read gave no SAE edge or no DOUT change: no decision figures"
+end
+* lowest 1 node of the read cell while its word line is up (above 10%): the PMOS-dominant rule
+* asks it to stay above VDD - |Vtp| of the PMOS it gates
+let w2a = -1
+let w2b = -1
+let w4a = -1
+let w4b = -1
+meas tran w2a when v(wl15)=p10 rise=1 from=9n to=13n
+meas tran w2b when v(wl15)=p10 fall=1 from=10n to=16n
+meas tran w4a when v(wl15)=p10 rise=1 from=25n to=29n
+meas tran w4b when v(wl15)=p10 fall=1 from=26n to=32n
+if (w2a gt 0) and (w2b gt w2a) and (w4a gt 0) and (w4b gt w4a)
+  let m13 = (v(xcol.xc15.I1) lt v(xcol.xc15.I3))*v(xcol.xc15.I1) + (v(xcol.xc15.I1) ge v(xcol.xc15.I3))*v(xcol.xc15.I3)
+  let hi1 = (m13 lt v(xcol.xc15.I5))*m13 + (m13 ge v(xcol.xc15.I5))*v(xcol.xc15.I5)
+  let m24 = (v(xcol.xc15.I2) lt v(xcol.xc15.I4))*v(xcol.xc15.I2) + (v(xcol.xc15.I2) ge v(xcol.xc15.I4))*v(xcol.xc15.I4)
+  let hi0 = (m24 lt v(xcol.xc15.I6))*m24 + (m24 ge v(xcol.xc15.I6))*v(xcol.xc15.I6)
+  meas tran c1 min hi1 from=$&w2a to=$&w2b
+  meas tran c0 min hi0 from=$&w4a to=$&w4b
+  let cell_low1_mv = 1e3*((c1 lt c0)*c1 + (c1 ge c0)*c0)
+  echo "cell_low1_mv = $&cell_low1_mv"
+else
+  echo "colio_check: word line 15 edges not found in a read: no cell_low1_mv"
 end
 * DOUT order checks
 let errs = 0

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Writes the macro-level decks of Voust from one description of the bench cycles:
 
-  benches/march.sp     checkerboard and inverse, all 16 words, with power-up reset, two resets
-                       in the middle of an access, and a write-then-read of one word
-  benches/distinct.sp  16 different words written and read back, and four bit-index patterns
-                       in word 15: a macro whose addresses alias or whose data bits cross fails it
+  benches/march_row.sp, march_col_a.sp, march_col_b.sp   the march, split for CI: the critical
+                       row (word 15 both ways, a reset in a read, write-then-read) on all sixteen
+                       columns' periphery, and the critical column (checkerboard with two resets in
+                       the middle of an access; inverse with a write-then-read), one column's
+                       periphery; benches/run_decks.py runs the three and sums their figures
+  benches/distinct_row.sp, distinct_col.sp   16 different words in columns 12 to 15, and four
+                       bit-index patterns in word 15: a macro whose addresses alias or whose data
+                       bits cross fails it
   benches/march_full.sp  the march on the whole 256-cell macro, every bit judged: the recorded
                        longer run at typical (make march-full), not part of CI
   benches/leak.sp      hold leakage of the array, cells set to a checkerboard by .ic
@@ -60,15 +64,22 @@ class Cycle:
 class Bench:
     name: str
     title: str
-    macro: str = "critmacro"        # netlist: critmacro, distmacro (reduced) or voust (whole)
-    whole_cols: tuple = (15,)       # columns held in cells for every word; row 15 is always whole
+    macro: str = "critrow"          # netlist: a reduced macro (critrow, marchcol, distcol) or voust
+    whole_cols: tuple = (15,)       # columns held in cells for every word
+    row15: bool = True              # row 15 held in cells in every column
+    q_bits: tuple = tuple(range(NBITS))   # the Q outputs that the netlist has
     cycles: list = field(default_factory=list)
+
+    @property
+    def q_mask(self):
+        return sum(1 << b for b in self.q_bits)
 
     def judged(self, word):
         """Mask of the bits of a word that are held in cells, so that a read can judge them."""
-        if word == 15:
-            return 0xFFFF
-        return sum(1 << c for c in self.whole_cols)
+        cells = sum(1 << c for c in self.whole_cols)
+        if word == 15 and self.row15:
+            cells = 0xFFFF
+        return cells & self.q_mask
 
     def write_all(self, pattern, label):
         self.cycles += [Cycle("W", w, pattern(w), label=f"{label} write {w}") for w in range(NWORDS)]
@@ -78,9 +89,10 @@ class Bench:
                         for w in range(NWORDS)]
 
 
-def march_cycles(macro="critmacro"):
-    whole = tuple(range(16)) if macro == "voust" else (15,)
-    b = Bench("march", "Voust march: checkerboard and inverse, resets, write-then-read", macro, whole)
+def march_cycles():
+    """The whole march on the whole macro (the recorded longer run); the CI decks split its cycles."""
+    b = Bench("march_full", "Voust march: checkerboard and inverse, resets, write-then-read", "voust",
+              tuple(range(16)))
     b.write_all(checkerboard, "checkerboard")
     b.read_all(checkerboard, "checkerboard")
     # A reset in the middle of a read of word 15: Q is 0 after it, and words 0 and 15 hold.
@@ -101,8 +113,37 @@ def march_cycles(macro="critmacro"):
     return b
 
 
+def march_col_cycles(half):
+    """The march on the critical column in two halves that run at once, each from power-up:
+    a, checkerboard with the two resets; b, inverse with the write-then-read."""
+    b = Bench(f"march_col_{half}", f"Voust march, critical column, part {half}", "marchcol", (15,),
+              row15=False, q_bits=(15,))
+    full = march_cycles().cycles
+    split = next(n for n, c in enumerate(full) if c.label == "inverse write 0")
+    b.cycles = full[:split] if half == "a" else full[split:]
+    return b
+
+
+def march_row_cycles():
+    """The march's accesses of the critical row: word 15 both ways, a reset in the middle of a
+    read, and a write-then-read with the other value in Q. The other words are loads here; the
+    critical column's deck writes and reads them."""
+    b = Bench("march_row", "Voust march, critical row: word 15 both ways, a reset in a read, write-then-read",
+              "critrow", (), row15=True)
+    b.cycles.append(Cycle("W", 15, checkerboard(15), label="checkerboard write 15"))
+    b.cycles.append(Cycle("R", 15, checkerboard(15), expect_q=checkerboard(15), label="checkerboard read 15"))
+    b.cycles.append(Cycle("R", 15, checkerboard(15), reset_at=(1.0, 7.0), expect_q=0,
+                          label="reset during read 15"))
+    b.cycles.append(Cycle("R", 15, checkerboard(15), expect_q=checkerboard(15), label="after reset read 15"))
+    b.cycles.append(Cycle("W", 15, inverse(15), label="inverse write 15"))
+    b.cycles.append(Cycle("R", 15, inverse(15), expect_q=inverse(15), label="inverse read 15"))
+    b.cycles.append(Cycle("W", 15, checkerboard(15), label="write 15 other value"))
+    b.cycles.append(Cycle("R", 15, checkerboard(15), expect_q=checkerboard(15), label="read 15 just written"))
+    return b
+
+
 def distinct_word(word):
-    """Word k holds k in bits 15..12 (the four whole columns of distmacro: every word different
+    """Word k holds k in bits 15..12 (the four whole columns of distcol: every word different
     there, so two addresses that select one row read back the later write) and bit k alone of
     bits 11..0 (one-hot below)."""
     return (word << 12) | (onehot(word) & 0x0FFF)
@@ -114,16 +155,26 @@ def bit_index_pattern(m):
     return sum((((j >> m) & 1) << j) for j in range(NBITS))
 
 
-def distinct_cycles():
-    b = Bench("distinct", "Voust distinct words: 16 different words, and every data bit its own code in word 15",
-              "distmacro", (12, 13, 14, 15))
+def distinct_col_cycles():
+    b = Bench("distinct_col", "Voust distinct words, columns 12 to 15: 16 different words", "distcol",
+              (12, 13, 14, 15), row15=False, q_bits=(12, 13, 14, 15))
     b.write_all(distinct_word, "distinct")
     b.read_all(distinct_word, "distinct")
+    return b
+
+
+def distinct_row_cycles():
+    b = Bench("distinct_row", "Voust distinct words, critical row: every data bit its own code in word 15",
+              "critrow", (), row15=True)
+    bit_index_cycles(b)
+    return b
+
+
+def bit_index_cycles(b):
     for m in range(4):
         p = bit_index_pattern(m)
         b.cycles.append(Cycle("W", 15, p, label=f"bit-index pattern {m} write 15"))
         b.cycles.append(Cycle("R", 15, p, expect_q=p, label=f"bit-index pattern {m} read 15"))
-    return b
 
 
 def t_rise(n):
@@ -185,11 +236,11 @@ def checks(bench):
     """(time, bit, expected) for every judged bit: Q = 0 just before the first access; Q at the
     end of every cycle that has expect_q: all bits after a reset, the bits held in cells after
     a read."""
-    out = [(T0 - 0.2, b, 0) for b in range(NBITS)]
+    out = [(T0 - 0.2, b, 0) for b in bench.q_bits]
     for n, c in enumerate(bench.cycles):
         if c.expect_q is None:
             continue
-        mask = 0xFFFF if c.reset_at else bench.judged(c.addr)
+        mask = bench.q_mask if c.reset_at else bench.judged(c.addr)
         out += [(t_rise(n) + SAMPLE, b, (c.expect_q >> b) & 1) for b in range(NBITS) if (mask >> b) & 1]
     return out
 
@@ -213,19 +264,18 @@ def cq_reads(bench, bit=15):
     return out
 
 
-def macro_netlist(ports_q_load=True, macro="critmacro"):
-    incs = {"critmacro": ["column", "colio", "critmacro"], "distmacro": ["column", "colio", "distmacro"],
-            "voust": ["column", "array", "colio", "voust"]}[macro]
+def macro_netlist(ports_q_load=True, macro="critrow", q_bits=tuple(range(NBITS))):
+    incs = {"voust": ["column", "array", "colio", "voust"]}.get(macro, ["column", "colio", macro])
     lines = [f".include cells/{n}.spice" for n in incs] + [
         "* supplies: a ramp from 0 at power-up; VDDA apart so the array current is one branch",
         f"vvdd vdd 0 pwl(0 0 {T_RAMP}n {{vdd}})",
         f"vvdda vdda 0 pwl(0 0 {T_RAMP}n {{vdda}})",
         "xmac clk rst_n ce we a0 a1 a2 a3 " + " ".join(f"d{b}" for b in range(NBITS)) + " "
-        + " ".join(f"q{b}" for b in range(NBITS)) + f" vdd vdda 0 {macro}",
+        + " ".join(f"q{b}" for b in q_bits) + f" vdd vdda 0 {macro}",
     ]
     if ports_q_load:
         lines.append("* each Q drives a kit buffer, as the macro's user would")
-        lines += [f"xqload{b} qb{b} q{b} vdd 0 sg13g2_buf_1" for b in range(NBITS)]
+        lines += [f"xqload{b} qb{b} q{b} vdd 0 sg13g2_buf_1" for b in q_bits]
     return lines
 
 
@@ -237,7 +287,7 @@ def measure_block(bench):
     cq = cq_reads(bench)
     L = []
     L.append(".control")
-    L.append("save v(clk) v(rst_n) v(vdd) " + " ".join(f"v(q{b})" for b in range(NBITS)))
+    L.append("save v(clk) v(rst_n) v(vdd) " + " ".join(f"v(q{b})" for b in bench.q_bits))
     L.append("run")
     L.append(f"meas tran vsup find v(vdd) at={T0 - 1:.1f}n")
     L += ["let half = 0.5*vsup", "let vhi = 0.8*vsup", "let vlo = 0.2*vsup",
@@ -253,7 +303,7 @@ def measure_block(bench):
             L.append(f"let reset_q_errors = reset_q_errors + {cond}")
     L.append("* Q must not move in a write or idle cycle (no sense enable there)")
     for i, (ta, tb) in enumerate(quiet):
-        for b in range(NBITS):
+        for b in bench.q_bits:
             L.append(f"let hx{i}_{b} = 1e9")
             L.append(f"let lx{i}_{b} = -1e9")
             L.append(f"meas tran hx{i}_{b} max v(q{b}) from={ta:.3f}n to={tb:.3f}n")
@@ -293,7 +343,7 @@ def march_deck(bench):
     L.append("* Cycles (CLK rise time: operation, address, data or expected Q):")
     for n, c in enumerate(bench.cycles):
         L.append(f"*   {t_rise(n):7.1f} ns  {c.op} {c.addr:2d} {c.data:04x}  {c.label}")
-    L += macro_netlist(macro=bench.macro)
+    L += macro_netlist(macro=bench.macro, q_bits=bench.q_bits)
     L.append("* inputs: 100 ps edges through a 1 kohm source resistance; they change at CLK fall")
     for name, pwl in w.items():
         L.append(pwl.spice(name, name))
@@ -366,9 +416,12 @@ def leak_deck():
 
 def main(argv):
     outdir = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
-    (outdir / "march.sp").write_text(march_deck(march_cycles()))
-    (outdir / "distinct.sp").write_text(march_deck(distinct_cycles()))
-    (outdir / "march_full.sp").write_text(march_deck(march_cycles("voust")))
+    (outdir / "march_row.sp").write_text(march_deck(march_row_cycles()))
+    (outdir / "march_col_a.sp").write_text(march_deck(march_col_cycles("a")))
+    (outdir / "march_col_b.sp").write_text(march_deck(march_col_cycles("b")))
+    (outdir / "distinct_row.sp").write_text(march_deck(distinct_row_cycles()))
+    (outdir / "distinct_col.sp").write_text(march_deck(distinct_col_cycles()))
+    (outdir / "march_full.sp").write_text(march_deck(march_cycles()))
     (outdir / "leak.sp").write_text(leak_deck())
     return 0
 

@@ -11,24 +11,22 @@ offset: input-referred offset of the Voust sense amplifier, one colio with its b
 * from reset:
 *   0       RST_N low (DOUT = 0), PCH_N low (precharge on), SAE low
 *   0.3 ns  RST_N released
-*   0.8 ns  PCH_N rises: the bitlines settle through their 5 kohm source resistors onto the trial
-*           split, symmetric about a common mode 20 mV below VDDA. (In a read at the 150 mV split
-*           the common mode is ~40 mV below VDDA: PCH_N's edge leaves the high line ~35 mV above
-*           VDDA, colio_check at tt. At tt the latch NMOS's weight in the offset is 0.95 at -40 mV,
-*           0.98 at -20 mV and 1.13 at +30 mV, so -20 mV is not the optimistic side.)
-*   3.0 ns  SAE source rises (2.2 ns = 7 time constants of 5 kohm on ~60 fF after PCH_N)
+*   0.8 ns  PCH_N rises: the bitlines settle through 5 kohm and a kit PMOS pass device onto the
+*           trial split, symmetric about a common mode 20 mV below VDDA (in a read at the 150 mV
+*           split the common mode is about 40 mV below VDDA; at tt the latch NMOS's weight in the
+*           offset is 0.95 at -40 mV, 0.98 at -20 mV, so -20 mV is not the optimistic side)
+*   2.85 ns pass devices off: from here the bitlines float, as in a read, so the amplifier's
+*           kickback acts on them as it does on the column
+*   3.0 ns  SAE source rises
 *   3.8 ns  DOUT read (1 above VDD/2)
-* The difference used in the figure is the one measured on the bitline nodes at 3.0 ns, the last
-* point before SAE starts to move, not the source setting. First the two ends of the range
-* (+-100 mV, over 6 sigma of the 15 mV limit) must read 1 and 0; if not, the decision does not
-* flip inside the range and nothing is printed (the row then fails). Then 12 halvings leave a
-* 0.05 mV bracket; offset_mv is the middle of the two measured differences that bound it.
-* Step: tran 20p (the largest step; ngspice shortens it through the decision). On three samples at
-* tt, 5 ps steps gave the same offset within 0.1 mV in twice the time.
-* A trial near the offset that has not resolved 0.8 ns after SAE reads as 0 (DOUT stays at its
-* reset value). Estimate: the decision times at 3 mV and 150 mV give effective regeneration time
-* constants of 22 ps (tt) and 40 ps (ss, 1.08 V, 125 C), so 0.8 ns leaves such a band of a few
-* microvolts, well under the 0.05 mV bracket.
+* The difference in the figure is the one on the bitline nodes at 3.0 ns, the last point before
+* SAE moves, after the pass devices' charge injection. First the two ends of the range
+* (+-60 mV of source split, 4 sigma of the 15 mV limit) must read 1 and 0, else nothing is printed
+* and the row fails. Then 10 halvings leave a 0.12 mV bracket; offset_mv is the middle of the two
+* measured differences that bound it.
+* Step: tran 20p (the largest step; ngspice shortens it through the decision).
+* A trial that has not resolved 0.8 ns after SAE reads as 0 (DOUT stays at its reset value); with
+* regeneration time constants of 22 ps (tt) to 40 ps (ss, 125 C) that band is a few microvolts.
 .include cells/colio.spice
 
 .csparam vddc = {vdd}
@@ -69,75 +67,16 @@ cwq dout vss 20f
 cbl  bl  vss 45f
 cbln bln vss 45f
 
-* the trial split: two sources at vcm +- split/2 through 5 kohm a line (set by alter below)
+* the trial split: two sources at vcm +- split/2 through 5 kohm and a pass device a line (set by
+* alter below); PMOS pass devices, since the lines sit near VDDA
 vbls bls 0 dc {vdda-0.02}
 vbns bns 0 dc {vdda-0.02}
-rbl  bls bl  5k
-rbln bns bln 5k
+rbl  bls blr  5k
+rbln bns blnr 5k
+vpass pass 0 pwl(0 0 2.8n 0 2.85n {vdd})
+xpbl  blr  pass bl  vdda sg13_lv_pmos w=2u l=0.13u
+xpbln blnr pass bln vdda sg13_lv_pmos w=2u l=0.13u
 
-.control
-set noaskquit
-* search state in shell variables, which outlive each transient's plot
-let vh = vddc / 2
-let vcm = vddac - 0.02
-set lo = -0.1
-set hi = 0.1
-set ok = 1
-* first the two ends of the range: +100 mV must read 1, -100 mV must read 0
-let vb = vcm + 0.05
-alter vbls dc = $&vb
-let vb = vcm - 0.05
-alter vbns dc = $&vb
-tran 20p 3.9n
-meas tran vbl find v(bl) at=3.0n
-meas tran vbn find v(bln) at=3.0n
-meas tran vq find v(dout) at=3.8n
-let d = vbl - vbn
-set dhi = "$&d"
-if vq < vh
-  set ok = 0
-end
-destroy all
-let vb = vcm - 0.05
-alter vbls dc = $&vb
-let vb = vcm + 0.05
-alter vbns dc = $&vb
-tran 20p 3.9n
-meas tran vbl find v(bl) at=3.0n
-meas tran vbn find v(bln) at=3.0n
-meas tran vq find v(dout) at=3.8n
-let d = vbl - vbn
-set dlo = "$&d"
-if vq > vh
-  set ok = 0
-end
-destroy all
-* bisection: the source split lo reads 0, hi reads 1
-if $ok = 1
-  repeat 12
-    let mid = ($lo + $hi) / 2
-    let vb = vcm + mid / 2
-    alter vbls dc = $&vb
-    let vb = vcm - mid / 2
-    alter vbns dc = $&vb
-    tran 20p 3.9n
-    meas tran vbl find v(bl) at=3.0n
-    meas tran vbn find v(bln) at=3.0n
-    meas tran vq find v(dout) at=3.8n
-    let d = vbl - vbn
-    if vq > vh
-      set hi = "$&mid"
-      set dhi = "$&d"
-    else
-      set lo = "$&mid"
-      set dlo = "$&d"
-    end
-    destroy all
-  end
-  let offset_mv = 1000 * ($dlo + $dhi) / 2
-  echo "offset_mv = $&offset_mv"
-else
-  echo "offset: DOUT did not flip between -100 mV and +100 mV of split, no figure"
-end
-.endc
+.include benches/offset_measure.inc
+
 .end

@@ -1,26 +1,16 @@
-* ctrl: input latches of the Voust SRAM macro, a netlist of kit standard cells (sg13g2_dllrq_1:
-* transparent while GATE_N is low, asynchronous active-low RESET_B; sg13g2 OR and buffers).
-* - All 22 latches (CE, WE, A3..A0, D15..D0) are open only while CLK and PCH_N are both low:
-*   GATE_N = CLK or PCH_N (design review R1). PCH_N falls only after every word line is below 10%,
-*   so no new address, data or WE can reach the array while a word line is up.
-* - Reset: RST_N clears the CE latch at once (CEQ = 0 ends any access: WLEN falls, the word lines
-*   fall, then PCH_N falls). The WE, A and D latches take RESET_B = RST_N or PCH_N: they clear only
-*   while PCH_N is low, so a reset in the middle of an access never moves the address while a word
-*   line is up (it would open another word onto driven bitlines). With RST_N low every output is 0.
-* - Fan-out: GATE_N drives 22 latch gate inputs (~1.6 um of gate each, ~60 fF with wire) and the
-*   RESET_B of 21 latches as much: each through an OR2 and a buf_8 (about 4x per stage). CEQ drives
-*   ~19 um of gate in timing (its ACC_N and WLB gates) straight from the latch: it is static during an
-*   access and only its fall on a reset is timed (timing_check: reset_w_ceq_ns, reset_r_ceq_ns).
-* - The kit's standard-cell netlists carry their own as, ad, ps and pd.
 .subckt ctrl CLK PCH_N RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + CEQ WEQ AQ0 AQ1 AQ2 AQ3 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 DQ8 DQ9 DQ10 DQ11 DQ12 DQ13 DQ14 DQ15 VDD VSS
-* GATE_N = CLK or PCH_N, buffered
+* latches open only while CLK and PCH_N are both low; PCH_N falls only once every word line is down
+* GATE_N = CLK or PCH_N, buffered for 22 latch gates (~60 fF)
 XGOR GN0 CLK PCH_N VDD VSS sg13g2_or2_2
 XGBUF GATE_N GN0 VDD VSS sg13g2_buf_8
-* RSTL_N = RST_N or PCH_N, buffered: reset of the WE, A and D latches, only while PCH_N is low
+
+* RSTL_N = RST_N or PCH_N: the WE, A and D latches clear only while PCH_N is low, so a reset in an
+* access never moves the address while a word line is up
 XROR RB0 RST_N PCH_N VDD VSS sg13g2_or2_2
 XRBUF RSTL_N RB0 VDD VSS sg13g2_buf_8
-* CE latch: reset straight from RST_N (one RESET_B input)
+
+* CE clears at once on RST_N: CEQ = 0 ends any access
 XLCE CEQ CE GATE_N RST_N VDD VSS sg13g2_dllrq_1
 XLWE WEQ WE GATE_N RSTL_N VDD VSS sg13g2_dllrq_1
 XLA0 AQ0 A0 GATE_N RSTL_N VDD VSS sg13g2_dllrq_1

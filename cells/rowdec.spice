@@ -1,18 +1,5 @@
-* rowdec: 4-to-16 row decoder with inverter word-line drivers (Voust SRAM macro)
-* Two 2-to-4 predecoders (NAND2 + INV; A1A0 -> PL0..PL3, A3A2 -> PH0..PH3), then per word line a
-* NAND3 of (PL, PH, WLEN) and one inverter driver. Word line k = 4*j + i is selected when A3..A0 = k
-* (PL_i from A1A0 = i, PH_j from A3A2 = j). WLEN enters only the last gate, at the top of the NMOS
-* stack (next to the output): the address settles while WLEN is low, so the stack's lower nodes are
-* already discharged and no word line can move until WLEN rises.
-* Load: each word line carries 96 access gates plus about 92 um of wire, 100 to 130 fF (design review R9).
-* Budget: WLEN to word line 50% at column 15 <= 0.3 ns at the slowest run (ss at 125 C, fs_hot).
-* Sizes are in um, l = 0.13 um (minimum) everywhere: every device here is a switch on a delay path.
-* Junction areas and perimeters (as, ad, ps, pd) are left at 0: the kit's sg13_lv model then computes
-* them from w and ng (outer and shared inner diffusions of a multi-finger device); extraction
-* replaces them once the block is drawn.
 .subckt rowdec A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
-* Local address inverters: each true and complement line drives two predecoder NAND2 inputs (~6 fF);
-* not on the WLEN path (the address settles in the clock-low half), so near-minimum.
+* address inverters: off the WLEN path, so near-minimum
 XNA0 A0B A0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPA0 A0B A0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA1 A1B A1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -21,72 +8,66 @@ XNA2 A2B A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPA2 A2B A2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA3 A3B A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPA3 A3B A3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* Predecoders: NAND2 (series NMOS 1 um each, PMOS 1 um) and an inverter that drives four NAND3
-* inputs (4 x 3.4 um of gate plus wire, ~25 fF): NMOS 1 um, PMOS 2 um for even edges.
-* PL0 = A1_bar and A0_bar  (pair = 0)
+* predecoders: NAND2 and an inverter for four NAND3 inputs (~25 fF)
+* PL0 = A1_bar and A0_bar (pair = 0)
 XNPL0a PL0_n A1B PL0_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPL0b PL0_s A0B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL0a PL0_n A1B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPL0b PL0_n A0B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPL0i PL0 PL0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL0i PL0 PL0_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PL1 = A1_bar and A0  (pair = 1)
+* PL1 = A1_bar and A0 (pair = 1)
 XNPL1a PL1_n A1B PL1_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPL1b PL1_s A0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL1a PL1_n A1B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPL1b PL1_n A0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPL1i PL1 PL1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL1i PL1 PL1_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PL2 = A1 and A0_bar  (pair = 2)
+* PL2 = A1 and A0_bar (pair = 2)
 XNPL2a PL2_n A1 PL2_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPL2b PL2_s A0B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL2a PL2_n A1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPL2b PL2_n A0B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPL2i PL2 PL2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL2i PL2 PL2_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PL3 = A1 and A0  (pair = 3)
+* PL3 = A1 and A0 (pair = 3)
 XNPL3a PL3_n A1 PL3_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPL3b PL3_s A0 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL3a PL3_n A1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPL3b PL3_n A0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPL3i PL3 PL3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPL3i PL3 PL3_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PH0 = A3_bar and A2_bar  (pair = 0)
+* PH0 = A3_bar and A2_bar (pair = 0)
 XNPH0a PH0_n A3B PH0_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPH0b PH0_s A2B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH0a PH0_n A3B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPH0b PH0_n A2B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPH0i PH0 PH0_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH0i PH0 PH0_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PH1 = A3_bar and A2  (pair = 1)
+* PH1 = A3_bar and A2 (pair = 1)
 XNPH1a PH1_n A3B PH1_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPH1b PH1_s A2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH1a PH1_n A3B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPH1b PH1_n A2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPH1i PH1 PH1_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH1i PH1 PH1_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PH2 = A3 and A2_bar  (pair = 2)
+* PH2 = A3 and A2_bar (pair = 2)
 XNPH2a PH2_n A3 PH2_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPH2b PH2_s A2B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH2a PH2_n A3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPH2b PH2_n A2B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPH2i PH2 PH2_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH2i PH2 PH2_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* PH3 = A3 and A2  (pair = 3)
+* PH3 = A3 and A2 (pair = 3)
 XNPH3a PH3_n A3 PH3_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPH3b PH3_s A2 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH3a PH3_n A3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPPH3b PH3_n A2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNPH3i PH3 PH3_n VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPPH3i PH3 PH3_n VDD VDD sg13_lv_pmos w=2u l=0.13u
-* Word-line stages. NAND3: NMOS 2.4 um each (three in series act as 0.8 um) against the driver's
-* 11 um of gate (~17 fF); PMOS 1 um each set the word line's fall, which starts the precharge
-* interlock (CLK fall to PCH_N fall <= 1 ns); a wider WLEN PMOS would load WLEN, whose rise is
-* budgeted. Driver inverter: PMOS 7 um (ng=4) raises ~110 fF to 50% at column 15 0.18 ns after WLEN
-* at ss_cold, 0.16 ns at fs_hot (timing_check, schematic); NMOS 4 um (ng=2, 2 um in the first cut)
-* brings the line below 10% ~0.36 ns after WLEN falls at ss_cold and holds every unselected line at
-* VSS. The timing block carries a copy of this NAND3 and driver (its word-line replica): change
-* both together.
+* word lines: NAND3 with WLEN at the top of the stack (the address settles while WLEN is low),
+* then a driver for ~110 fF: PMOS 7 um, WL 50% at column 15 0.18 ns after WLEN at ss_cold;
+* NMOS 4 um holds every unselected line at VSS. timing keeps a replica: change both together
 * word line 0: PL0 and PH0 and WLEN
 XNW0a W0_n WLEN W0_s1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 XNW0b W0_s1 PH0 W0_s2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2

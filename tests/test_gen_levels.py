@@ -41,18 +41,32 @@ def test_critcol_keeps_the_critical_cell_and_row():
     assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 15
 
 
-def test_reduced_macros_keep_row_15_and_their_whole_columns():
-    for make, whole in ((gl.critmacro, [15]), (gl.distmacro, [12, 13, 14, 15])):
+def test_critical_row_keeps_row_15_and_every_colio():
+    text = gl.critrow()
+    assert not re.findall(r"^xcol\d+ ", text, re.M)
+    row15 = [int(x) for x in re.findall(r"^xr15c(\d+) BL(?:\d+) ", text, re.M)]
+    assert row15 == list(range(16))
+    for r in range(15):
+        m = re.search(rf"^xwlload{r} VSS wl{r}_m VSS VSS sg13_lv_nmos .* m=(\d+)$", text, re.M)
+        assert int(m.group(1)) == 6 * 16
+    assert len(re.findall(r"^xcolio\d+ ", text, re.M)) == 16
+
+
+def test_column_macros_keep_their_columns_and_load_the_rest():
+    for make, cols in ((gl.marchcol, [15]), (gl.distcol, [12, 13, 14, 15])):
         text = make()
-        cols = [int(x) for x in re.findall(r"^xcol(\d+) BL\d+ BLN\d+ ", text, re.M)]
-        assert cols == whole
-        row15 = [int(x) for x in re.findall(r"^xr15c(\d+) BL(?:\d+) ", text, re.M)]
-        assert sorted(row15 + whole) == list(range(16))
-        # each word line 0..14 carries six access gates for each left-out cell
-        for r in range(15):
+        assert [int(x) for x in re.findall(r"^xcol(\d+) BL\d+ BLN\d+ ", text, re.M)] == cols
+        assert [int(x) for x in re.findall(r"^xcolio(\d+) ", text, re.M)] == cols
+        for r in range(16):
             m = re.search(rf"^xwlload{r} VSS wl{r}_m VSS VSS sg13_lv_nmos .* m=(\d+)$", text, re.M)
-            assert int(m.group(1)) == 6 * (16 - len(whole))
-        assert len(re.findall(r"^xcolio\d+ ", text, re.M)) == 16
+            assert int(m.group(1)) == 6 * (16 - len(cols))
+        # the left-out colios' gates on SAE: the tail NMOS once a column
+        m = re.search(r"^xclsae\d+ VSS SAE VSS VSS sg13_lv_nmos w=6u l=0.13u m=(\d+)$", text, re.M)
+        assert int(m.group(1)) == 16 - len(cols)
+        # every left-out DQ carries its write driver's three gates, a kept one none
+        for c in range(16):
+            n = len(re.findall(rf"^xdwdq{c}_\d ", text, re.M))
+            assert n == (0 if c in cols else 3)
 
 
 def test_load_device_size_is_the_cells_access_device():

@@ -50,7 +50,7 @@ def test_inputs_change_at_clk_fall_not_rise():
 
 
 def test_clock_edges_and_period():
-    w = g.stimulus(g.distinct_cycles())
+    w = g.stimulus(g.distinct_col_cycles())
     pts = w["clk"].points
     rises = [pts[i][0] for i in range(1, len(pts)) if pts[i][1] == 1 and pts[i - 1][1] == 0]
     assert rises[0] == pytest.approx(g.T0 + g.EDGE)
@@ -83,7 +83,7 @@ def test_bit_index_patterns_give_every_bit_its_own_code():
 
 
 def test_distinct_data_bits_land_on_their_own_pins():
-    b = g.distinct_cycles()
+    b = g.distinct_col_cycles()
     w = g.stimulus(b)
     t3 = g.t_rise(3) - 0.5                 # word 3 being written: D3 and D13, D12 (3 = 0b0011)
     assert [level(w[f"d{i}"], t3) for i in range(16)] == [int(i in (3, 12, 13)) for i in range(16)]
@@ -91,18 +91,29 @@ def test_distinct_data_bits_land_on_their_own_pins():
 
 
 def test_checks_judge_only_bits_held_in_cells():
-    b = g.distinct_cycles()
+    b = g.distinct_col_cycles()
     chk = g.checks(b)
-    # reset: 16; reads of words 0..14: bits 15..12; word 15 read once, then four patterns: 16 each
-    assert len(chk) == 16 + 15 * 4 + 5 * 16
+    # reset: the four Q outputs; reads of words 0..15: bits 15..12
+    assert len(chk) == 4 + 16 * 4
+    row = g.distinct_row_cycles()
+    # reset: 16; four patterns in word 15: 16 each
+    assert len(g.checks(row)) == 16 + 4 * 16
     # the read of word 5 is cycle 21: bits 15..12 = 0101, sampled 9.8 ns after its rise
     t = g.t_rise(21) + g.SAMPLE
     got = {bit: e for (tt, bit, e) in chk if tt == pytest.approx(t)}
     assert got == {12: 1, 13: 0, 14: 1, 15: 0}
     assert all(e == 0 for (tt, _, e) in chk if tt < g.T0)     # Q = 0 after reset
-    m = g.march_cycles()
-    assert m.judged(15) == 0xFFFF and m.judged(3) == 0x8000
-    assert g.march_cycles("voust").judged(3) == 0xFFFF
+    col, row = g.march_col_cycles("a"), g.march_row_cycles()
+    assert col.judged(15) == 0x8000 and col.judged(3) == 0x8000
+    assert row.judged(15) == 0xFFFF and row.judged(3) == 0
+    assert g.march_cycles().judged(3) == 0xFFFF
+
+
+def test_split_march_is_the_whole_march_on_the_column():
+    a, b = g.march_col_cycles("a"), g.march_col_cycles("b")
+    assert [c.label for c in a.cycles + b.cycles] == [c.label for c in g.march_cycles().cycles]
+    assert a.cycles[0].label == "checkerboard write 0" and b.cycles[0].label == "inverse write 0"
+    assert any(c.reset_at for c in a.cycles) and not any(c.reset_at for c in b.cycles)
 
 
 def test_reset_cycles_judge_every_bit():
@@ -159,5 +170,6 @@ def test_leak_deck_sets_every_cell_and_checks_it():
 
 def test_committed_decks_are_the_generated_ones(tmp_path):
     g.main(["gen", str(tmp_path)])
-    for name in ("march.sp", "distinct.sp", "leak.sp", "march_full.sp"):
+    for name in ("march_row.sp", "march_col_a.sp", "march_col_b.sp", "distinct_row.sp", "distinct_col.sp",
+                 "leak.sp", "march_full.sp"):
         assert (tmp_path / name).read_text() == (g.Path(g.__file__).parent / name).read_text(), name

@@ -18,7 +18,7 @@ VDD = 1.2
 
 
 def short_bench():
-    b = g.Bench("t", "t")             # critmacro: word 15 whole, bit 15 of the other words
+    b = g.Bench("t", "t")             # word 15 whole, bit 15 of the other words
     b.cycles = [
         g.Cycle("W", 15, 0x8001),
         g.Cycle("R", 15, 0x8001, expect_q=0x8001),     # Q15 0 -> 1
@@ -93,7 +93,7 @@ def test_wrong_judged_bit_is_an_error(tmp_path):
 
 
 def test_bit_not_held_in_a_cell_is_not_judged(tmp_path):
-    # word 3, bit 0 lies in a load column of critmacro; only bit 15 of word 3 is judged
+    # word 3, bit 0 lies in a load column; only bit 15 of word 3 is judged
     b = short_bench()
     b.cycles[3] = g.Cycle("R", 3, 0x0001, expect_q=0x0001)
     figs, _ = run(b, tmp_path, delays=[1.2, 1.2, 1.2], wrong=(3, 0))

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes the regular level netlists of Voust above the leaf cells:
 cells/column.spice, cells/array.spice, cells/voust.spice, cells/critcol.spice, and the
-reduced macros cells/critmacro.spice (march) and cells/distmacro.spice (distinct words).
+reduced macros cells/critrow.spice (the critical row), cells/marchcol.spice (the critical
+column) and cells/distcol.spice (the columns of the distinct words).
 
 They are plain instance lists (16 cells a column, 16 columns, one colio a column), so
 they are generated rather than typed; every file says so in its first line.
@@ -34,13 +35,7 @@ def words(prefix, rng):
 
 
 def column():
-    out = [HEAD + """* column: one bitline pair of Voust with its 16 SCCS-18T-EV cells; row 0 nearest the sense
-* amplifier, row 15 on top, farthest from it (the critical row). Level above the leaf cell bitcell.
-* Estimated wire loads, one line per cell and net (schematic only; they go when the cell is drawn):
-*   bitline 100 um of Metal2 at 0.2 fF/um = 20 fF per line -> 1.25 fF per cell and line;
-*   word line 5.75 um of Metal1 across one cell at 0.2 fF/um -> 1.15 fF per cell.
-* Bitline resistance is left out: 100 um of Metal2 is about 50 ohm, under 3 ps on 60 fF.
-* Ports: BL BLN WL0..WL15 VDDA VSS (VDDA is the array supply)."""]
+    out = [HEAD + """* row 0 nearest the sense amplifier; estimated wire loads, one line per cell and net"""]
     out.append(f".subckt column BL BLN {words('WL', ROWS)} VDDA VSS")
     for r in ROWS:
         out.append(f"xc{r} BL BLN WL{r} VDDA VSS bitcell")
@@ -52,12 +47,7 @@ def column():
 
 
 def array():
-    out = [HEAD + """* array: the 16 x 16 SCCS-18T-EV array of Voust, 16 columns side by side; column 0 nearest the
-* row decoder, column 15 farthest (the critical column). Word line k enters at column 0 from its
-* driver and runs through one wire segment per column (estimated, schematic only): 5.75 um of
-* 0.16 um Metal1 at about 0.135 ohm/sq = 5 ohm. Word line k at column j is node wl<k>_c<j>;
-* the critical cell (row 15, column 15) is xcol15.xc15.
-* Ports: BL0..BL15 BLN0..BLN15 WL0..WL15 VDDA VSS."""]
+    out = [HEAD + """* word line k enters at column 0; wl<k>_c<j> is word line k at column j (5 ohm a column)"""]
     out.append(f".subckt array {words('BL', COLS)} {words('BLN', COLS)} {words('WL', ROWS)} VDDA VSS")
     for r in ROWS:
         prev = f"WL{r}"
@@ -76,12 +66,7 @@ def ctrl_line(d_nets, dq_nets):
 
 
 def voust():
-    out = [HEAD + """* voust: the 16-word by 16-bit radiation-hardened SRAM macro (SCCS-18T-EV bitcell), IHP SG13G2.
-* ctrl (input latches with reset) -> timing (PCH_N, WLEN, WEN, SAE; saedelay inside) -> rowdec
-* (predecoders, NAND3 with WLEN, word-line drivers) -> array (16 x 16), and one colio per column
-* (precharge to VDDA, write driver, StrongARM sense amplifier with its output latch).
-* VDD feeds the periphery and logic; VDDA the 256 bitcells and the bitline precharge.
-* Q<j> is the output latch of column j: the last word read, 0 after RST_N."""]
+    out = [HEAD + """* VDD: periphery and logic; VDDA: the 256 bitcells and the bitline precharge"""]
     out.append(".subckt voust CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " " + words("Q", BITS) + " VDD VDDA VSS")
     out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
     out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
@@ -94,15 +79,8 @@ def voust():
 
 
 def critcol():
-    out = [HEAD + """* critcol: the critical column of Voust, for the read, split and model benches.
-* Real ctrl, timing (with saedelay) and rowdec. Column 15 (farthest from the decoder) is whole:
-* its 16 cells on one bitline pair, with its colio. The critical row (row 15, on top, farthest
-* from the sense amplifiers) keeps its other 15 cells, each on its own bitline pair with a full
-* colio (so PCH_N, WEN and SAE carry the macro's load) and a lumped load for the 15 cells left out
-* of that column. Word line 15 runs through those 15 cells to column 15 as in array.spice; the
-* other word lines reach only column 15, through their wire resistance, with their wire load.
-* Data inputs other than D15 are tied low; Q is the output latch of column 15.
-* Ports: CLK RST_N CE WE A0 A1 A2 A3 D Q VDD VDDA VSS."""]
+    out = [HEAD + """* read and split: column 15 whole, row 15 whole with its sixteen colios; the other word lines
+* reach only column 15"""]
     out.append(".subckt critcol CLK RST_N CE WE A0 A1 A2 A3 D Q VDD VDDA VSS")
     d_nets = ["VSS"] * 15 + ["D"]
     out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS]))
@@ -131,42 +109,17 @@ def reduced_macro(name, whole_cols, purpose):
     """The macro with row 15 and the columns in whole_cols as cells, every other cell as its load."""
     whole = sorted(whole_cols)
     part = [c for c in COLS if c not in whole]
-    out = [HEAD + f"""* {name}: the Voust macro with row 15 (the critical row, farthest from the sense amplifiers)
-* and column(s) {", ".join(str(c) for c in whole)} as cells, every other cell as its load, {purpose}
-* The whole 256-cell macro (voust.spice: about 6 300 devices, against about 2 000 with one
-* whole column) runs at typical as a recorded longer run.
-* Same ports, ctrl, timing, rowdec and sixteen colios as voust.spice. The cells left out are loads:
-*   - on each bitline of a column that is not whole: the drains of 15 cells' three access devices,
-*     one kit NMOS with m = 45 (gate and source at VSS: the junction and the off-state leakage of
-*     an access device whose word line is low), and the bitline wire of those 15 cells;
-*   - on each word line 0..14: the gates of the left-out cells' six access devices, one kit NMOS
-*     with m = 6 a cell, channel at VSS (inverted when the word line is high: the largest gate
-*     capacitance the access devices show), and their word line wire, between two parts of the
-*     wire resistance; the word line then reaches the cells of the whole columns, in order.
-* Access device size as in bitcell.spice (N7..N12: w = {ACCESS_W}, l = {ACCESS_L}); their as, ad,
-* ps and pd are left at 0, so the kit computes them from w (one unshared diffusion a device).
-* Word line 15 runs through its 16 cells as in array.spice. Estimated wire loads as in
-* column.spice and array.spice (schematic only). Only the bits held in cells can be judged:
-* word 15 whole, and bit(s) {", ".join(str(c) for c in whole)} of every word."""]
+    kept = ", ".join(str(c) for c in whole) or "none"
+    out = [HEAD + f"""* row 15 and whole column(s) {kept} as cells, {purpose}
+* left-out cells as loads: access drains on the bitlines (m = 45), access gates on the word lines
+* (m = 6 a cell), and their wire"""]
     out.append(f".subckt {name} CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " " + words("Q", BITS) + " VDD VDDA VSS")
     out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
     out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
     out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
-    r_col = float(R_WL_COL)
-    c_cell = float(C_WL_CELL[:-1])
     c_bl15 = 15 * float(C_BL_CELL[:-1])
     for r in range(15):
-        # left-out cells of row r sit in columns `part`; lump them at the middle of that stretch
-        first = whole[0]
-        n_before = len([c for c in part if c < first])
-        r_mid = n_before * r_col / 2
-        out.append(f"rwl{r}_a WL{r} wl{r}_m {r_mid:g}")
-        out.append(f"xwlload{r} VSS wl{r}_m VSS VSS sg13_lv_nmos w={ACCESS_W} l={ACCESS_L} m={6 * len(part)}")
-        out.append(f"cwwl{r} wl{r}_m VSS {len(part) * c_cell:.2f}f")
-        prev, dist = f"wl{r}_m", n_before * r_col / 2
-        for c in whole:
-            out.append(f"rwl{r}_{c} {prev} wl{r}_c{c} {dist + r_col:g}")
-            prev, dist = f"wl{r}_c{c}", 0
+        out += word_line_load(r, whole)
     prev = "WL15"
     for c in COLS:
         out.append(f"rwl15_{c} {prev} wl15_c{c} {R_WL_COL}")
@@ -189,16 +142,81 @@ def reduced_macro(name, whole_cols, purpose):
     return "\n".join(out) + "\n"
 
 
-def critmacro():
-    return reduced_macro("critmacro", [15], "for the march at every\n* corner (the specification's function row: the critical row and critical column, all other\n* cells as loads).")
+def word_line_load(r, whole):
+    """Word line r: the gates of its cells outside the columns `whole`, lumped at the middle of
+    that stretch of wire, then the cells of the whole columns in order."""
+    part = [c for c in COLS if c not in whole]
+    r_col = float(R_WL_COL)
+    c_cell = float(C_WL_CELL[:-1])
+    n_before = len([c for c in part if not whole or c < whole[0]])
+    out = [f"rwl{r}_a WL{r} wl{r}_m {n_before * r_col / 2:g}",
+           f"xwlload{r} VSS wl{r}_m VSS VSS sg13_lv_nmos w={ACCESS_W} l={ACCESS_L} m={6 * len(part)}",
+           f"cwwl{r} wl{r}_m VSS {len(part) * c_cell:.2f}f"]
+    prev, dist = f"wl{r}_m", n_before * r_col / 2
+    for c in whole:
+        out.append(f"rwl{r}_{c} {prev} wl{r}_c{c} {dist + r_col:g}")
+        prev, dist = f"wl{r}_c{c}", 0
+    return out
 
 
-def distmacro():
-    return reduced_macro("distmacro", [12, 13, 14, 15], "for the distinct-words\n* bench: four whole columns hold a different 4-bit value in each of the 16 words, and row 15\n* holds every data bit.")
+# Gates that one colio hangs on each shared control line and on its DQ (cells/precharge.spice,
+# wdriver.spice, senseamp.spice): (net, kit device, w, count, rail of its source and drain).
+COLIO_GATES = [("PCH_N", "sg13_lv_pmos", "1u", 2, "VDDA"), ("PCH_N", "sg13_lv_pmos", "0.5u", 1, "VDDA"),
+               ("WEN", "sg13_lv_nmos", "2u", 2, "VSS"),
+               ("SAE", "sg13_lv_nmos", "6u", 1, "VSS"), ("SAE", "sg13_lv_pmos", "0.5u", 4, "VDD"),
+               ("RST_N", "sg13_lv_pmos", "0.3u", 1, "VDD"), ("RST_N", "sg13_lv_nmos", "0.3u", 1, "VSS")]
+DW_GATES = [("sg13_lv_pmos", "1u", "VDD"), ("sg13_lv_nmos", "0.5u", "VSS"), ("sg13_lv_nmos", "2u", "VSS")]
+
+
+def colio_loads(n, dq_nets):
+    """The gate load of n colios left out: one kit device a gate kind with m = n on each control
+    line, channel at its rail, and each left-out column's DQ on its write driver's three gates."""
+    out = []
+    for k, (net, dev, w, count, rail) in enumerate(COLIO_GATES):
+        out.append(f"xcl{net.lower()}{k} {rail} {net} {rail} {rail} {dev} w={w} l=0.13u m={count * n}")
+    for dq in dq_nets:
+        for k, (dev, w, rail) in enumerate(DW_GATES):
+            out.append(f"xdw{dq.lower()}_{k} {rail} {dq} {rail} {rail} {dev} w={w} l=0.13u")
+    return out
+
+
+def colmacro(name, cols, purpose):
+    """The macro cut down to the columns `cols`: their cells and colios, and for every other
+    column only the loads it puts on the word lines and on the shared controls."""
+    cols = sorted(cols)
+    other = [c for c in COLS if c not in cols]
+    out = [HEAD + f"""* column(s) {", ".join(str(c) for c in cols)} with their colios, {purpose}
+* left-out columns as loads: access gates on the word lines, colio gates on the controls and DQ"""]
+    out.append(f".subckt {name} CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " "
+               + " ".join(f"Q{c}" for c in cols) + " VDD VDDA VSS")
+    out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
+    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
+    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    for r in ROWS:
+        out += word_line_load(r, cols)
+    for c in cols:
+        out.append(f"xcol{c} BL{c} BLN{c} " + " ".join(f"wl{r}_c{c}" for r in ROWS) + " VDDA VSS column")
+        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
+    out += colio_loads(len(other), [f"DQ{c}" for c in other])
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n"
+
+
+def critrow():
+    return reduced_macro("critrow", [], "the critical row with all sixteen colios")
+
+
+def marchcol():
+    return colmacro("marchcol", [15], "the critical column")
+
+
+def distcol():
+    return colmacro("distcol", [12, 13, 14, 15], "the columns of the distinct words")
 
 
 FILES = {"column.spice": column, "array.spice": array, "voust.spice": voust, "critcol.spice": critcol,
-         "critmacro.spice": critmacro, "distmacro.spice": distmacro}
+         "critrow.spice": critrow,
+         "marchcol.spice": marchcol, "distcol.spice": distcol}
 
 
 def main(argv):
