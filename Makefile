@@ -12,7 +12,7 @@
 PYTHON ?= python3
 CONFIG := signoff/voust.toml
 
-.PHONY: all netlists decks march march-full crossings test pytest signoff sim-% nodesets clean
+.PHONY: all layout netlists decks march march-full crossings test pytest signoff sim-% nodesets clean
 
 all: netlists decks
 
@@ -21,31 +21,40 @@ netlists:
 
 decks:
 	$(PYTHON) benches/gen_march.py
+	$(PYTHON) benches/gen_tile.py
 
-march: all
+# the drawn cells and the tile, from layout/tile.tcl (output in build/layout, never committed)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s build/layout/tile.mag
+
+march: all layout
 	signoff sim $(CONFIG) march --corner tt
 
 # the recorded longer run: the march on the whole 256-cell macro at typical (about an hour)
-march-full: all
+march-full: all layout
 	mkdir -p runs
 	signoff sim $(CONFIG) march_full --corner tt 2>&1 | tee runs/march_full_tt.txt
 	grep -E '^(bits_checked|reset_q_errors|q_transitions_outside_reads|bit_errors|clk_to_q_ns) = ' \
 	  build/signoff/voust.sim.march_full/spec/march_full/tt/run.log >> runs/march_full_tt.txt
 
 # each block's shortest bench at the crossings of the ranges (outside CI; writes runs/crossings.md)
-crossings: all
+crossings: all layout
 	$(PYTHON) tools/crossings.py
 
 # one bench at one corner while designing: make sim-upset CORNER=fs_hot
 CORNER ?= tt
-sim-%: all
+sim-%: all layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Operating-point start values (.nodeset) of every node: the critical column's reset state from
 # the read bench and the idle macro from the leak bench, both at tt, 27 C. Start values only: a
 # stale file slows the operating point, it cannot change what a bench computes.
 SIMRUN = build/signoff/voust.sim
-nodesets: all
+nodesets: all layout
 	signoff sim $(CONFIG) read --corner tt --at temp=27
 	$(PYTHON) tools/gen_nodeset.py $(SIMRUN).read/spec/read/tt_temp_27.0/run.log benches/critcol_nodeset.inc \
 	  --vdd 1.2 --what "critcol (read and split benches): reset state, RST_N and CLK low, from the read bench at tt, 27 C"
@@ -58,8 +67,9 @@ pytest:
 
 # signoff exits 0 on SIGNOFF PASS and SIGNOFF OPEN (all that failed is on signoff/pending),
 # non-zero on FAIL or ERROR; only SIGNOFF PASS is signed off.
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
+	signoff run signoff/tile.toml
 
 test: all pytest signoff
 

@@ -1,68 +1,186 @@
-Voust design review: cases found by reading the plan
-=====================================================
+Voust design review
+===================
 
-Three cases from a second reading of the plan against the specification. Each
-entry says what the case is, whether it held for the design, and the bench or
-row that now shows it. The figures are schematic, from the runs named.
+The plan was read against the specification before design (R1 to R10), read a second time
+(S1 to S3), and the first transistor-level cut was read with its runs (R11 to R19). Later
+findings from building the parts follow (N1 onwards). Severity: high means a stored word or a
+read can be wrong or a row cannot be judged; medium means a budget or a row is missed; low
+means documents or style. Figures are schematic unless the entry says extracted, and each
+names its run. "CI run of X" is ``.ci/run`` on a clean clone of commit X; "signoff sim B C"
+is ``signoff sim signoff/voust.toml B --corner C``.
 
-1. A strike during a read
--------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-**Case.** The upset bench struck only with the word line low. Early in a read the
-word line is high and both bitlines float near VDDA. A strike that pulls a stored
-1 node low turns off the NMOS that held its 0 neighbour; that neighbour then has
-nothing holding it down but is pulled up through its own access device towards
-the bitline. The disturbance runs round the loop and can leave the cell flipped.
-Nothing in the specification exempts reads from the upset row.
-
-**Held.** Yes. benches/upset.sp now repeats every one of the twelve injections
-early in a read (word line high, bitlines released from precharge and floating,
-strike 100 ps after the word line's 50%, word line high for 2.5 ns, the longest
-read word line of the macro) and judges the row on the worst of the hold and read
-cases. The macro now ends a read's word line once the sense amplifier has decided
-(cells/timing.spice: a read-done latch set by sense enable delayed), where it used
-to hold it for the whole CLK-high half (5 ns): that shortens the exposure, and the
-strikes on 0 nodes now recover at every corner but ff_hot. Still open: the six strikes on nodes at 1 on the high bitline
-flip the cell at every corner, and at ff_hot the strikes on 0 nodes do too
-(CI run of commit 735a5e7, schematic); the access device that
-charges the unheld 0 node is the one that must overpower the pull-up to write,
-and three sizing attempts did not separate them (docs/failures.md). The row
-upset_single_node stays unmet on signoff/pending.
-
-2. A reset in the middle of an access
--------------------------------------
-
-**Case.** RST_N clears every latch at once. If the address latches clear while a
-word line is still up, the decoder can raise word line 0 onto bitlines that
-still carry the accessed word's data, and overwrite word 0. The plan kept the
-address still until the word lines are off only for CLK, not for reset.
-
-**Held.** Yes, for the plan as first written. The control now orders it:
-RST_N clears the CE latch at once (CEQ = 0 ends the access: WLEN and the word
-line fall, then PCH_N falls once every word line is below 10% of VDD), while the
-WE, A and D latches clear only while PCH_N is low (their reset is RST_N or
-PCH_N). With CEQ at 0, PCH_N falls after the word lines whatever CLK does.
-The march applies RST_N in the middle of a read of word 15 and in the middle of a
-write of word 15 whose data is the complement of word 0, and then reads words 0
-and 15 back. Fixed: with RST_N falling 1 ns into a read and 1 ns into a write of word
-15, the march reads words 0 and 15 back correctly and Q is 0 after each reset, at
-all five corners (CI run of commit 735a5e7); in timing_check at tt no other word line rises above
-1.01 mV, and the address and data latches clear 0.51 ns after PCH_N has fallen
-(signoff sim timing_check tt).
-
-3. Addresses or data bits that alias
-------------------------------------
-
-**Case.** A checkerboard depends only on the parity of the row and of the bit.
-A netlist that drove two address inputs from one line, or crossed two data bits
-of equal parity, would still pass the checkerboard and its inverse, since aliased
-words always expect the same data.
-
-**Held.** Yes: no checkerboard bench can see it. benches/distinct.sp (row
-function_distinct_words, at typical) writes 16 different words (word k holds k
-in bits 15..12, in four columns that are cells in every row, and bit k alone of
-bits 11..0), reads all 16 back, then writes and reads word 15 with four
-bit-index patterns in which every data bit has its own 4-bit code. Two addresses
-that select one row read back the later write in bits 15..12; two crossed or
-merged data bits read back wrong in one of the four patterns. Fixed: 0 bit errors of 156 at tt (CI run of commit 735a5e7; the reduced netlist
-cells/distmacro.spice keeps row 15 and columns 12 to 15 as cells).
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The input latches reopen while a word line is still high: WLEN and the word line fall
+       0.3 to 0.6 ns after CLK, so new D, WE or A reach the array during the old access.
+     - high
+     - The latches open only while CLK and PCH_N are both low; PCH_N falls only once the
+       word-line replica is low; WE, A and D clear on RST_N only while PCH_N is low.
+     - march changes A, D and WE at CLK fall, every corner: 0 bit errors (CI run of 735a5e7);
+       timing_check r1_gap_ns 0.110 ns tt, 0.183 ns ss_cold.
+   * - R2
+     - Sense enable pulses at the end of a write followed by a read, so Q changes outside a
+       read and a write-then-read can pass with no real read.
+     - high
+     - SAE = WLEN and saedelay(WLEN) and not WEQ.
+     - march: write-then-read of word 15 with the other value in Q and
+       q_transitions_outside_reads = 0, every corner (CI run of 735a5e7); timing_check
+       sae_write_max_mv 0.76 mV tt.
+   * - R3
+     - The model's access time counts the decoder delay that the measurement excludes
+       (20 to 45% error), and its linear split passes the rail.
+     - medium
+     - t_access = t(WLEN to SAE) - t(WLEN to word line 50%) + t_SA(split) + t_SR; split
+       integrated on C_BL and clipped at VDDA.
+     - model bench and its pytest: not built yet (signoff/pending: model).
+   * - R4
+     - The cell's sizing rule was impossible: a contended node cannot sit below Vtn and above
+       VDD - abs(Vtp) at once, and NMOS-dominant stages leave a 0-to-1 strike stuck.
+     - high
+     - Every stage PMOS-dominant: pull-up 0.3/0.13 um, pull-down 0.15/2.5 um, access
+       0.15/0.13 um.
+     - fight: worst contended excursion 51.9 / 46.2 / 44.0 mV against abs(Vtp) 428 / 382 /
+       440 mV at tt / fs_hot / sf_cold; at the crossings the margin is at least 218 mV
+       (runs/crossings.md).
+   * - R5
+     - The upset bench could pass a cell that never recovered (5 ns window, first crossing,
+       no check that the word holds).
+     - high
+     - 10 ns window, last entry into the 10% band, all six nodes at their rails, figure only
+       when every case recovered, failed cases named.
+     - tests/test_bench_measures.py (known-answer upset cases); the planted cell fault is
+       still to come (signoff/pending: fault-upset).
+   * - R6
+     - Three claimed pairs cannot recover under 200 ps tails: <I1,I3>, <I1,I5> (stored 1),
+       <I2,I4> (stored 0).
+     - medium
+     - dnu names each failed pair; qcrit reports each pair; the layout spaces the pairs.
+     - dnu and qcrit every corner (CI run of 735a5e7): all eight pairs fail at 100 fC, 41 to
+       78 fC pair critical charge; stretch row, prints unmet.
+   * - R7
+     - CI did not close: about 530 core-minutes against 240.
+     - medium
+     - Per-bench budgets, reduced macros, start values for the operating points.
+     - superseded by R11.
+   * - R8
+     - Precharge and access budgets were set at the wrong corner; the slowest PMOS runs are
+       fs_hot and ss at 125 C.
+     - medium
+     - Budgets at those runs, with 1 ns of slack in the clock-low half.
+     - colio_check precharge_restore_ns 0.53 ns fs_hot, 0.59 ns ss 125 C; march at fs_hot 0
+       errors (CI run of 735a5e7).
+   * - R9
+     - Word-line capacitance understated (50 fF against 100 to 130 fF).
+     - medium
+     - Drivers sized for 110 fF; benches load each word line with its cells.
+     - read wlen_to_wl_ns 0.10 ns tt, 0.16 ns ss_cold (CI run of 735a5e7).
+   * - R10
+     - Q unknown after reset: the output latch was not on RST_N.
+     - high
+     - RST_N clears the sense amplifier's output latch.
+     - march: reset_q_errors = 0 after power-up and after both mid-access resets, every
+       corner (CI run of 735a5e7).
+   * - S1
+     - A strike early in a read: with the word line up and the bitlines floating, a struck
+       1 node's neighbour is pulled up through its own access device.
+     - high
+     - The upset bench repeats all twelve strikes early in a read; a read-done latch ends a
+       read's word line after sense enable. Still open: strikes on 1 nodes flip the cell at
+       every corner (three sizing attempts in doc/failures.md).
+     - upset (row upset_single_node, on signoff/pending); the hold set gates as upset_hold.
+   * - S2
+     - A reset in the middle of an access clears the address latches while a word line is
+       up, so word line 0 opens onto the accessed word's bitlines.
+     - high
+     - CE clears at once; WE, A and D clear only while PCH_N is low.
+     - march: resets in the middle of a read and of a write of word 15 (data the complement
+       of word 0), then words 0 and 15 read back, every corner.
+   * - S3
+     - A checkerboard cannot see aliased addresses or crossed data bits of equal parity.
+     - high
+     - Sixteen distinct words in columns 12 to 15 and four bit-index patterns in word 15.
+     - distinct (row function_distinct_words): 0 of 148 bits wrong at tt (signoff sim
+       distinct tt, this issue's split decks).
+   * - R11
+     - CI cost does not fit its machines: 203 CPU-minutes and 41 min wall, one march run of
+       19 to 25 min.
+     - medium
+     - The march split into a critical-row deck (sixteen columns, eight accesses) and two
+       critical-column decks (one column's periphery, the march's two halves), run at once
+       by one command bench that sums their figures (benches/run_decks.py); distinct split
+       the same way; offset from a 60 mV bracket with two halvings fewer. CPU before and
+       after in doc/failures.md.
+     - .ci/run prints its CPU and wall time.
+   * - R12
+     - The hold strikes gate nothing while upset_single_node is open.
+     - medium
+     - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
+       -40 and 125 C).
+     - upset_hold met: 2.77 ns tt at 125 C (signoff sim upset tt); the planted fault is
+       still to come (signoff/pending: fault-upset).
+   * - R13
+     - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
+       through 5 kohm) did not see.
+     - medium
+     - colio_check prints the split 50 ps after SAE 50% and the read cell's lowest 1 node; the
+       offset bench floats its lines from 150 ps before sense enable. No circuit change was
+       needed: the split holds and the 1 nodes stay far above VDD - abs(Vtp).
+     - colio_check at a 150 mV split: ss_cold 150.4 mV at SAE, 152.6 / 149.3 mV 50 ps later,
+       lowest 1 node 1045 mV (VDD 1.08 V); ff_hot 147.2 mV, 197.2 / 197.9 mV, 1294 mV
+       (VDD 1.32 V); decisions correct (signoff sim colio_check ss_cold, ff_hot).
+   * - R14
+     - Two review documents.
+     - low
+     - This one table.
+     - reading.
+   * - R15
+     - Comments against the house style: files open with summaries and cost stories.
+     - low
+     - Cells begin with their subcircuit line, with short reasons beside devices; history in
+       doc/failures.md.
+     - reading.
+   * - R16
+     - The read strikes are judged on a typed word line at one strike time.
+     - medium
+     - With the read-strike fix: word line, PCH_N and SAE from the real periphery, strike time
+       swept 0.1 ns apart.
+     - later work (signoff/pending: upset_single_node).
+   * - R17
+     - The model's upset table, keyed by node and value from hold strikes, predicts that every
+       read strike recovers.
+     - medium
+     - Table keyed by node, value and phase, bisected on the row's own test.
+     - later work (signoff/pending: model).
+   * - R18
+     - model_access cannot see a wrong split: t_SA moves as the log of the split.
+     - medium
+     - Own rows on the model's split and t_SA + t_SR within 10%.
+     - later work (signoff/pending: model).
+   * - R19
+     - The march would run a logic netlist that the flow never times.
+     - medium
+     - The macro decks simulate the routed netlist; a short bench changes inputs at the hold
+       time.
+     - later work (signoff/pending: logic, flow).
+   * - N1
+     - A .control block read through .include is parsed differently by ngspice (quotes kept,
+       so a shell variable compares false): the known-answer upset test found every case
+       unrecovered.
+     - medium
+     - signoff pastes included files into the deck it runs; the tests paste the measurement
+       include the same way, so they test what the bench runs.
+     - tests/test_bench_measures.py.
+   * - N2
+     - The critical-column march deck alone took 10.4 min at tt (12.5 CPU-minutes), near the
+       12-minute cap for one run, which the slow corner would pass.
+     - medium
+     - The column march runs as two halves at once, each from power-up.
+     - signoff sim march tt; CI run.

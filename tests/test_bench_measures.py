@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurements of the upset, wmargin and offset benches.
+"""Known-answer tests of the measurements of the upset, dnu, qcrit, wmargin and offset benches.
 
 Each bench keeps its measurement in benches/<bench>_measure.inc; here that file runs in ngspice
 on ideal waveforms (PWL sources on the nodes it reads, or an ideal comparator for the offset
@@ -31,7 +31,7 @@ def run_deck(lines, tmp_path):
     out = subprocess.run([ngspice, "-b", str(path)], capture_output=True, text=True, timeout=300,
                          cwd=tmp_path, env={**os.environ, "HOME": str(tmp_path)})
     figs = {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", out.stdout, re.M)}
-    return figs, out.stdout
+    return figs, out.stdout + out.stderr
 
 
 def pwl(name, node, points):
@@ -224,3 +224,131 @@ def test_offset_outside_the_range_gives_no_figure(tmp_path):
 def test_offset_missing_output_fails(tmp_path):
     figs, _ = run_deck(offset_deck(7.0, dout_node="other"), tmp_path)
     assert "offset_mv" not in figs
+
+
+# dnu: eight pairs, both nodes struck; a pair recovers when all six nodes end at their rails
+
+DNU_PAIRS = [(1, 1, 3), (1, 1, 5), (1, 1, 6), (1, 2, 5), (1, 3, 4), (0, 2, 4), (0, 2, 5), (0, 3, 4)]
+
+
+def dnu_deck(recovery, stuck=(), flat=()):
+    """recovery[(s, a, b)] = (ns of a, ns of b): each struck node returns into its band then."""
+    L = ["* dnu measurement known-answer test", "vvdda vdda 0 1.2"]
+    for (s, a, b) in DNU_PAIRS:
+        c = f"s{s}_{a}{b}"
+        for j in range(1, 7):
+            high = (j % 2 == 1) == (s == 1)
+            rail, far = (VDD, 0.0) if high else (0.0, VDD)
+            node = f"x{c}.i{j}"
+            if j not in (a, b) or ((s, a, b) in flat and j == b):
+                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (10.6, rail)]))
+                continue
+            if (s, a, b) in stuck and j == a:
+                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (TS, rail), (TS + 0.05, far), (10.6, far)]))
+                continue
+            t_edge = TS + recovery[(s, a, b)][0 if j == a else 1]
+            L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (TS, rail), (TS + 0.05, far), (t_edge - 0.45, far),
+                                               (t_edge + 0.05, rail), (10.6, rail)]))
+        for k in (a, b):
+            L.append(f"vm_{c}_{k} q_{c}_{k} 0 0")
+            L.append(f"ii_{c}_{k} 0 q_{c}_{k} pwl(0 0 {TS}n 0 {TS + 0.2}n 0.5m {TS + 0.4}n 0)")
+    return L + measure("dnu") + [".end"]
+
+
+def dnu_all(value):
+    return {p: (value, value) for p in DNU_PAIRS}
+
+
+def test_dnu_all_pairs_recover_with_the_later_node_as_their_time(tmp_path):
+    rec = dnu_all(1.2)
+    rec[(1, 1, 5)] = (1.3, 2.7)
+    rec[(0, 3, 4)] = (3.1, 0.9)
+    figs, _ = run_deck(dnu_deck(rec), tmp_path)
+    assert figs["failed_pairs"] == 0
+    assert figs["recovery_s1_i1_i5_ns"] == pytest.approx(2.7, abs=0.02)
+    assert figs["recovery_s0_i3_i4_ns"] == pytest.approx(3.1, abs=0.02)
+    assert figs["charge_fc"] == pytest.approx(100, abs=1)
+
+
+def test_dnu_failed_pairs_are_counted_and_named(tmp_path):
+    figs, out = run_deck(dnu_deck(dnu_all(1.2), stuck=[(1, 1, 3), (0, 2, 4)]), tmp_path)
+    assert figs["failed_pairs"] == 2
+    assert "unrecovered: s1_i1_i3" in out.lower() and "unrecovered: s0_i2_i4" in out.lower()
+
+
+def test_dnu_source_off_its_node_fails_the_pair(tmp_path):
+    figs, out = run_deck(dnu_deck(dnu_all(1.2), flat=[(1, 2, 5)]), tmp_path)
+    assert figs["failed_pairs"] == 1
+    assert "source not on its node" in out
+
+
+def test_dnu_missing_node_is_an_error(tmp_path):
+    lines = [l for l in dnu_deck(dnu_all(1.2)) if not l.startswith("vn_s1_16_4 ")]
+    figs, out = run_deck(lines, tmp_path)
+    assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
+
+
+# qcrit: ideal cells that flip when the charge into their struck node passes a set value
+
+Q6_CASES = ["t1q", "t1qb", "t0q", "t0qb"]
+QP_CASES = ["s1_13", "s1_15", "s1_16", "s1_25", "s1_34", "s0_24", "s0_25", "s0_34"]
+
+
+def qcrit_deck(qc):
+    """qc[case] in fC: the cell's nodes leave their rails when the charge of its (first) source
+    exceeds it. Each source's charge is integrated on 1 pF (1 mV = 1 fC)."""
+    L = ["* qcrit measurement known-answer test", "vvdda vdda 0 1.2",
+         "Iref 0 vref EXP(0 1 0.6n 50p 0.6n 200p)", "Rref vref 0 1"]
+    for c in Q6_CASES + QP_CASES:
+        srcs = [f"{c}_1"] if c in Q6_CASES else [f"{c}_1", f"{c}_2"]
+        for src in srcs:
+            L += [f"vm_{src} q_{src} 0 0", f"g_{src} 0 q_{src} vref 0 1m"]
+        L += [f"bint_{c} 0 int_{c} i = abs(i(vm_{c}_1))", f"cint_{c} int_{c} 0 1p", f"rint_{c} int_{c} 0 1e12"]
+        upset = f"(v(int_{c}) > {qc[c] * 1e-3})"
+        if c in Q6_CASES:
+            one = c.startswith("t1")
+            L.append(f"bq_{c} x{c}.q 0 v = {upset} ? {0 if one else VDD} : {VDD if one else 0}")
+            L.append(f"bqb_{c} x{c}.qb 0 v = {upset} ? {VDD if one else 0} : {0 if one else VDD}")
+        else:
+            one = c.startswith("s1")
+            for j in range(1, 7):
+                high = (j % 2 == 1) == one
+                L.append(f"bi_{c}_{j} x{c}.i{j} 0 v = {upset} ? {0 if high else VDD} : {VDD if high else 0}")
+    return L + measure("qcrit") + [".end"]
+
+
+def qcrit_values(q6, qp):
+    return {**dict(zip(Q6_CASES, q6)), **dict(zip(QP_CASES, qp))}
+
+
+def test_qcrit_finds_known_charges_and_the_smallest(tmp_path):
+    qc = qcrit_values([10, 12, 8.5, 15], [60, 45, 70, 52, 80, 41, 66, 58])
+    figs, _ = run_deck(qcrit_deck(qc), tmp_path)
+    for c, q in qc.items():
+        name = f"q6t_{c}_fc" if c in Q6_CASES else f"qdnu_{c}_fc"
+        assert q <= figs[name] <= q * 1.02, name              # the bracket's upper end, 1.7% wide
+    assert figs["q6t_fc"] == pytest.approx(8.5, rel=0.02)
+    assert figs["qdnu_fc"] == pytest.approx(41, rel=0.02)
+
+
+def test_qcrit_smallest_found_in_either_order(tmp_path):
+    a = qcrit_values([7, 12, 13, 15], [41, 60, 60, 60, 60, 60, 60, 90])
+    b = qcrit_values([15, 12, 13, 7], [90, 60, 60, 60, 60, 60, 60, 41])
+    fa, _ = run_deck(qcrit_deck(a), tmp_path)
+    fb, _ = run_deck(qcrit_deck(b), tmp_path)
+    for f in (fa, fb):
+        assert f["q6t_fc"] == pytest.approx(7, rel=0.02)
+        assert f["qdnu_fc"] == pytest.approx(41, rel=0.02)
+
+
+def test_qcrit_never_upset_is_a_lower_bound(tmp_path):
+    qc = qcrit_values([10, 12, 8.5, 15], [60, 45, 70, 52, 80, 41, 66, 1000])
+    figs, out = run_deck(qcrit_deck(qc), tmp_path)
+    assert figs["qdnu_s0_34_fc"] == pytest.approx(400, rel=0.01)
+    assert "400 fC is a lower bound" in out
+
+
+def test_qcrit_missing_node_is_an_error(tmp_path):
+    lines = [l for l in qcrit_deck(qcrit_values([10] * 4, [50] * 8)) if not l.startswith("bi_s1_25_3 ")]
+    figs, out = run_deck(lines, tmp_path)
+    assert re.search(r"^Error", out, re.M)

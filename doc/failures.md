@@ -37,7 +37,7 @@ Figures are schematic. "signoff sim" runs are `signoff sim signoff/voust.toml BE
   in the CI run of commit 9edfcea, still not under 30 min.
 
 ### A read held its word line for the whole CLK-high half
-- Seen: in the read waveforms (docs/img/read_tt.png, first version) word line 15 stayed high from
+- Seen: in the read waveforms (doc/img/read_tt.png, first version) word line 15 stayed high from
   0.3 ns after CLK rise to CLK fall, 5 ns, long after sense enable at 1.2 ns, and the low bitline
   went on falling to 0.1 V. With the upset bench's read cases made as long (5 ns), the strikes on
   0 nodes recovered only in 4.87 ns (-40 C) and 5.47 ns (125 C) at tt, over the 5 ns row, where
@@ -340,3 +340,37 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
 - Cause: a 10 ps step ceiling from `.tran 10p`, 256 word-line load devices, buffers on every input.
 - Fix: word-line loads in two sections (32 devices), inputs other than CLK through 1 kohm, step
   ceiling 250 ps (figures unchanged to 0.5 ps at ss_cold). Now 39 to 54 s a corner.
+
+## CI cost and the measurement tests
+
+### CI over its budget: 203 CPU-minutes, one march run of 19 to 25 min
+- Seen: the clean-clone CI of 1fec58d took 2441 s and 203 CPU-minutes; march five runs of 19 to
+  25 min, split 40 runs of about 50 s, offset 200 runs of about 6 s, distinct one run of 17.5 min.
+- Cause: the march ran all 71 cycles on the 2 000-device reduced macro, and an access costs about
+  21 s there whatever the clock or the step ceiling; distinct likewise on four whole columns.
+- Fix: the march is now three decks run at once by one command bench (benches/run_decks.py) on the
+  cells that signoff gives: the critical row (cells/critrow.spice, all sixteen colios, eight
+  accesses of word 15) and the critical column in two halves (cells/marchcol.spice, one colio,
+  the other columns as their gate loads). Distinct: four bit-index patterns on the critical row,
+  the sixteen distinct words on columns 12 to 15 (cells/distcol.spice). Offset: a 60 mV bracket
+  and 10 halvings (12 transients a sample, 14 before).
+- CPU at tt, schematic (signoff sim march tt, distinct tt, before the column was split in two):
+  march 12.5 CPU-minutes (row deck about 2 min, column deck 10.4 min) against 15.6 to 19.5 min
+  a run before; distinct 11.2 CPU-minutes against 17.5. The CI figures are in the README.
+- Not fixed: the column decks still carry every cell of their columns, which costs about 9 s an
+  access; split (40 runs of two reads) is unchanged.
+
+### The known-answer test of the upset measurement found every case unrecovered
+- Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
+  by the test deck through .include, judged all 24 ideal cases unrecovered; the real bench,
+  through signoff, recovered them.
+- Cause: ngspice reads a .control block inside an included file differently (the echo kept its
+  quotes, and `if $odd[$k] = $s` was false with both sides 1). signoff pastes included files
+  into the deck that it runs, so the bench was not affected.
+- Fix: the tests paste the include into their decks as signoff does.
+
+### Column march deck near the 12-minute cap for one run
+- Seen: the critical-column deck took 10.4 min at tt (signoff sim march tt); the slow corner
+  takes longer.
+- Fix: its two halves (checkerboard with the resets, inverse with the write-then-read) run as
+  two decks at once, each from power-up.
