@@ -1,26 +1,9 @@
 * dnu: 100 fC into both nodes of each claimed node pair of the SCCS-18T-EV cell, hold
-*
-* The eight pairs that the cell claims to recover from (Yan et al., "Two sextuple cross-coupled
+* the eight pairs that the cell claims to recover from (Yan et al., "Two sextuple cross-coupled
 * SRAM cells with double-node-upset protection and cost optimization for aerospace
-* applications", Section IV): stored 1: <I1,I3> <I1,I5> <I1,I6> <I2,I5> <I3,I4>; stored 0:
-* <I2,I4> <I2,I5> <I3,I4>.
-* Eight cells side by side in one transient, each on its own bitline pair (the column's
-* precharge cell, on, and 60 fF a bitline), word line held low by its driver's NMOS.
-* Both nodes of a pair are struck at the same time, each at the polarity of its off device (a
-* node at 1 loses charge, a node at 0 gains it), each with 100 fC:
-* I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)) from ts = 0.6 ns (ngspice EXP source with both
-* delays at ts), Ipeak = 0.667 mA; every source's charge is integrated through its 0 V ammeter
-* (charge_fc: the smallest of the 16, charge_max_fc: the largest).
-* Each struck node's peak excursion after ts must exceed half the supply (the source reaches
-* its node), else the pair fails by name.
-* Window 10 ns from ts. A pair recovers when all six nodes end within 10% of their rails; its
-* recovery time (recovery_<pair>_ns) is from ts to the later of its two struck nodes' last
-* entry into that band. failed_pairs counts the pairs that did not recover (0 when all did),
-* and each is echoed by name ("unrecovered: <pair>"). Pair names: s<stored value>_I<a>_I<b>.
-* Measures are taken only where their event is known to exist, so none can fail.
-* Start: the .ic levels are held through an operating point (no uic: with uic these MOS models
-* start from uncharged capacitances and the cells jump at t = 0). Time step at most 10 ps; a
-* 2 ps step moved the recovery times by under 1 ps.
+* applications", Section IV), both nodes struck at once with 100 fC each, in hold, on the
+* upset bench's pulse and recovery test; failed_pairs counts the pairs that did not recover and
+* names each.
 
 .param ts = 0.6n
 .param ipk = {100f/150p}

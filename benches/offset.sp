@@ -1,32 +1,12 @@
 offset: input-referred offset of the Voust sense amplifier, one colio with its bitline loads
-* One colio (precharge and equalizer, idle write driver, StrongARM with its output latch) on
-* bitline loads. Figure: offset_mv.
-*
-* Sign convention: offset_mv is the bitline difference v(BL) - v(BLN) at sense enable at which
-* DOUT turns from 0 to 1. Positive: BL must exceed BLN by offset_mv for DOUT = 1; negative: DOUT
-* is already 1 with BL that much below BLN.
-*
-* Method: bisection over SAE cycles in one ngspice run (the run's mismatch sample is drawn once,
-* when the deck is read, and kept across alter and each transient). Each trial is one transient
-* from reset:
-*   0       RST_N low (DOUT = 0), PCH_N low (precharge on), SAE low
-*   0.3 ns  RST_N released
-*   0.8 ns  PCH_N rises: the bitlines settle through 5 kohm and a kit PMOS pass device onto the
-*           trial split, symmetric about a common mode 20 mV below VDDA (in a read at the 150 mV
-*           split the common mode is about 40 mV below VDDA; at tt the latch NMOS's weight in the
-*           offset is 0.95 at -40 mV, 0.98 at -20 mV, so -20 mV is not the optimistic side)
-*   2.85 ns pass devices off: from here the bitlines float, as in a read, so the amplifier's
-*           kickback acts on them as it does on the column
-*   3.0 ns  SAE source rises
-*   3.8 ns  DOUT read (1 above VDD/2)
-* The difference in the figure is the one on the bitline nodes at 3.0 ns, the last point before
-* SAE moves, after the pass devices' charge injection. First the two ends of the range
-* (+-60 mV of source split, 4 sigma of the 15 mV limit) must read 1 and 0, else nothing is printed
-* and the row fails. Then 10 halvings leave a 0.12 mV bracket; offset_mv is the middle of the two
-* measured differences that bound it.
-* Step: tran 20p (the largest step; ngspice shortens it through the decision).
-* A trial that has not resolved 0.8 ns after SAE reads as 0 (DOUT stays at its reset value); with
-* regeneration time constants of 22 ps (tt) to 40 ps (ss, 125 C) that band is a few microvolts.
+* offset_mv: v(BL) - v(BLN) on the bitline nodes at SAE's start (3.0 ns) at which DOUT turns
+* from 0 to 1, by bisection over transients in one run (one mismatch draw). Positive means BL
+* must exceed BLN.
+* Each trial: RST_N low to 0.3 ns, PCH_N rises at 0.8 ns and the lines settle through 5 kohm and
+* a PMOS pass device onto the trial split, 20 mV below VDDA (a read's common mode is lower, the
+* less favourable side); the pass devices turn off at 2.85 ns, so the lines float under the
+* amplifier's kickback as in a read; DOUT is read at 3.8 ns.
+* Range +-60 mV (4 sigma of the limit) must read 1 and 0, else no figure; 10 halvings.
 .include cells/colio.spice
 
 .csparam vddc = {vdd}

@@ -1,33 +1,10 @@
 * qcrit: critical charge by bisection, plain 6T cell (single node) and SCCS-18T-EV cell (claimed
-* node pairs), hold
-*
-* Cells on their own bitline pairs (the column's precharge cell, on, and 60 fF a bitline), word
-* line held low by its driver's NMOS:
-*   6T (bitcell6t, the SCCS cell's device sizes): Q and QB struck alone, both stored values
-*     (t1q t1qb t0q t0qb: t<stored value><node>);
-*   SCCS-18T-EV (bitcell): both nodes of each claimed pair struck at once, each with the charge
-*     under search (stored 1: <I1,I3> <I1,I5> <I1,I6> <I2,I5> <I3,I4>; stored 0: <I2,I4>
-*     <I2,I5> <I3,I4>).
-* Pulse: I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)) from 0.6 ns, Q = Ipeak x 150 ps, at the
-* polarity of the struck node's off device, as in the upset and dnu benches. The shape is an
-* EXP current into 1 ohm (node vref, 1 V = 1 A of shape); each strike is a VCCS from vref whose
-* gain is Ipeak, set by alter between runs (no netlist change, so a mismatch draw stays).
-* Upset: a cell is upset when any of its nodes is not within 10% of its rail at the end of the
-* 10 ns window (the recovery test of the upset and dnu benches).
-* Search, in one ngspice run, every case at once: a scan of 12 charges evenly spaced on a log
-* scale from 1 fC to 400 fC (each 1.72 times the last), then 5 halvings, on a log scale, of the
-* bracket between the last charge that recovered and the first that upset (final bracket 1.7%
-* wide). The scan makes the search find the smallest charge that upsets even where recovery is
-* not monotonic in charge (a case that recovers again at a larger scan charge is echoed), up to
-* windows narrower than one scan step. A case prints the bracket's upper end (the smallest
-* charge seen to upset). A case never upset prints 400 and says that it is a lower bound; a case
-* upset at 1 fC prints 1 and says that it is an upper bound.
-* Prints q6t_<case>_fc and q6t_fc (the smallest of the four), qdnu_<pair>_fc and qdnu_fc (the
-* smallest over the eight pairs), and charge_ratio_min/max: the integrated charge of every
-* source in the top-bound run over the intended 400 fC (each source reaches its node through a
-* 0 V ammeter; its node's response is checked in the upset and dnu benches).
-* Start: the .ic levels are held through an operating point (no uic: with uic these MOS models
-* start from uncharged capacitances and the cells jump at t = 0). Time step at most 10 ps.
+* critical charge by bisection: the plain 6T cell of the same devices (Q and QB alone, both
+* stored values) and the SCCS-18T-EV cell (both nodes of each claimed pair), in hold, on the
+* upset bench's pulse shape and recovery test (every node within 10% of its rail at 10 ns).
+* Each strike is a VCCS from one shape source, its gain set by alter, so one mismatch draw
+* serves every pass. A 12-point log scan from 1 to 400 fC finds the first upset even where
+* recovery is not monotonic, then 5 halvings (1.7% bracket); the bracket's upper end is printed.
 
 .param ts = 0.6n
 

@@ -5,13 +5,7 @@ Voust read: access time of the critical cell on the critical column
 * Every event is looked for after its own cycle's CLK rise and must lie within 5 ns of it;
 * a figure whose event is missing is not printed. The read values are checked too.
 .include benches/critcol_cycles.inc
-* Cost of one run (tt, 125 C, start values of critcol_cycles.inc, CPU seconds on this machine,
-* which vary by a third with its load):
-* 81 s with the configuration's relative tolerance of 1e-4 and a 20 ps step ceiling (1 500 of the
-* 2 100 time points came from the ceiling), 67 s at 3e-4, 54 s at 3e-4 with a 50 ps ceiling; a
-* 100 ps ceiling saved no more. access_ns moved from 1.1021 to 1.1029 and 1.1057 ns (0.3%); the
-* inputs' edges are 100 ps, and the simulator steps finer wherever a node moves fast.
-.option reltol=3e-4
+.option reltol=3e-4 klu
 .tran 50p 30n
 .control
 save v(clk) v(q) v(vdd) v(xcc.wl15) v(xcc.wl15_c15) v(xcc.wlen) v(xcc.sae)

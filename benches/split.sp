@@ -11,16 +11,10 @@ Voust split: bitline split at sense enable, critical cell on the critical column
 * CLK). One read from .ic, not a write then a read, keeps 40 mismatch runs near the bench's time
 * budget; what is measured (the split at the first sense enable of a read) is the same.
 * The SAE edge is looked for after the CLK rise and must lie within 3.5 ns of it.
-* Cost of one run (ss_cold, sample 1, CPU seconds on this machine, which vary by a third with its
-* load): 91 s with the configuration's relative tolerance of 1e-4, 76 s at 3e-4 (split within
-* 0.2 mV); with start values for every node (make nodesets) the operating point takes 4 Newton
-* iterations instead of about 350, and the run 41 to 56 s, split unchanged. Of what is left, about
-* 9 s a read is loading the netlist (twice, as reset reloads it) and 17 to 23 s the transient;
-* stopping at 4.5 ns saved nothing measurable.
 .param sv = 1
 * Relative tolerance 3e-4 for this deck (the configuration sets 1e-4): the split moved by 0.2 mV
-* of 511 mV at ss_cold.
-.option reltol=3e-4
+* of 511 mV at ss_cold. KLU: 13% less CPU, the same split to 0.01 mV.
+.option reltol=3e-4 klu
 .include benches/critcol_setup.inc
 * inputs: 100 ps edges through a 1 kohm source resistance
 vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd})

@@ -1,37 +1,16 @@
 * upset: 100 fC single-node injection into every storage node of the SCCS-18T-EV cell
-*
-* Twenty-four cells side by side in one transient, each on its own bitline pair (the column's
-* precharge cell and 60 fF a bitline):
-*   hold: word line low, precharge on (PCH_N low) throughout;
-*   read: the strike early in a read. PCH_N rises from 0.3 ns (100 ps edge), the word line rises
-*         from 0.45 ns (100 ps edge, 50% at 0.5 ns), the strike starts at 0.6 ns (100 ps after
-*         the word line's 50%), the word line falls from 2.95 ns (2.5 ns after it rose: the
-*         macro ends a read's word line once the sense amplifier has decided, and its longest
-*         read word line is 2.5 ns, at ss_cold: timing_check, word line 15 from 50% at column 15
-*         to below 10%) and PCH_N falls at 3.35 ns, once the word line is below 10%. Between 0.4
-*         and 3.35 ns the bitlines float.
-*   In the read cases the word line and PCH_N come through 100 ohm from sources at VDD (the
-*   periphery supply); in the hold cases their drivers' NMOS hold them low.
-* Each of I1..I6, for both stored values, is struck at the polarity of its off device: a node
-* at 1 loses charge (current out of the node, its off NMOS's drain), a node at 0 gains it
-* (current into the node, its off PMOS's drain).
-* Injection I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)) from ts = 0.6 ns: an ngspice EXP
-* source with both delays at ts gives exactly this; Q = Ipeak x 150 ps, Ipeak = 0.667 mA for
-* 100 fC. Each source feeds its node through a 0 V ammeter, whose current is integrated:
-* charge_fc (the smallest of the 24) and charge_max_fc (the largest).
-* The source must reach its node: the struck node's peak excursion from its rail after ts
-* (excursion_<case>_mv) must exceed half the supply, else the case fails by name.
-* Window: 10 ns from injection start. A case recovers when the struck node ends within 10% of
-* its rail (above 0.9 VDDA for a 1, below 0.1 VDDA for a 0) and all six nodes end within 10%
-* of their rails; its recovery time is from ts to the struck node's LAST entry into that band
-* (a node that returns and is pulled over again counts from its final return).
-* recovery_ns, the worst over all 24 cases, is printed only when every case recovered; else
-* each failed case is echoed by name ("unrecovered: <case>"), upset_failed_cases = N is
-* printed, and recovery_ns is not. Case names: s<stored value>_I<node>_<hold|read>.
-* Measures are taken only where their event is known to exist, so none can fail.
-* Start: the .ic levels are held through an operating point (no uic: with uic these MOS models
-* start from uncharged capacitances and the cells jump at t = 0). Time step at most 10 ps; a
-* 2 ps step moved the recovery times by under 1 ps.
+* 24 cells, each on its own precharge and 60 fF bitlines: each of I1..I6 struck, both stored
+* values, at the polarity of its off device, in hold (word line low) and early in a read (PCH_N
+* up at 0.3 ns, word line 50% at 0.5 ns and up for 2.5 ns, the macro's longest read word line,
+* bitlines floating until 3.35 ns).
+* I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)) from 0.6 ns, 100 fC, through a 0 V ammeter whose
+* charge is printed; the struck node must move by more than half the supply, else the source is
+* off its node and the case fails by name.
+* A case recovers when, 10 ns after the strike, the struck node is within 10% of its rail and all
+* six nodes are at their rails; its time runs to the struck node's last entry into that band.
+* recovery_ns (all 24) and recovery_hold_ns (the 12 hold cases) are printed only when every case
+* of their set recovered; else each failed case is named.
+* No uic: with uic these MOS models start from uncharged capacitances and the cells jump.
 
 .param ts = 0.6n
 .param ipk = {100f/150p}

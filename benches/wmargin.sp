@@ -1,22 +1,11 @@
 * wmargin: bit-line write margin of the SCCS-18T-EV cell, both written values in one run
-*
-* Definition (Mukku and Lorenzo, "A soft error upset recovery SRAM cell for aerospace and
-* military applications", Section IV, bit-line margin, BLM): word line and the high bitline at
-* VDD, the low bitline swept from VDD down to 0; the margin is the swept bitline's voltage at the
-* flip, here the moment the bit node I1 crosses I2. A higher margin is an easier write.
-* The sweep is a ramp from VDDA to 0 in 40 ns (27 to 33 mV/ns; the cell settles in tens of ps,
-* so the ramp is quasi-static) from a source through 100 ohm onto 60 fF of bitline; the voltage
-* is read at the cell's own bitline pin. Word line: 100 ps edge through 100 ohm.
-*   xw1: stores 0, written to 1 (BL held at VDDA, BLN swept)
-*   xw0: stores 1, written to 0 (BLN held at VDDA, BL swept)
-* Both cells first sit 2 ns with the word line high and both bitlines at VDDA: a cell that
-* flips there is not read-stable, and no margin is printed.
-* Prints margin1_mv, margin0_mv and margin_mv = the lower of the two, only when both writes
-* were found (I1 and I2 crossed once the sweep had begun, and the written value complete, all
-* six nodes within 10% of their rails, at the end); else it echoes which write failed and why.
-* The crossing is looked for only once its sign change is known, so no measure can fail.
-* Start: the .ic levels are held through an operating point (no uic: with uic these MOS models
-* start from uncharged capacitances and the cells jump at t = 0).
+* bit-line write margin (Mukku and Lorenzo, "A soft error upset recovery SRAM cell for aerospace
+* and military applications", Section IV): word line and the high bitline at VDDA, the low
+* bitline swept down; the margin is the swept line's voltage when I1 crosses I2.
+* Sweep: VDDA to 0 in 40 ns through 100 ohm onto 60 fF, read at the cell's pin. xw1 stores 0 and
+* is written to 1 (BLN swept), xw0 the reverse. Both cells first sit 2 ns with the word line up
+* and both lines high: a cell that flips there is not read-stable and gets no margin.
+* No uic: with uic these MOS models start from uncharged capacitances and the cells jump.
 
 Vdd vdda 0 {vdda}
 * word line: 100 ps edge from 0.1 ns

@@ -91,4 +91,5 @@ pin VSS metal1 [expr {$xp + 0.1}] [expr {$ywd + 5.26}] [expr {$xp + 0.3}] [expr 
 pin VSS metal1 1.0 [expr {$yarr + 0.35}] 1.2 [expr {$yarr + 0.49}] 0
 
 save build/layout/tile
+gds write build/layout/tile.gds
 quit -noprompt

@@ -23,7 +23,7 @@ def test_array_word_line_k_reaches_row_k_of_every_column():
         nets = line.split()[3:19]
         assert nets == [f"wl{r}_c{c}" for r in range(16)]
     # the word line is a chain from the driver to column 15
-    assert "rwl7_0 WL7 wl7_c0 5" in text and "rwl7_15 wl7_c14 wl7_c15 5" in text
+    assert "rwl7_0 WL7 wl7_c0 15" in text and "rwl7_15 wl7_c14 wl7_c15 15" in text
 
 
 def test_macro_data_bit_j_goes_to_column_j():

@@ -15,10 +15,12 @@ ROWS = range(16)
 COLS = range(16)
 BITS = range(16)
 
-# Estimated wire loads (schematic only; they go when the cells are drawn and extracted).
-C_BL_CELL = "1.25f"   # 100 um of Metal2 bitline at 0.2 fF/um over 16 cells
-C_WL_CELL = "1.15f"   # 5.75 um of Metal1 word line across one cell at 0.2 fF/um
-R_WL_COL = "5"        # ohm: 5.75 um of 0.16 um Metal1 at about 0.135 ohm/sq
+# The drawn bitcell's extracted netlist carries its own bitline and word-line capacitance. Cells
+# left out of a reduced netlist keep an estimate of theirs, and every word line its resistance,
+# which the capacitance-only extraction leaves out.
+C_BL_CELL = "1.25f"   # a left-out cell's bitline: 100 um of Metal2 at 0.2 fF/um over 16 cells
+C_WL_CELL = "1.15f"   # a left-out cell's word line: 5.75 um of Metal1 at 0.2 fF/um
+R_WL_COL = "15"       # ohm a cell: the drawn cell's word line in an RC extraction (signoff, rc)
 # The bitcell's access devices N7..N12 (cells/bitcell.spice); the reduced macros load the word
 # lines and bitlines with them. tests/test_gen_levels.py holds these equal to the cell's.
 ACCESS_W = "0.15u"
@@ -35,13 +37,10 @@ def words(prefix, rng):
 
 
 def column():
-    out = [HEAD + """* row 0 nearest the sense amplifier; estimated wire loads, one line per cell and net"""]
+    out = [HEAD + """* row 0 nearest the sense amplifier"""]
     out.append(f".subckt column BL BLN {words('WL', ROWS)} VDDA VSS")
     for r in ROWS:
         out.append(f"xc{r} BL BLN WL{r} VDDA VSS bitcell")
-        out.append(f"cwbl{r} BL VSS {C_BL_CELL}")
-        out.append(f"cwbln{r} BLN VSS {C_BL_CELL}")
-        out.append(f"cwwl{r} WL{r} VSS {C_WL_CELL}")
     out.append(".ends column")
     return "\n".join(out) + "\n"
 
@@ -91,7 +90,6 @@ def critcol():
         out.append(f"rwl15_{c} {prev} wl15_c{c} {R_WL_COL}")
         prev = f"wl15_c{c}"
         out.append(f"xr15c{c} BL{c} BLN{c} wl15_c{c} VDDA VSS bitcell")
-        out.append(f"cwwl15_{c} wl15_c{c} VSS {C_WL_CELL}")
         out.append(f"cbl{c} BL{c} VSS {C_BL_OTHER}")
         out.append(f"cbln{c} BLN{c} VSS {C_BL_OTHER}")
         out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
@@ -127,9 +125,6 @@ def reduced_macro(name, whole_cols, purpose):
         if c in whole:
             continue
         out.append(f"xr15c{c} BL{c} BLN{c} wl15_c{c} VDDA VSS bitcell")
-        out.append(f"cwwl15_{c} wl15_c{c} VSS {C_WL_CELL}")
-        out.append(f"cwbl15_{c} BL{c} VSS {C_BL_CELL}")
-        out.append(f"cwbln15_{c} BLN{c} VSS {C_BL_CELL}")
         out.append(f"xblload{c} BL{c} VSS VSS VSS sg13_lv_nmos w={ACCESS_W} l={ACCESS_L} m=45")
         out.append(f"xbnload{c} BLN{c} VSS VSS VSS sg13_lv_nmos w={ACCESS_W} l={ACCESS_L} m=45")
         out.append(f"cwbl{c} BL{c} VSS {c_bl15:.2f}f")
