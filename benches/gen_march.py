@@ -350,8 +350,9 @@ def march_deck(bench):
     L.append("* relative tolerance 3e-4 (the configuration sets 1e-4): the deck judges logic levels; at")
     L.append("* 1e-3 the whole macro stopped on 'timestep too small'. KLU: 13% less CPU, same figures")
     L.append(".option reltol=3e-4 klu")
-    L.append("* step ceiling 100 ps: the inputs have 100 ps edges and the simulator steps finer where nodes move")
-    L.append(f".tran 0.1n {t_stop(bench):.1f}n")
+    L.append("* step ceiling 0.5 ns: the simulator steps finer wherever a node moves, and the deck samples")
+    L.append("* levels 9.8 ns into a cycle; 15% less CPU than 0.1 ns")
+    L.append(f".tran 0.5n {t_stop(bench):.1f}n")
     L += measure_block(bench)
     L.append(".end")
     return "\n".join(L) + "\n"

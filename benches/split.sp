@@ -13,7 +13,8 @@ Voust split: bitline split at sense enable, critical cell on the critical column
 * The SAE edge is looked for after the CLK rise and must lie within 3.5 ns of it.
 .param sv = 1
 * Relative tolerance 3e-4 for this deck (the configuration sets 1e-4): the split moved by 0.2 mV
-* of 511 mV at ss_cold. KLU: 13% less CPU, the same split to 0.01 mV.
+* of 511 mV at ss_cold. KLU: 13% less CPU, the same split to 0.01 mV. Step ceiling 50 ps: 17% less
+* CPU than 20 ps, the split 3.6 mV higher at 505 mV (ss_cold, sample 1).
 .option reltol=3e-4 klu
 .include benches/critcol_setup.inc
 * inputs: 100 ps edges through a 1 kohm source resistance
@@ -139,7 +140,7 @@ set splits = ( )
 foreach s 1 0
   alterparam sv = $s
   reset
-  tran 20p 5.5n
+  tran 50p 5.5n
   meas tran vsup find v(vdd) at=1.9n
   let half = 0.5*vsup
   let ts = -1

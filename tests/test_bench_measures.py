@@ -212,7 +212,7 @@ def offset_deck(threshold_mv, dout_node="dout"):
 @pytest.mark.parametrize("threshold", [7.0, -11.0])
 def test_offset_finds_a_known_threshold_of_either_sign(tmp_path, threshold):
     figs, _ = run_deck(offset_deck(threshold), tmp_path)
-    assert figs["offset_mv"] == pytest.approx(threshold, abs=0.2)
+    assert figs["offset_mv"] == pytest.approx(threshold, abs=0.5)      # the 0.47 mV bracket
 
 
 def test_offset_outside_the_range_gives_no_figure(tmp_path):

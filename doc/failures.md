@@ -374,3 +374,46 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   takes longer.
 - Fix: its two halves (checkerboard with the resets, inverse with the write-then-read) run as
   two decks at once, each from power-up.
+
+## Layout: the leaf cells and the tile
+
+Checked with `signoff run signoff/tile.toml --only drc,lvs` (the kit's KLayout deck, Magic and
+netgen) while drawing; the figures are extracted (capacitance only).
+
+### Pull-ups extracted as bipolar devices
+- Seen: LVS of the first bitcell found pnpMPA devices where the pull-ups are.
+- Cause: Magic's ntap type emits nBuLay over the whole n-well.
+- Fix: the taps are drawn as nsd/nsc in the n-well and psd/psc in the substrate.
+
+### Small implant areas and holes
+- Seen: pSD.k on the bitcell's substrate tap (under 0.25 um2) and pSD.l in the sense amplifier
+  (a 0.19 um2 hole enclosed by pSD between the output, latch and reset PMOS).
+- Fix: a 0.7 x 0.3 um tap; the output columns moved 0.16 um outward (the cell is 10.0 um wide,
+  not 9.8).
+
+### A pull-down tied to ground only through the substrate
+- Seen: LVS refused a bitcell pull-down whose source reached VSS only through the substrate tap.
+- Fix: a metal4 strap joins the cell's two ground rails through the taps.
+
+### Via cuts merged when Magic reads GDS
+- Seen: with same-layer vias at minimum spacing, I5 and I6 shorted in the bitcell, and BLN0 and
+  BLN1 in a trial tile, with DRC clean.
+- Cause: Magic's GDS reader merges via cuts 0.22 um apart into one contact.
+- Fix: same-layer vias at least 0.45 um apart, bitlines 0.215 um in from the cell edge.
+
+### Stacked periphery cells and the tile's jogs
+- Seen: precharge on the write driver put PCH_N 0.15 um from the driver's VSS rail (M1.b,
+  M1.e); the tile's first bitline jogs failed the via2 end-cap rules (M3.c1, V2.c1); and the
+  tile's LVS split BL0 and BLN0, because nothing joined the sense amplifier's bitlines to the
+  write driver's across the 1 um gap.
+- Fix: precharge's PCH_N line and what lies above it moved up 0.06 um; metal2 and metal3 run
+  0.15 um past every jog via; metal2 across the gap.
+
+### Hold recovery slower on the drawn cell
+- Seen: the slowest hold recovery rose from 3.31 ns (schematic, ss_cold, 125 C) to 4.88 ns on
+  the extracted cell (signoff sim upset ss_cold), against the 5 ns of upset_hold; at tt, 125 C
+  from 2.77 to 3.89 ns.
+- Cause: the drawn nodes carry their wiring and shared-diffusion capacitance, and recovery from
+  a 0-to-1 strike goes through the long pull-downs.
+- Not changed: the row is met at every corner with 2.4% to spare; a shorter pull-down would buy
+  recovery at the cost of the contention margin (fight) and the claimed pairs.

@@ -15,98 +15,98 @@ the crossings' own: the limits and budgets that hold at every corner.
 
 ## ss, 1.32 V, -40 C
 
-- fight (5 s): `signoff sim signoff/voust.toml fight --corner ss_cold --out build/crossings/ss_1v32_m40/fight --at vdda=1.32`
-  - fight_margin_mv = 494.7 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (26 s): `signoff sim signoff/voust.toml colio_check --corner ss_cold --out build/crossings/ss_1v32_m40/colio_check --at vdd=1.32 --at vdda=1.32`
+- fight (7 s): `signoff sim signoff/voust.toml fight --corner ss_cold --out build/crossings/ss_1v32_m40/fight --at vdda=1.32`
+  - fight_margin_mv = 494.6 (contended node above VDD - |Vtp|, > 0): met
+- colio_check (40 s): `signoff sim signoff/voust.toml colio_check --corner ss_cold --out build/crossings/ss_1v32_m40/colio_check --at vdd=1.32 --at vdda=1.32`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.15 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.3737 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.1985 (sense decision budget, <= 0.3): met
-- timing_check (66 s): `signoff sim signoff/voust.toml timing_check --corner ss_cold --out build/crossings/ss_1v32_m40/timing_check --at vdd=1.32`
+  - wdrive_ns = 0.158 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4058 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.1945 (sense decision budget, <= 0.3): met
+- timing_check (108 s): `signoff sim signoff/voust.toml timing_check --corner ss_cold --out build/crossings/ss_1v32_m40/timing_check --at vdd=1.32`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1074 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.1635 (CLK to WLEN budget, <= 0.3): met
   - clkf_to_pch_n_ns = 0.5542 (CLK fall to PCH_N budget, <= 1.0): met
-- wmargin (1 s): `signoff sim signoff/voust.toml wmargin --corner ss_cold --out build/crossings/ss_1v32_m40/wmargin --at vdda=1.32 --samples 2`
-  - margin_mv = 464.2 (write margin limit (two samples), >= 200): met
-- offset (6 s): `signoff sim signoff/voust.toml offset --corner ss_cold --out build/crossings/ss_1v32_m40/offset --at vdd=1.32 --at vdda=1.32 --samples 2`
-  - offset_mv = -4.973 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (36 s): `signoff sim signoff/voust.toml leak --corner ss_cold --out build/crossings/ss_1v32_m40/leak --at vdd=1.32 --at vdda=1.32`
+- wmargin (2 s): `signoff sim signoff/voust.toml wmargin --corner ss_cold --out build/crossings/ss_1v32_m40/wmargin --at vdda=1.32 --samples 2`
+  - margin_mv = 474.1 (write margin limit (two samples), >= 200): met
+- offset (11 s): `signoff sim signoff/voust.toml offset --corner ss_cold --out build/crossings/ss_1v32_m40/offset --at vdd=1.32 --at vdda=1.32 --samples 2`
+  - offset_mv = 9.873 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (45 s): `signoff sim signoff/voust.toml leak --corner ss_cold --out build/crossings/ss_1v32_m40/leak --at vdd=1.32 --at vdda=1.32`
   - state_errors = 0 (every cell holds, == 0): met
-  - array_ua = 0.0668 (hot leakage stretch limit, <= 20): met
-- upset (10 s): `signoff sim signoff/voust.toml upset --corner ss_cold --out build/crossings/ss_1v32_m40/upset --at vdd=1.32 --at vdda=1.32` (exit 1)
-  - recovery_hold_ns = 2.776 (upset_hold, <= 5): met
+  - array_ua = 0.0666 (hot leakage stretch limit, <= 20): met
+- upset (12 s): `signoff sim signoff/voust.toml upset --corner ss_cold --out build/crossings/ss_1v32_m40/upset --at vdd=1.32 --at vdda=1.32` (exit 1)
+  - recovery_hold_ns = 3.965 (upset_hold, <= 5): met
 
 ## ff, 1.08 V, 125 C
 
-- fight (5 s): `signoff sim signoff/voust.toml fight --corner ff_hot --out build/crossings/ff_1v08_125/fight --at vdda=1.08`
-  - fight_margin_mv = 218.5 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (28 s): `signoff sim signoff/voust.toml colio_check --corner ff_hot --out build/crossings/ff_1v08_125/colio_check --at vdd=1.08 --at vdda=1.08`
+- fight (6 s): `signoff sim signoff/voust.toml fight --corner ff_hot --out build/crossings/ff_1v08_125/fight --at vdda=1.08`
+  - fight_margin_mv = 218.3 (contended node above VDD - |Vtp|, > 0): met
+- colio_check (41 s): `signoff sim signoff/voust.toml colio_check --corner ff_hot --out build/crossings/ff_1v08_125/colio_check --at vdd=1.08 --at vdda=1.08`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2903 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.372 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2371 (sense decision budget, <= 0.3): met
-- timing_check (53 s): `signoff sim signoff/voust.toml timing_check --corner ff_hot --out build/crossings/ff_1v08_125/timing_check --at vdd=1.08`
+  - wdrive_ns = 0.3507 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.3948 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2272 (sense decision budget, <= 0.3): met
+- timing_check (77 s): `signoff sim signoff/voust.toml timing_check --corner ff_hot --out build/crossings/ff_1v08_125/timing_check --at vdd=1.08`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1023 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.1802 (CLK to WLEN budget, <= 0.3): met
   - clkf_to_pch_n_ns = 0.6032 (CLK fall to PCH_N budget, <= 1.0): met
-- wmargin (2 s): `signoff sim signoff/voust.toml wmargin --corner ff_hot --out build/crossings/ff_1v08_125/wmargin --at vdda=1.08 --samples 2`
-  - margin_mv = 496.4 (write margin limit (two samples), >= 200): met
-- offset (6 s): `signoff sim signoff/voust.toml offset --corner ff_hot --out build/crossings/ff_1v08_125/offset --at vdd=1.08 --at vdda=1.08 --samples 2`
-  - offset_mv = -4.553 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (42 s): `signoff sim signoff/voust.toml leak --corner ff_hot --out build/crossings/ff_1v08_125/leak --at vdd=1.08 --at vdda=1.08` (exit 1)
+- wmargin (7 s): `signoff sim signoff/voust.toml wmargin --corner ff_hot --out build/crossings/ff_1v08_125/wmargin --at vdda=1.08 --samples 2`
+  - margin_mv = 500.6 (write margin limit (two samples), >= 200): met
+- offset (29 s): `signoff sim signoff/voust.toml offset --corner ff_hot --out build/crossings/ff_1v08_125/offset --at vdd=1.08 --at vdda=1.08 --samples 2`
+  - offset_mv = 12.22 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (216 s): `signoff sim signoff/voust.toml leak --corner ff_hot --out build/crossings/ff_1v08_125/leak --at vdd=1.08 --at vdda=1.08` (exit 1)
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 15.09 (hot leakage stretch limit, <= 20): met
-- upset (13 s): `signoff sim signoff/voust.toml upset --corner ff_hot --out build/crossings/ff_1v08_125/upset --at vdd=1.08 --at vdda=1.08` (exit 1)
-  - recovery_hold_ns = 2.766 (upset_hold, <= 5): met
+- upset (35 s): `signoff sim signoff/voust.toml upset --corner ff_hot --out build/crossings/ff_1v08_125/upset --at vdd=1.08 --at vdda=1.08` (exit 1)
+  - recovery_hold_ns = 3.81 (upset_hold, <= 5): met
 
 ## sf, 1.08 V, 125 C
 
-- fight (7 s): `signoff sim signoff/voust.toml fight --corner sf_cold --out build/crossings/sf_1v08_125/fight --at temp=125`
-  - fight_margin_mv = 266.2 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (31 s): `signoff sim signoff/voust.toml colio_check --corner sf_cold --out build/crossings/sf_1v08_125/colio_check --at temp=125`
+- fight (14 s): `signoff sim signoff/voust.toml fight --corner sf_cold --out build/crossings/sf_1v08_125/fight --at temp=125`
+  - fight_margin_mv = 266.1 (contended node above VDD - |Vtp|, > 0): met
+- colio_check (77 s): `signoff sim signoff/voust.toml colio_check --corner sf_cold --out build/crossings/sf_1v08_125/colio_check --at temp=125`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2999 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.4242 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2888 (sense decision budget, <= 0.3): met
-- timing_check (73 s): `signoff sim signoff/voust.toml timing_check --corner sf_cold --out build/crossings/sf_1v08_125/timing_check --at temp=125`
+  - wdrive_ns = 0.3364 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4576 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2806 (sense decision budget, <= 0.3): met
+- timing_check (107 s): `signoff sim signoff/voust.toml timing_check --corner sf_cold --out build/crossings/sf_1v08_125/timing_check --at temp=125`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1258 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.2177 (CLK to WLEN budget, <= 0.3): met
   - clkf_to_pch_n_ns = 0.7183 (CLK fall to PCH_N budget, <= 1.0): met
-- wmargin (2 s): `signoff sim signoff/voust.toml wmargin --corner sf_cold --out build/crossings/sf_1v08_125/wmargin --at temp=125 --samples 2`
-  - margin_mv = 345.4 (write margin limit (two samples), >= 200): met
-- offset (6 s): `signoff sim signoff/voust.toml offset --corner sf_cold --out build/crossings/sf_1v08_125/offset --at temp=125 --samples 2`
-  - offset_mv = -7.12 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (39 s): `signoff sim signoff/voust.toml leak --corner sf_cold --out build/crossings/sf_1v08_125/leak --at temp=125` (exit 1)
+- wmargin (5 s): `signoff sim signoff/voust.toml wmargin --corner sf_cold --out build/crossings/sf_1v08_125/wmargin --at temp=125 --samples 2`
+  - margin_mv = 351.6 (write margin limit (two samples), >= 200): met
+- offset (16 s): `signoff sim signoff/voust.toml offset --corner sf_cold --out build/crossings/sf_1v08_125/offset --at temp=125 --samples 2`
+  - offset_mv = 10.29 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (113 s): `signoff sim signoff/voust.toml leak --corner sf_cold --out build/crossings/sf_1v08_125/leak --at temp=125` (exit 1)
   - state_errors = 0 (every cell holds, == 0): met
-  - array_ua = 2.215 (hot leakage stretch limit, <= 20): met
-- upset (10 s): `signoff sim signoff/voust.toml upset --corner sf_cold --out build/crossings/sf_1v08_125/upset --at temp=125` (exit 1)
-  - recovery_hold_ns = 3.023 (upset_hold, <= 5): met
+  - array_ua = 2.213 (hot leakage stretch limit, <= 20): met
+- upset (16 s): `signoff sim signoff/voust.toml upset --corner sf_cold --out build/crossings/sf_1v08_125/upset --at temp=125` (exit 1)
+  - recovery_hold_ns = 4.354 (upset_hold, <= 5): met
 
 ## fs, 1.08 V, -40 C
 
-- fight (6 s): `signoff sim signoff/voust.toml fight --corner fs_hot --out build/crossings/fs_1v08_m40/fight --at temp=-40`
+- fight (8 s): `signoff sim signoff/voust.toml fight --corner fs_hot --out build/crossings/fs_1v08_m40/fight --at temp=-40`
   - fight_margin_mv = 446.9 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (33 s): `signoff sim signoff/voust.toml colio_check --corner fs_hot --out build/crossings/fs_1v08_m40/colio_check --at temp=-40`
+- colio_check (38 s): `signoff sim signoff/voust.toml colio_check --corner fs_hot --out build/crossings/fs_1v08_m40/colio_check --at temp=-40`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2369 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.4822 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2611 (sense decision budget, <= 0.3): met
-- timing_check (62 s): `signoff sim signoff/voust.toml timing_check --corner fs_hot --out build/crossings/fs_1v08_m40/timing_check --at temp=-40`
+  - wdrive_ns = 0.2652 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.5184 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2556 (sense decision budget, <= 0.3): met
+- timing_check (74 s): `signoff sim signoff/voust.toml timing_check --corner fs_hot --out build/crossings/fs_1v08_m40/timing_check --at temp=-40`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1523 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.2283 (CLK to WLEN budget, <= 0.3): met
   - clkf_to_pch_n_ns = 0.7525 (CLK fall to PCH_N budget, <= 1.0): met
-- wmargin (2 s): `signoff sim signoff/voust.toml wmargin --corner fs_hot --out build/crossings/fs_1v08_m40/wmargin --at temp=-40 --samples 2`
-  - margin_mv = 423.4 (write margin limit (two samples), >= 200): met
-- offset (8 s): `signoff sim signoff/voust.toml offset --corner fs_hot --out build/crossings/fs_1v08_m40/offset --at temp=-40 --samples 2`
-  - offset_mv = -6.054 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (40 s): `signoff sim signoff/voust.toml leak --corner fs_hot --out build/crossings/fs_1v08_m40/leak --at temp=-40`
+- wmargin (3 s): `signoff sim signoff/voust.toml wmargin --corner fs_hot --out build/crossings/fs_1v08_m40/wmargin --at temp=-40 --samples 2`
+  - margin_mv = 424.2 (write margin limit (two samples), >= 200): met
+- offset (15 s): `signoff sim signoff/voust.toml offset --corner fs_hot --out build/crossings/fs_1v08_m40/offset --at temp=-40 --samples 2`
+  - offset_mv = 9.135 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (49 s): `signoff sim signoff/voust.toml leak --corner fs_hot --out build/crossings/fs_1v08_m40/leak --at temp=-40`
   - state_errors = 0 (every cell holds, == 0): met
-  - array_ua = 0.1725 (hot leakage stretch limit, <= 20): met
-- upset (12 s): `signoff sim signoff/voust.toml upset --corner fs_hot --out build/crossings/fs_1v08_m40/upset --at temp=-40` (exit 1)
-  - recovery_hold_ns = 2.227 (upset_hold, <= 5): met
+  - array_ua = 0.1722 (hot leakage stretch limit, <= 20): met
+- upset (18 s): `signoff sim signoff/voust.toml upset --corner fs_hot --out build/crossings/fs_1v08_m40/upset --at temp=-40` (exit 1)
+  - recovery_hold_ns = 2.978 (upset_hold, <= 5): met
 
 Misses: 0. Run on 2026-12-23.
