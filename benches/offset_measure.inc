@@ -11,7 +11,7 @@ let vb = vcm + 0.03
 alter vbls dc = $&vb
 let vb = vcm - 0.03
 alter vbns dc = $&vb
-tran 20p 3.9n
+tran 50p 3.9n
 meas tran vbl find v(bl) at=3.0n
 meas tran vbn find v(bln) at=3.0n
 meas tran vq find v(dout) at=3.8n
@@ -25,7 +25,7 @@ let vb = vcm - 0.03
 alter vbls dc = $&vb
 let vb = vcm + 0.03
 alter vbns dc = $&vb
-tran 20p 3.9n
+tran 50p 3.9n
 meas tran vbl find v(bl) at=3.0n
 meas tran vbn find v(bln) at=3.0n
 meas tran vq find v(dout) at=3.8n
@@ -43,7 +43,7 @@ if $ok = 1
     alter vbls dc = $&vb
     let vb = vcm - mid / 2
     alter vbns dc = $&vb
-    tran 20p 3.9n
+    tran 50p 3.9n
     meas tran vbl find v(bl) at=3.0n
     meas tran vbn find v(bln) at=3.0n
     meas tran vq find v(dout) at=3.8n

@@ -3,8 +3,8 @@
 * stored values) and the SCCS-18T-EV cell (both nodes of each claimed pair), in hold, on the
 * upset bench's pulse shape and recovery test (every node within 10% of its rail at 10 ns).
 * Each strike is a VCCS from one shape source, its gain set by alter, so one mismatch draw
-* serves every pass. A 12-point log scan from 1 to 400 fC finds the first upset even where
-* recovery is not monotonic, then 5 halvings (1.7% bracket); the bracket's upper end is printed.
+* serves every pass. A 9-point log scan from 1 to 400 fC finds the first upset even where
+* recovery is not monotonic, then 5 halvings (2.4% bracket); the bracket's upper end is printed.
 
 .param ts = 0.6n
 

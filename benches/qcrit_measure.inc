@@ -4,10 +4,10 @@ set cp = ( s1_13 s1_15 s1_16 s1_25 s1_34 s0_24 s0_25 s0_34 )
 * stored level of each SCCS node for stored 1 (odd nodes high)
 set odd = ( 1 0 1 0 1 0 )
 set ps = ( 1 1 1 1 1 0 0 0 )
-* charges in ln(fC): scan point k (1 to 12) is ln 1 + (k - 1)/11 ln 400
+* charges in ln(fC): scan point k (1 to 9) is ln 1 + (k - 1)/8 ln 400
 let lqbot = ln(1)
 let lqtop = ln(400)
-let lstep = (lqtop - lqbot)/11
+let lstep = (lqtop - lqbot)/8
 foreach c $c6 $cp
   let found_{$c} = 0
   let lo_{$c} = lqbot
@@ -17,12 +17,12 @@ foreach c $c6 $cp
 end
 let rmin = 1e9
 let rmax = -1e9
-* passes 1 to 12: the scan; passes 13 to 17: halvings
-foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+* passes 1 to 9: the scan; passes 10 to 14: halvings
+foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   setplot const
   let np = $pass
   foreach c $c6 $cp
-    if np le 12
+    if np le 9
       let lq_{$c} = lqbot + (np - 1)*lstep
     else
       let lq_{$c} = 0.5*(lo_{$c} + hi_{$c})
@@ -65,8 +65,8 @@ foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
     end
     let up_{$c} = 1 - ok
   end
-  * charge check in the top-bound run (pass 12): integrated over intended
-  if np = 12
+  * charge check in the top-bound run (pass 9): integrated over intended
+  if np = 9
     foreach src t1q_1 t1qb_1 t0q_1 t0qb_1 s1_13_1 s1_13_2 s1_15_1 s1_15_2 s1_16_1 s1_16_2 s1_25_1 s1_25_2 s1_34_1 s1_34_2 s0_24_1 s0_24_2 s0_25_1 s0_25_2 s0_34_1 s0_34_2
       meas tran qsrc integ i(vm_{$src}) from=0 to=10.6n
       let r = qsrc/400e-15
@@ -81,7 +81,7 @@ foreach pass 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   foreach c $c6 $cp
     let u = {$tp}.up_{$c}
     let f = found_{$c}
-    if np le 12
+    if np le 9
       if f
         if u = 0
           let reup_{$c} = 1

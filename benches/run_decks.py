@@ -5,9 +5,10 @@ prints their figures together: the counts summed, CLK to Q the worst of them.
     python3 benches/run_decks.py march       (a signoff command bench; needs SIGNOFF_DIR,
                                               SIGNOFF_HEADER and SIGNOFF_NETLIST)
 
-Each deck (benches/<bench>_row.sp and the column decks, from gen_march.py) runs in its own
-ngspice process, one thread each, all at once. A deck that fails, or prints a count more or
-less than once, fails the bench: the script prints no bit_errors and exits 1.
+The decks (benches/<bench>_row.sp and the column decks, from gen_march.py) run one after the
+other, one ngspice process and one thread at a time, so that the bench takes the one core that
+signoff gives it. A deck that fails, or prints a count more or less than once, fails the bench:
+the script prints no bit_errors and exits 1.
 """
 import os
 import re
@@ -107,17 +108,13 @@ def main(argv):
         # the kit's device models are compiled modules that ngspice loads at start-up
         osdi = sorted((KIT_CELLS.parents[3] / "libs.tech/ngspice/osdi").glob("*.osdi"))
         (run_dir / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{o}'\n" for o in osdi))
-    procs = {}
+    results, failed = {}, []
     for deck in DECKS[argv[1]]:
         path = run_dir / f"{deck}.sp"
         path.write_text(wrap((ROOT / "benches" / f"{deck}.sp").read_text(), header, netlist))
-        log = open(run_dir / f"{deck}.log", "w")
-        procs[deck] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
-                                        stderr=subprocess.STDOUT), log)
-    results, failed = {}, []
-    for deck, (proc, log) in procs.items():
-        code = proc.wait()
-        log.close()
+        with open(run_dir / f"{deck}.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
         text = (run_dir / f"{deck}.log").read_text(errors="replace")
         if code != 0 or re.search(r"^\s*error", text, re.M | re.I):
             failed.append(f"{deck}: ngspice ended with code {code} or an error (see {deck}.log)")

@@ -118,14 +118,15 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        by one command bench that sums their figures (benches/run_decks.py); distinct split
        the same way; offset from a 60 mV bracket with two halvings fewer. CPU before and
        after in doc/failures.md.
-     - .ci/run prints its CPU and wall time.
+     - .ci/run prints its CPU and wall time: CI_CPU CPU-minutes and CI_WALL s wall in the CI
+       run of 619ff8f, against 203 and 2441 s for the first cut.
    * - R12
      - The hold strikes gate nothing while upset_single_node is open.
      - medium
      - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
        -40 and 125 C).
-     - upset_hold met: 2.77 ns tt at 125 C (signoff sim upset tt); the planted fault is
-       still to come (signoff/pending: fault-upset).
+     - upset_hold met at every corner on the extracted cell: 4.88 ns worst (ss_cold, 125 C, CI
+       run of 619ff8f); the planted fault bitcell_node_labels fails it.
    * - R13
      - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
        through 5 kohm) did not see.
@@ -133,9 +134,10 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - colio_check prints the split 50 ps after SAE 50% and the read cell's lowest 1 node; the
        offset bench floats its lines from 150 ps before sense enable. No circuit change was
        needed: the split holds and the 1 nodes stay far above VDD - abs(Vtp).
-     - colio_check at a 150 mV split: ss_cold 150.4 mV at SAE, 152.6 / 149.3 mV 50 ps later,
-       lowest 1 node 1045 mV (VDD 1.08 V); ff_hot 147.2 mV, 197.2 / 197.9 mV, 1294 mV
-       (VDD 1.32 V); decisions correct (signoff sim colio_check ss_cold, ff_hot).
+     - colio_check at a 150 mV split, schematic: ss_cold 150.4 mV at SAE, 152.6 / 149.3 mV
+       50 ps later, lowest 1 node 1045 mV (VDD 1.08 V); ff_hot 147.2 mV, 197.2 / 197.9 mV,
+       1294 mV (VDD 1.32 V). Extracted, ss_cold -40 C: 150.2 mV, 170.4 / 158.6 mV, 1032 mV.
+       Decisions correct in every run (signoff sim colio_check ss_cold, ff_hot).
    * - R14
      - Two review documents.
      - low
@@ -184,3 +186,25 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - The column march runs as two halves at once, each from power-up.
      - signoff sim march tt; CI run.
+   * - N3
+     - Hold recovery slows on the drawn cell: 3.31 ns schematic against 4.88 ns extracted at
+       ss_cold, 125 C, 2.4% inside the 5 ns row.
+     - medium
+     - None now: the row is met at every corner; a faster recovery needs shorter pull-downs,
+       which the PMOS-dominant rule and the claimed pairs pay for.
+     - upset_hold, every corner, both temperatures (CI run of 619ff8f).
+   * - N4
+     - With the cell drawn, a slip in cells/bitcell.spice no longer reaches any simulation:
+       every bench simulates the extracted layout, so upset_hold cannot see a PMOS gate on the
+       wrong node in the schematic.
+     - medium
+     - LVS holds the schematic to the drawing (planted fault bitcell_pmos_gate, caught by
+       lvs:bitcell in tile.toml); upset_hold is aimed at a slip in the drawn cell, its
+       storage-node labels exchanged (bitcell_node_labels), which LVS does not see.
+     - signoff run signoff/tile.toml and signoff/voust.toml, faults.
+   * - N5
+     - Magic merges via cuts 0.22 um apart when it reads GDS, so a DRC-clean layout shorted I5
+       to I6 and, in a trial tile, BLN0 to BLN1.
+     - high
+     - Same-layer vias at least 0.45 um apart; bitlines 0.215 um inside the cell edge.
+     - LVS of the bitcell and the tile (tile.toml).

@@ -3,17 +3,6 @@ namespace eval precharge {
     variable height 1.98
     variable bl 0.82
     variable bln 2.82
-
-    proc rect {layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
-
-    proc pin {name layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }
 }
 
 file mkdir build/layout

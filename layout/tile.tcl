@@ -1,15 +1,4 @@
-# leaf cells, each saved to build/layout
-foreach cell {bitcell precharge wdriver senseamp} {
-    source layout/$cell.tcl
-}
-
-# the tile reads them back from disk
-addpath build/layout
-load tile -silent
-select top cell
-erase *
-erase labels
-
+# drawing helpers, in um; the leaf cells' scripts use rect and pin too
 proc um {v} { return [format %.3fum $v] }
 proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
@@ -28,6 +17,18 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
     label $name c $layer
     if {$port} { port make }
 }
+
+# leaf cells, each saved to build/layout
+foreach cell {bitcell precharge wdriver senseamp} {
+    source layout/$cell.tcl
+}
+
+# the tile reads them back from disk
+addpath build/layout
+load tile -silent
+select top cell
+erase *
+erase labels
 
 # floorplan, bottom up: sense amplifier, write driver, precharge, bitline jogs, 2 x 2 array
 set W $::bitcell_layout::W

@@ -326,9 +326,9 @@ def test_qcrit_finds_known_charges_and_the_smallest(tmp_path):
     figs, _ = run_deck(qcrit_deck(qc), tmp_path)
     for c, q in qc.items():
         name = f"q6t_{c}_fc" if c in Q6_CASES else f"qdnu_{c}_fc"
-        assert q <= figs[name] <= q * 1.02, name              # the bracket's upper end, 1.7% wide
-    assert figs["q6t_fc"] == pytest.approx(8.5, rel=0.02)
-    assert figs["qdnu_fc"] == pytest.approx(41, rel=0.02)
+        assert q <= figs[name] <= q * 1.025, name             # the bracket's upper end, 2.4% wide
+    assert figs["q6t_fc"] == pytest.approx(8.5, rel=0.025)
+    assert figs["qdnu_fc"] == pytest.approx(41, rel=0.025)
 
 
 def test_qcrit_smallest_found_in_either_order(tmp_path):
@@ -337,8 +337,8 @@ def test_qcrit_smallest_found_in_either_order(tmp_path):
     fa, _ = run_deck(qcrit_deck(a), tmp_path)
     fb, _ = run_deck(qcrit_deck(b), tmp_path)
     for f in (fa, fb):
-        assert f["q6t_fc"] == pytest.approx(7, rel=0.02)
-        assert f["qdnu_fc"] == pytest.approx(41, rel=0.02)
+        assert f["q6t_fc"] == pytest.approx(7, rel=0.025)
+        assert f["qdnu_fc"] == pytest.approx(41, rel=0.025)
 
 
 def test_qcrit_never_upset_is_a_lower_bound(tmp_path):

@@ -39,37 +39,60 @@ RST_N low: no access, every latch output known, Q = 0; held low at power-up. VDD
 
 ## Results
 
-Every figure is **schematic** (hand-written SPICE, kit junction areas, estimated wire loads);
-nothing is drawn, extracted or modelled yet. Unless a row says otherwise, the figures come from
-one run: the CI run of commit 735a5e7 on a clean clone, 2026-12-23 (`.ci/run`: SIGNOFF OPEN, 1882 s). Rows the specification asks on an extracted netlist are judged on the
-schematic until the layout exists.
+Every figure names its netlist. **Extracted**: the drawn bitcell, precharge, write driver and
+sense amplifier enter every bench as their extracted netlists (capacitance only; the word line
+keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while the row decoder,
+timing, sense-enable delay and input latches stay hand-written SPICE, so signoff prints such
+rows as "met on the schematic". **Schematic**: no drawn cell takes part. Unless a row says
+otherwise, the figures come from one run: the CI run of commit 619ff8f on a clean clone,
+2026-12-23 (`.ci/run`: SIGNOFF OPEN for voust, SIGNOFF PASS for tile, CI_WALL s wall,
+CI_CPU CPU-minutes). The last column gives the first cut's figure (schematic, CI run of 735a5e7).
 
-| row (specification) | limit | figure | where | status |
-|---|---|---|---|---|
-| function_typical: march, critical row and column | 0 bit errors | 0 of 144 bits; Q moves outside reads 0; Q = 0 after each reset | tt | met |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.05 (ff_hot) to 1.75 ns (ss_cold) | all five | met |
-| function_distinct_words (own row): 16 different words, bit-index patterns | 0 bit errors | 0 of 156 bits | tt | met |
-| function, recorded longer run: the march on all 256 cells (runs/march_full_tt.txt, make march-full) | 0 bit errors | 0 of 624 bits; CLK to Q 1.25 ns | tt | met |
-| upset_single_node: 100 fC on every node, recovery | <= 5 ns | hold: 3.31 ns worst (ss_cold, 125 C); read strikes on nodes at 1 flip the cell (6 of 12 cases, all 12 at ff_hot) | all five, -40 and 125 C | **unmet**, pending |
-| upset_claimed_pairs (stretch) | 0 failed pairs | 8 of 8 fail; 3 at sf_cold 125 C | all five, -40 and 125 C | unmet (stretch) |
-| qcrit_6t (stretch) | reported | 9.0 to 11.0 fC (10.1 fC tt) | all five | reported |
-| qcrit_double_node (stretch) | reported | 40.9 to 78.1 fC (58.4 fC tt) | all five | reported |
-| read_access: word line 50% to DOUT 50% | <= 5 ns | 1.55 ns worst (0.67 ns best, ff_hot -40 C) | ss_cold, 125 C | met |
-| bitline_split, 40 mismatch runs | >= 150 mV | 462 mV minimum | ss_cold | met |
-| sa_offset, sigma of 40 runs | <= 15 mV | 11.9 mV worst; 8.6 mV tt, 6.8 mV ss_cold | ff_hot | met |
-| write_margin, 40 runs each | >= 200 mV | 255 mV minimum | sf_cold | met |
-| hold_leakage | <= 1 uA | 0.318 uA | tt, 27 C, 1.2 V | met |
-| hold_leakage_hot (stretch) | <= 20 uA | 18.1 uA | ff_hot | met (stretch) |
-| model_access | <= 15 % | the model is not built yet | | pending |
-| logic_bench, logic_reset, flow rows | | the RTL, its bench and the flow are not built yet | | pending |
+| row (specification) | limit | figure | where | netlist | status | first cut |
+|---|---|---|---|---|---|---|
+| function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 144 |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.05 (ff_hot) to 1.75 ns (ss_cold) | all five | extracted | met | 0; 1.05 to 1.75 ns |
+| function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 156 |
+| function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits | tt | schematic (first cut, not rerun) | met | |
+| upset_single_node: 100 fC on every node | <= 5 ns | hold recovers (upset_hold); 6 of the 12 read strikes flip the cell at every corner (nodes at 1 on the high bitline) | all five, -40 and 125 C | extracted | **unmet**, pending | read: 6 to 12 of 12 flip |
+| upset_hold (own row): the 12 hold strikes | <= 5 ns | 4.88 ns worst; 3.89 ns at tt | ss_cold, 125 C | extracted | met | 3.31 ns; 2.77 ns |
+| upset_claimed_pairs (stretch) | 0 failed pairs | 1 to 7 of 8 fail (7 at fs_hot, -40 C) | all five, -40 and 125 C | extracted | unmet (stretch) | 3 to 8 |
+| qcrit_6t (stretch) | reported | 9.0 to 11.0 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | the same |
+| qcrit_double_node (stretch) | reported | 42.3 to 92.5 fC (60.5 fC tt) | all five | extracted | reported | 40.9 to 78.1 fC |
+| read_access: word line 50% to DOUT 50% | <= 5 ns | 1.55 ns worst (0.67 ns best, ff_hot -40 C) | ss_cold, 125 C | extracted | met | 1.55 ns |
+| bitline_split, 40 mismatch runs | >= 150 mV | SPLIT_MIN mV minimum | ss_cold | extracted | met | 462 mV |
+| sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.6 mV tt, 8.3 mV ss_cold | ff_hot | extracted | met | 11.9 mV; 8.6, 6.8 |
+| write_margin, 40 runs each | >= 200 mV | 268 mV minimum | sf_cold | extracted | met | 255 mV |
+| hold_leakage | <= 1 uA | 0.317 uA | tt, 27 C, 1.2 V | extracted | met | 0.318 uA |
+| hold_leakage_hot (stretch) | <= 20 uA | 18.1 uA | ff_hot | extracted | met (stretch) | 18.1 uA |
+| tile_function (tile.toml): write and read of each tile cell, both values | 0 bit errors | 0 of 9 | all five | extracted tile | met | |
+| model_access | <= 15 % | the model is not built yet | | | pending | |
+| logic_bench, logic_reset, flow rows | | the RTL, its bench and the flow are not built yet | | | pending | |
 
-Design figures from other runs (schematic): CLK to WLEN 0.27 ns, WLEN to word line 15 at column 15
-0.18 ns, word line to SAE 0.99 ns, last word line below 10% to PCH_N 0.18 ns (`signoff sim
-signoff/voust.toml timing_check --corner ss_cold`); precharge restore 0.53 ns at fs_hot, write
-drive 0.27 ns, sense decision 0.35 ns at ss 125 C against a 0.3 ns budget (colio_check runs while
-sizing, `--corner fs_hot`, `--corner ss_cold --at temp=125`). Bitcell area about 30 um2 (estimate
-under logic rules; not drawn). What is not met or not built is listed in `signoff/pending`, which
-CI prints.
+What moved on the drawn cells: hold recovery slowed by 40% (the drawn nodes carry their wiring
+and diffusion capacitance), leaving 2.4% of the 5 ns at ss_cold, 125 C; the claimed pairs
+recover more often (1 to 7 failures against 3 to 8), and the read strikes on 0 nodes at ff_hot
+now recover; write margin rose by 13 mV; read access, split and leakage moved by under 1%.
+The offset sigma rose at ss_cold (6.8 to 8.3 mV) because the offset bench now floats its
+bitlines from sense enable, as a read does (design review R13). At a 150 mV split the
+amplifier's kickback does not shrink the split (170 and 159 mV 50 ps after SAE 50% at ss_cold,
+-40 C), and the read cell's lowest 1 node stays at 1032 mV of 1.08 V while its word line is up
+(`signoff sim signoff/voust.toml colio_check --corner ss_cold`, extracted).
+
+Layout (`make layout`, DRC and LVS clean in signoff/tile.toml): bitcell pitch 4.65 x 7.67 um =
+35.7 um2 against the 30 um2 estimate and the 36 um2 budget (signoff's bitcell.area_um2 is 43.4
+um2, the bounding box with the shapes shared with neighbours); precharge 3.64 x 1.98 um, write
+driver 3.64 x 5.61 um, sense amplifier 10.0 x 21.35 um, tile 494 um2. The sense amplifier's
+input pair, cross-coupled pairs and capacitors are mirrored about its centre line with dummies.
+The bitcell keeps the node pairs that fail apart by 1.54 to 3.10 um (nearest drains; the script
+prints them), limited by its shared pull-up band.
+
+![tile](doc/img/tile.png)
+
+The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
+-40 C) are recorded in runs/crossings.md: every block's shortest bench met its limits and budgets
+there, on the extracted cells. What is not met or not built is listed in `signoff/pending`,
+which CI prints.
 
 ## Commands
 
