@@ -118,15 +118,15 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        by one command bench that sums their figures (benches/run_decks.py); distinct split
        the same way; offset from a 60 mV bracket with two halvings fewer. CPU before and
        after in doc/failures.md.
-     - .ci/run prints its CPU and wall time: CI_CPU CPU-minutes and CI_WALL s wall in the CI
-       run of 619ff8f, against 203 and 2441 s for the first cut.
+     - .ci/run prints its CPU and wall time: 133 CPU-minutes and 1589 s wall in the CI
+       run of e604ca2, against 203 and 2441 s for the first cut.
    * - R12
      - The hold strikes gate nothing while upset_single_node is open.
      - medium
      - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
        -40 and 125 C).
      - upset_hold met at every corner on the extracted cell: 4.88 ns worst (ss_cold, 125 C, CI
-       run of 619ff8f); the planted fault bitcell_node_labels fails it.
+       run of e604ca2); the planted fault bitcell_node_labels fails it.
    * - R13
      - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
        through 5 kohm) did not see.
@@ -192,7 +192,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - None now: the row is met at every corner; a faster recovery needs shorter pull-downs,
        which the PMOS-dominant rule and the claimed pairs pay for.
-     - upset_hold, every corner, both temperatures (CI run of 619ff8f).
+     - upset_hold, every corner, both temperatures (CI run of e604ca2).
    * - N4
      - With the cell drawn, a slip in cells/bitcell.spice no longer reaches any simulation:
        every bench simulates the extracted layout, so upset_hold cannot see a PMOS gate on the

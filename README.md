@@ -7,8 +7,8 @@ double-node-upset protection and cost optimization for aerospace applications",
 Microelectronics Journal 139, 2023, Section IV). Six storage nodes I1..I6 form one loop; three
 NMOS access devices connect the cell to each bitline. The design goal is that no single-node
 upset changes a stored word at any corner. Every block is a hand-written SPICE schematic. The
-bitcell, the precharge, the write driver and the sense amplifier are drawn in Magic from the
-kit's rules (layout/), and every bench simulates their extracted netlists; the row decoder,
+bitcell, the precharge, the write driver and the sense amplifier are drawn in Magic Tcl under
+the kit's logic rules (layout/), and every bench simulates their extracted netlists; the row decoder,
 the timing block, the sense-enable delay and the input latches are still schematic.
 
 ```
@@ -44,23 +44,23 @@ sense amplifier enter every bench as their extracted netlists (capacitance only;
 keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while the row decoder,
 timing, sense-enable delay and input latches stay hand-written SPICE, so signoff prints such
 rows as "met on the schematic". **Schematic**: no drawn cell takes part. Unless a row says
-otherwise, the figures come from one run: the CI run of commit 619ff8f on a clean clone,
-2026-12-23 (`.ci/run`: SIGNOFF OPEN for voust, SIGNOFF PASS for tile, CI_WALL s wall,
-CI_CPU CPU-minutes). The last column gives the first cut's figure (schematic, CI run of 735a5e7).
+otherwise, the figures come from one run: the CI run of commit e604ca2 on a clean clone,
+2026-12-23 (`.ci/run`: SIGNOFF OPEN for voust, SIGNOFF PASS for tile, 1589 s wall,
+133 CPU-minutes). The last column gives the first cut's figure (schematic, CI run of 735a5e7).
 
 | row (specification) | limit | figure | where | netlist | status | first cut |
 |---|---|---|---|---|---|---|
 | function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 144 |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.05 (ff_hot) to 1.75 ns (ss_cold) | all five | extracted | met | 0; 1.05 to 1.75 ns |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.04 (ff_hot) to 1.75 ns (ss_cold) | all five | extracted | met | 0; 1.05 to 1.75 ns |
 | function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 156 |
 | function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits | tt | schematic (first cut, not rerun) | met | |
 | upset_single_node: 100 fC on every node | <= 5 ns | hold recovers (upset_hold); 6 of the 12 read strikes flip the cell at every corner (nodes at 1 on the high bitline) | all five, -40 and 125 C | extracted | **unmet**, pending | read: 6 to 12 of 12 flip |
 | upset_hold (own row): the 12 hold strikes | <= 5 ns | 4.88 ns worst; 3.89 ns at tt | ss_cold, 125 C | extracted | met | 3.31 ns; 2.77 ns |
 | upset_claimed_pairs (stretch) | 0 failed pairs | 1 to 7 of 8 fail (7 at fs_hot, -40 C) | all five, -40 and 125 C | extracted | unmet (stretch) | 3 to 8 |
-| qcrit_6t (stretch) | reported | 9.0 to 11.0 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | the same |
-| qcrit_double_node (stretch) | reported | 42.3 to 92.5 fC (60.5 fC tt) | all five | extracted | reported | 40.9 to 78.1 fC |
+| qcrit_6t (stretch) | reported | 9.0 to 11.1 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | 9.0 to 11.0 fC |
+| qcrit_double_node (stretch) | reported | 42.3 to 91.6 fC (61.5 fC tt) | all five | extracted | reported | 40.9 to 78.1 fC |
 | read_access: word line 50% to DOUT 50% | <= 5 ns | 1.55 ns worst (0.67 ns best, ff_hot -40 C) | ss_cold, 125 C | extracted | met | 1.55 ns |
-| bitline_split, 40 mismatch runs | >= 150 mV | SPLIT_MIN mV minimum | ss_cold | extracted | met | 462 mV |
+| bitline_split, 40 mismatch runs | >= 150 mV | 467 mV minimum | ss_cold | extracted | met | 462 mV |
 | sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.6 mV tt, 8.3 mV ss_cold | ff_hot | extracted | met | 11.9 mV; 8.6, 6.8 |
 | write_margin, 40 runs each | >= 200 mV | 268 mV minimum | sf_cold | extracted | met | 255 mV |
 | hold_leakage | <= 1 uA | 0.317 uA | tt, 27 C, 1.2 V | extracted | met | 0.318 uA |
@@ -88,6 +88,11 @@ The bitcell keeps the node pairs that fail apart by 1.54 to 3.10 um (nearest dra
 prints them), limited by its shared pull-up band.
 
 ![tile](doc/img/tile.png)
+
+CI time: 133 CPU-minutes (user plus sys) and 1589 s wall on 8 cores in the CI run of e604ca2,
+within the 150 CPU-minute and 30-minute budget but above its 100 CPU-minute aim; the march
+(53 CPU-minutes, about 10.5 a corner) and the split's 40 runs (31) are the largest parts
+(doc/failures.md).
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
 -40 C) are recorded in runs/crossings.md: every block's shortest bench met its limits and budgets

@@ -30,7 +30,7 @@ access ends it at once; the address and data latches clear only once every word 
 
 ## Characteristics
 
-From the CI run of commit 619ff8f on a clean clone, 2026-12-23, except where a row names
+From the CI run of commit e604ca2 on a clean clone, 2026-12-23, except where a row names
 another run.
 
 | parameter | condition | min | typ (tt) | max | unit | netlist |
@@ -38,15 +38,15 @@ another run.
 | supply VDD = VDDA | | 1.08 | 1.2 | 1.32 | V | |
 | temperature | | -40 | 27 | 125 | C | |
 | clock period (bench) | 50% duty | | 10 | | ns | |
-| CLK rise to Q (march, Q15) | five corners | 1.05 | 1.25 | 1.75 | ns | extracted |
+| CLK rise to Q (march, Q15) | five corners | 1.04 | 1.25 | 1.75 | ns | extracted |
 | read access, word line 50% to DOUT 50% | five corners, -40 and 125 C | 0.67 | 0.91 / 1.10 | 1.55 | ns | extracted |
-| bitline split at sense enable | ss_cold, 40 mismatch runs | SPLIT_MIN | | | mV | extracted |
+| bitline split at sense enable | ss_cold, 40 mismatch runs | 467 | | | mV | extracted |
 | sense amplifier offset sigma | 40 runs a corner | 8.3 | 9.6 | 11.7 | mV | extracted |
 | write margin (bitline at the flip) | 40 runs a corner | 268 | 459 (minimum at tt) | | mV | extracted |
 | array hold leakage I(VDDA) | tt 27 C / ff_hot 125 C | | 0.317 | 18.1 | uA | extracted |
 | single-node upset recovery, hold, 100 fC | five corners, -40 and 125 C | 2.24 | 3.89 (125 C) | 4.88 | ns | extracted |
-| 6T critical charge (reference) | five corners | 9.0 | 10.1 | 11.0 | fC | schematic |
-| SCCS-18T-EV double-node critical charge | five corners, worst pair | 42.3 | 60.5 | 92.5 | fC | extracted |
+| 6T critical charge (reference) | five corners | 9.0 | 10.1 | 11.1 | fC | schematic |
+| SCCS-18T-EV double-node critical charge | five corners, worst pair | 42.3 | 61.5 | 91.6 | fC | extracted |
 | bitcell pitch | drawn, logic rules | | 4.65 x 7.67 = 35.7 | 36 (budget) | um2 | drawn |
 
 ## Read of the critical cell
@@ -68,7 +68,7 @@ bitlines, SAE and Q.
   limits a read's word line to about 1.9 ns (tt) to 2.5 ns (ss_cold), against the 5 ns CLK-high
   half.
 - Double-node strikes on the eight claimed pairs at 100 fC: 1 to 7 pairs fail depending on corner
-  and temperature (most at -40 C); the cell's double-node critical charge is 42 to 93 fC against
+  and temperature (most at -40 C); the cell's double-node critical charge is 42 to 92 fC against
   9 to 11 fC single-node for a plain 6T of the same devices.
 
 ## Layout
@@ -79,7 +79,7 @@ The tile (`make layout`, drawn by layout/tile.tcl; picture by tools/plot_tile.py
 of bitcells, mirrored so that neighbours share bitline contacts, wells and taps, above column 0's
 precharge, write driver and sense amplifier; column 1's bitlines are pins. DRC (the kit's KLayout
 deck) and LVS (Magic and netgen) are clean for the four cells and the tile (signoff run
-signoff/tile.toml, CI run of 619ff8f).
+signoff/tile.toml, CI run of e604ca2).
 
 | cell | width x height (um) |
 |---|---|

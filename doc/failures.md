@@ -356,9 +356,21 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   and 10 halvings (12 transients a sample, 14 before).
 - CPU at tt, schematic (signoff sim march tt, distinct tt, before the column was split in two):
   march 12.5 CPU-minutes (row deck about 2 min, column deck 10.4 min) against 15.6 to 19.5 min
-  a run before; distinct 11.2 CPU-minutes against 17.5. The CI figures are in the README.
-- Not fixed: the column decks still carry every cell of their columns, which costs about 9 s an
-  access; split (40 runs of two reads) is unchanged.
+  a run before; distinct 11.2 CPU-minutes against 17.5.
+- Then, with the drawn cells extracted (each figure from a clean-clone `.ci/run`):
+  1. the split decks above: 165 CPU-minutes, 1783 s wall (CI run of dd92486);
+  2. KLU in the macro, read and split decks (13% less CPU on split), a 0.5 ns step ceiling in the
+     march decks (15% less on the critical-row deck at tt, CLK to Q within 1 ps), 50 ps in split
+     (17% less, split 3.6 mV higher at 505 mV), 8 halvings in offset (0.47 mV bracket):
+     154 CPU-minutes, 1625 s wall (CI run of 619ff8f);
+  3. the split benches' decks one after the other on the core that signoff gives them (three
+     decks at once had put 15 ngspice runs on 8 cores), a 9-point charge scan in qcrit (2.4%
+     bracket), a 50 ps step ceiling in offset (7% less, offsets within 0.02 mV): 133
+     CPU-minutes, 1589 s wall (CI run of e604ca2).
+- Not fixed: the CI does not reach its 100 CPU-minute aim. In the CI run of e604ca2 (run times of
+  its one-core runs) the march took 53 CPU-minutes (10.5 a corner, 11.2 at most), split 31 (40
+  runs of two reads on the critical column with all sixteen colios), offset 15, distinct 10.5,
+  read 10.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
