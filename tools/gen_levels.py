@@ -46,7 +46,7 @@ def column():
 
 
 def array():
-    out = [HEAD + """* word line k enters at column 0; wl<k>_c<j> is word line k at column j (5 ohm a column)"""]
+    out = [HEAD + f"""* word line k enters at column 0; wl<k>_c<j> is word line k at column j ({R_WL_COL} ohm a column)"""]
     out.append(f".subckt array {words('BL', COLS)} {words('BLN', COLS)} {words('WL', ROWS)} VDDA VSS")
     for r in ROWS:
         prev = f"WL{r}"
