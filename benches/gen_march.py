@@ -347,9 +347,15 @@ def march_deck(bench):
     L.append("* inputs: 100 ps edges through a 1 kohm source resistance; they change at CLK fall")
     for name, pwl in w.items():
         L.append(pwl.spice(name, name))
-    L.append("* relative tolerance 3e-4 (the configuration sets 1e-4): the deck judges logic levels; at")
-    L.append("* 1e-3 the whole macro stopped on 'timestep too small'. KLU: 13% less CPU, same figures")
-    L.append(".option reltol=3e-4 klu")
+    if bench.macro == "voust":
+        L.append("* relative tolerance 3e-4 (the configuration sets 1e-4): the deck judges logic levels; at")
+        L.append("* 1e-3 the whole macro stopped on 'timestep too small'. KLU: 13% less CPU, same figures")
+        L.append(".option reltol=3e-4 klu")
+    else:
+        L.append("* relative tolerance 1e-3 (the configuration sets 1e-4): the deck judges logic levels; the")
+        L.append("* column march at tt took 40% less CPU than at 3e-4; CLK to Q moved by 30 ps (1.6%) at most. KLU:")
+        L.append("* 13% less CPU")
+        L.append(".option reltol=1e-3 klu")
     L.append("* step ceiling 0.5 ns: the simulator steps finer wherever a node moves, and the deck samples")
     L.append("* levels 9.8 ns into a cycle; 15% less CPU than 0.1 ns")
     L.append(f".tran 0.5n {t_stop(bench):.1f}n")

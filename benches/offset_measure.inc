@@ -37,7 +37,7 @@ end
 destroy all
 * bisection: the source split lo reads 0, hi reads 1
 if $ok = 1
-  repeat 8
+  repeat 6
     let mid = ($lo + $hi) / 2
     let vb = vcm + mid / 2
     alter vbls dc = $&vb

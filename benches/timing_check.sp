@@ -12,9 +12,9 @@ timing_check: ctrl + timing (with saedelay) + rowdec, every word line loaded, re
 *                       over cycles 0..3 (design review R1: must be > 0)
 *   sae_write_max_mv    highest SAE from each write's CLK rise to the next cycle's CLK rise (design
 *                       review R2: must stay low, also as WEQ falls for the read that follows)
-*   decode_errors       word lines that pass 10% of VDD though unselected, or do not reach 90% though
-*                       selected, in each cycle window (CLK rise to next CLK rise), and any word line
-*                       above 10% before the first CLK rise
+*   decode_errors       word lines that pass 10% of VDD at either end though unselected, or do not
+*                       reach 90% at both ends though selected, in each cycle window (CLK rise to next
+*                       CLK rise), and any word line above 10% before the first CLK rise
 *   ce0_pch_n_max_mv, ce0_wlen_max_mv   a CE = 0 cycle: precharge stays on, no word line enable
 * Mid-access reset, during a write (reset_w_*, RST_N falls at 56 ns, 1 ns into a write of word 15)
 * and during a read (reset_r_*, RST_N falls at 76 ns, 1 ns into a read of word 15):
@@ -145,358 +145,5 @@ XLD15 0 DQ15 0 0 sg13_lv_nmos w=4.5u l=0.13u
 * Largest step 250 ps between edges (the edges set their own steps): 15% fewer iterations than 50 ps,
 * every printed figure the same to 0.5 ps at ss_cold.
 .tran 50p 81n 0 250p
-.control
-save v(vdd) v(clk) v(rst_n) v(ceq) v(weq) v(pch_n) v(wlen) v(wen) v(sae)
-+ v(aq0) v(aq1) v(aq2) v(aq3) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7)
-+ v(dq8) v(dq9) v(dq10) v(dq11) v(dq12) v(dq13) v(dq14) v(dq15)
-+ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12)
-+ v(wl13) v(wl14) v(wl15) v(wf0) v(wf1) v(wf2) v(wf3) v(wf4) v(wf5) v(wf6) v(wf7) v(wf8) v(wf9)
-+ v(wf10) v(wf11) v(wf12) v(wf13) v(wf14) v(wf15)
-run
-let vh = v(vdd)[0]
-let hi = 0.5*vh
-let p10 = 0.1*vh
-let p90 = 0.9*vh
-* every word line's highest point (driver end and column 15) as one waveform
-let wlmax = v(wl0)
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let wlmax = (v(wl$k) gt wlmax)*v(wl$k) + (v(wl$k) le wlmax)*wlmax
-  let wlmax = (v(wf$k) gt wlmax)*v(wf$k) + (v(wf$k) le wlmax)*wlmax
-end
-* --- rising phases, access cycles 0..3: CLK -> PCH_N -> WLEN
-let clkw = 0
-let pchw = 1e3
-let found = 1
-foreach c 0 1 2 3
-  let t0 = $c*10n + 4.5n
-  let t1 = $c*10n + 7n
-  let tc = -1
-  let tp = -1
-  let tw = -1
-  meas tran tc when v(clk)=hi rise=1 from=$&t0 to=$&t1
-  meas tran tp when v(pch_n)=hi rise=1 from=$&t0 to=$&t1
-  meas tran tw when v(wlen)=hi rise=1 from=$&t0 to=$&t1
-  if tc > 0
-    if tp > 0
-      if tw > 0
-        if tw - tc > clkw
-          let clkw = tw - tc
-        end
-        if tw - tp < pchw
-          let pchw = tw - tp
-        end
-      else
-        let found = 0
-      end
-    else
-      let found = 0
-    end
-  else
-    let found = 0
-  end
-end
-if found > 0
-  let clk_to_wlen_ns = clkw*1e9
-  let pch_to_wlen_ns = pchw*1e9
-  print clk_to_wlen_ns pch_to_wlen_ns
-end
-* --- WLEN to word line 15 at column 15 (cycles 0 and 1, both word 15), then to SAE (read, cycle 0)
-let wlw = 0
-let found = 1
-foreach c 0 1
-  let t0 = $c*10n + 4.5n
-  let t1 = $c*10n + 7.5n
-  let twl = -1
-  let tx = -1
-  meas tran twl when v(wlen)=hi rise=1 from=$&t0 to=$&t1
-  meas tran tx when v(wf15)=hi rise=1 from=$&t0 to=$&t1
-  if twl > 0
-    if tx > twl
-      if tx - twl > wlw
-        let wlw = tx - twl
-      end
-    else
-      let found = 0
-    end
-  else
-    let found = 0
-  end
-end
-if found > 0
-  let wlen_to_wl15_ns = wlw*1e9
-  print wlen_to_wl15_ns
-end
-let tx = -1
-let ts = -1
-meas tran tx when v(wf15)=hi rise=1 from=4.5n to=7.5n
-meas tran ts when v(sae)=hi rise=1 from=4.5n to=9.9n
-if tx > 0
-  if ts > tx
-    let wl15_to_sae_ns = (ts - tx)*1e9
-    print wl15_to_sae_ns
-  end
-end
-let tx = -1
-let te = -1
-meas tran tx when v(wf15)=hi rise=1 from=14.5n to=17.5n
-meas tran te when v(wen)=hi rise=1 from=14.5n to=17.5n
-if tx > 0
-  if te > 0
-    let wl15_to_wen_ns = (te - tx)*1e9
-    print wl15_to_wen_ns
-  end
-end
-* --- falling phases, cycles 0..3: CLK fall -> PCH_N fall, and the R1 gap
-let cpf = 0
-let gap = 1e3
-let found = 1
-foreach c 0 1 2 3
-  let t0 = $c*10n + 9.5n
-  let t0r = $c*10n + 5.5n
-  let t1 = $c*10n + 14.5n
-  let tc = -1
-  let tl = -1
-  let tp = -1
-  let tp5 = -1
-  meas tran tc when v(clk)=hi fall=1 from=$&t0 to=$&t1
-* a read's word line ends once the read is done, before CLK falls: look from the CLK rise
-  meas tran tl when wlmax=p10 fall=1 from=$&t0r to=$&t1
-  meas tran tp when v(pch_n)=p90 fall=1 from=$&t0 to=$&t1
-  meas tran tp5 when v(pch_n)=hi fall=1 from=$&t0 to=$&t1
-  if tc > 0
-    if tl > 0
-      if tp > 0
-        if tp5 > 0
-          if tp - tl < gap
-            let gap = tp - tl
-          end
-          if tp5 - tc > cpf
-            let cpf = tp5 - tc
-          end
-        else
-          let found = 0
-        end
-      else
-        let found = 0
-      end
-    else
-      let found = 0
-    end
-  else
-    let found = 0
-  end
-end
-if found > 0
-  let clkf_to_pch_n_ns = cpf*1e9
-  let r1_gap_ns = gap*1e9
-  print clkf_to_pch_n_ns r1_gap_ns
-end
-* --- SAE in the writes: cycles 1 and 3 up to the next CLK rise (the read of cycle 2, a CE = 0
-* cycle), and the write of cycle 5 up to the read of cycle 7
-let s1 = -1
-let s3 = -1
-let s5 = -1
-meas tran s1 max v(sae) from=15n to=25n
-meas tran s3 max v(sae) from=35n to=45n
-meas tran s5 max v(sae) from=55n to=75n
-if s1 > -1
-  if s3 > -1
-    if s5 > -1
-      let sw = (s1 gt s3)*s1 + (s1 le s3)*s3
-      let sw = (sw gt s5)*sw + (sw le s5)*s5
-      let sae_write_max_mv = sw*1e3
-      print sae_write_max_mv
-    end
-  end
-end
-* --- decode: selected word line of each cycle window (CLK rise to next CLK rise), -1 for none
-let sel = vector(8)
-let sel[0] = 15
-let sel[1] = 15
-let sel[2] = 0
-let sel[3] = 10
-let sel[4] = -1
-let sel[5] = 15
-let sel[6] = -1
-let sel[7] = 15
-let decode_errors = 0
-let nfound = 0
-foreach c 0 1 2 3 4 5 6 7
-  let t0 = $c*10n + 4.9n
-  let t1 = $c*10n + 14.9n
-  if t1 > 80.9n
-    let t1 = 80.9n
-  end
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let mk = -1
-    let mk0 = -1
-    meas tran mk max v(wf$k) from=$&t0 to=$&t1
-    meas tran mk0 max v(wl$k) from=$&t0 to=$&t1
-    if mk > -1
-      if mk0 > -1
-        let nfound = nfound + 1
-      end
-    end
-    let mk = (mk gt mk0)*mk + (mk le mk0)*mk0
-    if sel[$c] = $k
-      if mk < p90
-        let decode_errors = decode_errors + 1
-        echo "word line $k did not rise in cycle $c"
-      end
-    else
-      if mk > p10
-        let decode_errors = decode_errors + 1
-        echo "word line $k rose in cycle $c"
-      end
-    end
-  end
-end
-let m0 = -1
-meas tran m0 max wlmax from=0 to=4.9n
-if m0 > p10
-  let decode_errors = decode_errors + 1
-  echo "a word line rose before the first CLK rise"
-end
-if nfound = 128
-  if m0 > -1
-    print decode_errors
-  end
-end
-* --- CE = 0 cycle
-let c4p = -1
-let c4w = -1
-meas tran c4p max v(pch_n) from=44.9n to=50n
-meas tran c4w max v(wlen) from=44.9n to=50n
-if c4p > -1
-  if c4w > -1
-    let ce0_pch_n_max_mv = c4p*1e3
-    let ce0_wlen_max_mv = c4w*1e3
-    print ce0_pch_n_max_mv ce0_wlen_max_mv
-  end
-end
-* --- mid-access resets: w (write of word 15, RST_N falls at 56 ns), r (read of word 15, at 76 ns)
-foreach ri 0 1
-  if $ri = 0
-    set rc = w
-    let t0 = 55.5n
-    let t1 = 71.9n
-    let tend = 71.9n
-  else
-    set rc = r
-    let t0 = 75.5n
-    let t1 = 80.9n
-    let tend = 80.9n
-  end
-  let tr = -1
-  let tq = -1
-  let twn = -1
-  let tl = -1
-  let tp = -1
-  let tp5 = -1
-  meas tran tr when v(rst_n)=hi fall=1 from=$&t0 to=$&t1
-  meas tran tq when v(ceq)=hi fall=1 from=$&t0 to=$&t1
-  meas tran twn when v(wlen)=hi fall=1 from=$&t0 to=$&t1
-  meas tran tl when wlmax=p10 fall=1 from=$&t0 to=$&t1
-  meas tran tp when v(pch_n)=p90 fall=1 from=$&t0 to=$&t1
-  meas tran tp5 when v(pch_n)=hi fall=1 from=$&t0 to=$&t1
-  let ok = 0
-  if tr > 0
-    if tq > tr
-      if twn > tr
-        if tl > tr
-          if tp > 0
-            if tp5 > 0
-              let ok = 1
-            end
-          end
-        end
-      end
-    end
-  end
-  if ok > 0
-    let w15 = -1
-    meas tran w15 find v(wf15) at=$&tr
-    let reset_{$rc}_wl15_was_up = w15 gt p90
-    let reset_{$rc}_ceq_ns = (tq - tr)*1e9
-    let reset_{$rc}_wlen_ns = (twn - tr)*1e9
-    let reset_{$rc}_wl_off_ns = (tl - tr)*1e9
-    let reset_{$rc}_pch_gap_ns = (tp - tl)*1e9
-    print reset_{$rc}_wl15_was_up reset_{$rc}_ceq_ns reset_{$rc}_wlen_ns reset_{$rc}_wl_off_ns
-    print reset_{$rc}_pch_gap_ns
-    * first of the latch outputs that were high at RST_N fall to pass 90% on its way down
-    let tfirst = 1
-    let nhigh = 0
-    foreach q weq aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-      let qv = -1
-      meas tran qv find v($q) at=$&tr
-      if qv > p90
-        let nhigh = nhigh + 1
-        let tf = -1
-        meas tran tf when v($q)=p90 fall=1 from=$&tr to=$&tend
-        if tf > 0
-          if tf < tfirst
-            let tfirst = tf
-          end
-        else
-          let tfirst = -1
-          echo "latch output $q did not clear in reset $rc"
-        end
-      end
-    end
-    if nhigh > 0
-      if tfirst > 0
-        let reset_{$rc}_latch_gap_ns = (tfirst - tl)*1e9
-        print reset_{$rc}_latch_gap_ns
-      end
-    end
-    * every latch output low from 1 ns after PCH_N fell to the end of the reset
-    let tchk = tp5 + 1n
-    let nq = 0
-    let reset_{$rc}_latch_high = 0
-    foreach q ceq weq aq0 aq1 aq2 aq3 dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
-      let qm = -1
-      meas tran qm max v($q) from=$&tchk to=$&tend
-      if qm > -1
-        let nq = nq + 1
-        if qm > p10
-          let reset_{$rc}_latch_high = reset_{$rc}_latch_high + 1
-          echo "latch output $q above 10% during reset $rc"
-        end
-      end
-    end
-    if nq = 22
-      print reset_{$rc}_latch_high
-    end
-    let sm = -1
-    meas tran sm max v(sae) from=$&tr to=$&tend
-    if sm > -1
-      let reset_{$rc}_sae_max_mv = sm*1e3
-      print reset_{$rc}_sae_max_mv
-    end
-  end
-end
-* other word lines through both resets
-let orw = -1
-let nfound = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let rk = -1
-  let rk0 = -1
-  meas tran rk max v(wl$k) from=54.9n to=80.9n
-  meas tran rk0 max v(wf$k) from=54.9n to=80.9n
-  if rk > -1
-    if rk0 > -1
-      let nfound = nfound + 1
-      let rk = (rk gt rk0)*rk + (rk le rk0)*rk0
-      if rk > orw
-        let orw = rk
-      end
-    end
-  end
-end
-if nfound = 15
-  let reset_other_wl_max_mv = orw*1e3
-  let reset_wl_rose = orw gt p10
-  print reset_other_wl_max_mv reset_wl_rose
-end
-.endc
+.include benches/timing_check_measure.inc
 .end

@@ -94,4 +94,8 @@ if nfail_hold = 0
 else
   echo "upset_failed_hold_cases = $&nfail_hold"
 end
+* a hold strike that recovers and a read strike that flips, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata upset_waves.txt v(xhold_s1_2.i2) v(xhold_s1_2.i1) v(xread_s1_1.i1) v(xread_s1_1.i2)
 .endc

@@ -159,19 +159,26 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - The model's upset table, keyed by node and value from hold strikes, predicts that every
        read strike recovers.
      - medium
-     - Table keyed by node, value and phase, bisected on the row's own test.
-     - later work (signoff/pending: model).
+     - Table keyed by node, value and phase (hold, and read at the upset bench's strike time,
+       its only one until R16's sweep), each entry bisected in log steps between 12.5 and
+       800 fC on the row's own test (the upset bench's measurement, recovery within 5 ns and
+       all six nodes at their rails), starting from the bench's own run at 100 fC.
+     - own row model_upset: the model and the upset bench name the same failed cases at 100 fC,
+       every corner (0 mismatches; 6 read cases fail at tt and ss_cold).
    * - R18
      - model_access cannot see a wrong split: t_SA moves as the log of the split.
      - medium
-     - Own rows on the model's split and t_SA + t_SR within 10%.
-     - later work (signoff/pending: model).
+     - Own rows model_split and model_decision (within 10% of the column, split at the last
+       point before SAE moves, SAE 50% to Q 50%), each read, every corner.
+     - model_split, model_decision; model_split_sees_cbl: the same model with its bitline
+       capacitance doubled misses model_split (50% at ss_cold), every corner.
    * - R19
      - The march would run a logic netlist that the flow never times.
      - medium
-     - The macro decks simulate the routed netlist; a short bench changes inputs at the hold
-       time.
-     - later work (signoff/pending: logic, flow).
+     - The macro decks simulate the routed netlist (6_final, 34 cells against 24 synthesised,
+       through the kit cells' SPICE); a short bench changes inputs at the 0.5 ns hold time.
+     - function at every corner on the routed netlist; input_hold at ss_cold and ff_hot; the
+       flow bench fails if its netlist differs from the one the benches simulate.
    * - N1
      - A .control block read through .include is parsed differently by ngspice (quotes kept,
        so a shell variable compares false): the known-answer upset test found every case
@@ -208,3 +215,23 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - high
      - Same-layer vias at least 0.45 um apart; bitlines 0.215 um inside the cell edge.
      - LVS of the bitcell and the tile (tile.toml).
+   * - N6
+     - The model's split from a DC cell current was 36% below the column's at tt (379 against
+       593 mV): the cell's 0 nodes carry 17 fF behind weak pull-downs and rise over about 1 ns.
+     - high
+     - The cell enters the model with its 0-node voltage as a state: line and node currents
+       from DC sweeps with the nodes held, node capacitance from .ac.
+     - model_split: 5.6% at tt, 0.3% at ss_cold (signoff sim model).
+   * - N7
+     - A read with sense enable before any split still reads right on nominal devices (the
+       saedelay fault read at 0.28 ns), so read_access cannot catch it.
+     - medium
+     - The model refuses a split outside its decision table; the circuit fault is aimed at
+       model_access.
+     - fault saedelay_stage, caught by model_access (0.7 mV split at tt).
+   * - N8
+     - RST_N falling 1 ns into a read still lets SAE rise fully (reset_r_sae_max_mv 1216 at tt).
+     - low
+     - None yet: no row judges it; RST_N clears the output latch, and the logic bench checks
+       Q = 0 after a reset in a read on the behavioural macro only.
+     - timing_check at tt (design bench, no row).

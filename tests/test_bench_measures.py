@@ -1,4 +1,5 @@
-"""Known-answer tests of the measurements of the upset, dnu, qcrit, wmargin and offset benches.
+"""Known-answer tests of the measurements of the upset, dnu, qcrit, wmargin, offset, read, split,
+fight, timing_check and colio_check benches.
 
 Each bench keeps its measurement in benches/<bench>_measure.inc; here that file runs in ngspice
 on ideal waveforms (PWL sources on the nodes it reads, or an ideal comparator for the offset
@@ -36,6 +37,15 @@ def run_deck(lines, tmp_path):
 
 def pwl(name, node, points):
     return f"v{name} {node} 0 pwl(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+
+
+def edges(name, node, changes, stop, start=0.0):
+    """A logic waveform: changes are (ns of the 50% point, new level, ns of the straight edge)."""
+    pts = [(0, start)]
+    for t, v, e in sorted(changes):
+        pts += [(t - e / 2, pts[-1][1]), (t + e / 2, v)]
+    pts.append((stop, pts[-1][1]))
+    return pwl(name, node, pts)
 
 
 # upset: 24 cases, names and node polarity as the deck has them
@@ -212,7 +222,7 @@ def offset_deck(threshold_mv, dout_node="dout"):
 @pytest.mark.parametrize("threshold", [7.0, -11.0])
 def test_offset_finds_a_known_threshold_of_either_sign(tmp_path, threshold):
     figs, _ = run_deck(offset_deck(threshold), tmp_path)
-    assert figs["offset_mv"] == pytest.approx(threshold, abs=0.5)      # the 0.47 mV bracket
+    assert figs["offset_mv"] == pytest.approx(threshold, abs=0.95)     # the 1.9 mV bracket
 
 
 def test_offset_outside_the_range_gives_no_figure(tmp_path):
@@ -352,3 +362,548 @@ def test_qcrit_missing_node_is_an_error(tmp_path):
     lines = [l for l in qcrit_deck(qcrit_values([10] * 4, [50] * 8)) if not l.startswith("bi_s1_25_3 ")]
     figs, out = run_deck(lines, tmp_path)
     assert re.search(r"^Error", out, re.M)
+
+
+# read: word line 15 rises 0.05 ns after WLEN in each cycle (5, 15 and 25 ns CLK rises)
+
+def read_deck(access1=0.98, access0=1.2, far1=0.11, far0=0.15, late1=0.0, q_rises=True, q_back=False,
+              drop=None):
+    """access: word line 50% to Q 50% (read of 1 at 5 ns, of 0 at 25 ns); far: WLEN 50% to the far
+    end's 50%; late1 moves the whole read of 1 later; q_back: Q returns to 1 after the read of 0."""
+    def access(c, late=0.0):
+        return 5 + 10 * c + 0.3 + late
+    wlen, wl, far = [], [], []
+    for c, f in ((0, far1), (1, 0.1), (2, far0)):
+        t = access(c, late1 if c == 0 else 0.0)
+        wlen += [(t, VDD, 0.1), (t + 1.7, 0, 0.1)]
+        wl += [(t + 0.05, VDD, 0.1), (t + 1.75, 0, 0.1)]
+        far += [(t + f, VDD, 0.1), (t + 1.8, 0, 0.1)]
+    q = [(access(0, late1) + 0.05 + access1, VDD, 0.1)] if q_rises else []
+    q += [(access(2) + 0.05 + access0, 0, 0.1)] + ([(28.0, VDD, 0.1)] if q_back else [])
+    clk = [(t, v, 0.1) for c in range(3) for t, v in ((5 + 10 * c, VDD), (10 + 10 * c, 0))]
+    sae = [(6.5, VDD, 0.1), (7.5, 0, 0.1), (26.5, VDD, 0.1), (27.5, 0, 0.1)]
+    sources = {"clk": edges("clk", "clk", clk, 30), "wlen": edges("wlen", "xcc.wlen", wlen, 30),
+               "wl": edges("wl", "xcc.wl15", wl, 30), "far": edges("far", "xcc.wl15_c15", far, 30),
+               "sae": edges("sae", "xcc.sae", sae, 30), "q": edges("q", "q", q, 30)}
+    L = ["* read measurement known-answer test", "vvdd vdd 0 1.2", ".tran 50p 30n"]
+    L += [line for key, line in sources.items() if key != drop]
+    return L + measure("read") + [".end"]
+
+
+@pytest.mark.parametrize("access1, access0, far1, far0", [(0.98, 1.2, 0.11, 0.15), (1.3, 0.9, 0.2, 0.1)])
+def test_read_figures_are_the_worse_read_in_either_order(tmp_path, access1, access0, far1, far0):
+    figs, _ = run_deck(read_deck(access1, access0, far1, far0), tmp_path)
+    assert figs["access_ns"] == pytest.approx(max(access1, access0), abs=0.005)
+    assert figs["wlen_to_wl_ns"] == pytest.approx(max(far1, far0), abs=0.005)
+
+
+def test_read_output_that_never_rises_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(q_rises=False), tmp_path)
+    assert "access_ns" not in figs and "wlen_to_wl_ns" not in figs
+    assert "no event for a1 within 5 ns" in out
+
+
+def test_read_output_later_than_5_ns_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(access1=5.5), tmp_path)
+    assert "access_ns" not in figs
+    assert "no event for a1 within 5 ns" in out
+
+
+def test_read_access_more_than_5_ns_after_clk_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(late1=5.5), tmp_path)
+    assert "access_ns" not in figs
+    assert "more than 5 ns after its CLK rise" in out
+
+
+def test_read_wrong_data_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(q_back=True), tmp_path)
+    assert "access_ns" not in figs
+    assert "wrong data read" in out
+
+
+def test_read_missing_far_end_gives_no_figure(tmp_path):
+    figs, _ = run_deck(read_deck(drop="far"), tmp_path)
+    assert "access_ns" not in figs and "wlen_to_wl_ns" not in figs
+
+
+# split: the read line falls from 3 ns so that the split at SAE 50% (4 ns) is known, for the
+# stored value that .param sv selects
+
+def split_deck(split1, split0, sae_for_0=True, sae_at=4.0, drop=None):
+    """split1, split0: the split at SAE in mV, BL - BLN reading a 1, BLN - BL reading a 0 (a
+    negative value is a split of the wrong sign)."""
+    sae_high = "1.2" if sae_for_0 else "{1.2*sv}"
+    d1, d0 = split1 / 1000, split0 / 1000
+    sources = {"bl": f"vbl xcc.bl15 0 pwl(0 1.2 3n 1.2 5n {{1.2 - 2*(1-sv)*{d0}}})",
+               "bln": f"vbln xcc.bln15 0 pwl(0 1.2 3n 1.2 5n {{1.2 - 2*sv*{d1}}})",
+               "sae": f"vsae xcc.sae 0 pwl(0 0 {sae_at - 0.05}n 0 {sae_at + 0.05}n {sae_high} "
+                      f"5.5n {sae_high})"}
+    L = ["* split measurement known-answer test", ".param sv = 1", "vvdd vdd 0 1.2"]
+    L += [line for key, line in sources.items() if key != drop]
+    return L + measure("split") + [".end"]
+
+
+@pytest.mark.parametrize("split1, split0", [(120, 90), (90, 120)])
+def test_split_is_the_smaller_read_in_either_order(tmp_path, split1, split0):
+    figs, out = run_deck(split_deck(split1, split0), tmp_path)
+    assert figs["split_mv"] == pytest.approx(90, abs=0.5)
+    assert re.search(rf"split_stored1 = {split1}(\.0*)? mV", out)
+    assert re.search(rf"split_stored0 = {split0}(\.0*)? mV", out)
+
+
+def test_split_of_the_wrong_sign_is_negative(tmp_path):
+    figs, _ = run_deck(split_deck(120, -50), tmp_path)
+    assert figs["split_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_split_missing_sense_enable_gives_no_figure(tmp_path):
+    figs, out = run_deck(split_deck(120, 90, sae_for_0=False), tmp_path)
+    assert "split_mv" not in figs
+    assert "no sense enable within 3.5 ns of CLK rise (stored 0)" in out
+
+
+def test_split_sense_enable_before_clk_gives_no_figure(tmp_path):
+    figs, out = run_deck(split_deck(120, 90, sae_at=1.5), tmp_path)
+    assert "split_mv" not in figs
+    assert "no sense enable" in out
+
+
+def test_split_missing_bitline_gives_no_figure(tmp_path):
+    figs, _ = run_deck(split_deck(120, 90, drop="bln"), tmp_path)
+    assert "split_mv" not in figs
+
+
+# fight: each case's settled levels, typed in from the cell's connectivity (a node is pulled up
+# by its PMOS when the node gating it is low, down by its NMOS when its gate node is high; the
+# held node at the opposite of its stored value), and the nodes where both devices are on
+
+FIGHT_CASES = {
+    (1, 1): ("001110", (3, 4)), (1, 2): ("111010", (5,)), (1, 3): ("110010", (2, 5)),
+    (1, 4): ("101110", (3,)), (1, 5): ("101001", (1, 6)), (1, 6): ("101011", (1,)),
+    (0, 1): ("110101", (6,)), (0, 2): ("100101", (1, 6)), (0, 3): ("011101", (4,)),
+    (0, 4): ("010011", (2, 5)), (0, 5): ("010111", (2,)), (0, 6): ("011100", (3, 4)),
+}
+
+
+def fight_excursions(value):
+    return {(s, h, k): value for (s, h), (_, contended) in FIGHT_CASES.items() for k in contended}
+
+
+def fight_deck(excursion, vtp_mv=430.0, level=None, drift=None, drop=None):
+    """excursion[(s, h, k)]: mV below VDDA at which contended node k of case s<s>_<h> settles;
+    level overrides a node's settled level (V); drift: mV that a node still moves from 1.3 ns to
+    the end at 1.6 ns. The nodes leave their stored levels at 0.1 to 0.15 ns."""
+    L = ["* fight measurement known-answer test", "vvdda vdda 0 1.2", f"vvtp vtp 0 {VDD - vtp_mv / 1000}"]
+    for (s, h), (final, contended) in FIGHT_CASES.items():
+        c = f"s{s}_{h}"
+        for k in range(1, 7):
+            if (s, h, k) == drop:
+                continue
+            stored = VDD if (k % 2 == 1) == (s == 1) else 0.0
+            settled = VDD if final[k - 1] == "1" else 0.0
+            if k in contended:
+                settled = VDD - excursion[(s, h, k)] / 1000
+            settled = (level or {}).get((s, h, k), settled)
+            end = settled + (drift or {}).get((s, h, k), 0.0) / 1000
+            points = [(0, stored), (0.1, stored), (0.15, settled), (1.3, settled), (1.6, end)]
+            L.append(pwl(f"{c}_{k}", f"x{c}.i{k}", points))
+    return L + measure("fight") + [".end"]
+
+
+def test_fight_known_levels_worst_and_margin(tmp_path):
+    ex = fight_excursions(40.0)
+    ex[(1, 3, 2)], ex[(1, 3, 5)] = 30.0, 55.0
+    ex[(0, 6, 3)], ex[(0, 6, 4)] = 70.0, 20.0
+    figs, _ = run_deck(fight_deck(ex, vtp_mv=430.0), tmp_path)
+    for (s, h), (_, contended) in FIGHT_CASES.items():
+        for k in contended:
+            assert figs[f"fight_s{s}_{h}_I{k}_mv"] == pytest.approx(ex[(s, h, k)], abs=0.2)
+        for k in set(range(1, 7)) - set(contended):
+            assert f"fight_s{s}_{h}_I{k}_mv" not in figs
+    assert figs["fight_s1_3_worst_mv"] == pytest.approx(55, abs=0.2)
+    assert figs["fight_s0_6_worst_mv"] == pytest.approx(70, abs=0.2)
+    assert figs["fight_s1_2_worst_mv"] == pytest.approx(40, abs=0.2)
+    assert figs["vtp_mv"] == pytest.approx(430, abs=0.2)
+    assert figs["fight_worst_mv"] == pytest.approx(70, abs=0.2)
+    assert figs["fight_margin_mv"] == pytest.approx(360, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(95.0, 60.0), (60.0, 95.0)])
+def test_fight_worst_found_in_either_order(tmp_path, first, second):
+    ex = fight_excursions(40.0)
+    ex[(1, 1, 3)], ex[(1, 1, 4)] = first, second
+    ex[(0, 4, 2)], ex[(0, 4, 5)] = second - 10, first - 10
+    figs, _ = run_deck(fight_deck(ex), tmp_path)
+    assert figs["fight_s1_1_worst_mv"] == pytest.approx(95, abs=0.2)
+    assert figs["fight_s0_4_worst_mv"] == pytest.approx(85, abs=0.2)
+    assert figs["fight_worst_mv"] == pytest.approx(95, abs=0.2)
+
+
+def test_fight_contended_node_above_vdda_still_counts(tmp_path):
+    ex = fight_excursions(40.0)
+    ex[(1, 2, 5)] = -0.5
+    figs, out = run_deck(fight_deck(ex), tmp_path)
+    assert figs["fight_s1_2_worst_mv"] == pytest.approx(-0.5, abs=0.2)
+    assert figs["fight_worst_mv"] == pytest.approx(40, abs=0.2)
+    assert "no contended node" not in out
+
+
+def test_fight_every_excursion_negative_gives_a_negative_worst(tmp_path):
+    figs, _ = run_deck(fight_deck(fight_excursions(-3.0)), tmp_path)
+    assert figs["fight_worst_mv"] == pytest.approx(-3, abs=0.2)
+
+
+def test_fight_held_node_off_its_level_gives_no_worst(tmp_path):
+    figs, out = run_deck(fight_deck(fight_excursions(40.0), level={(0, 3, 3): 0.9}), tmp_path)
+    assert "fight_worst_mv" not in figs and "fight_margin_mv" not in figs
+    assert "s0_3: held node I3 not at its held level" in out
+
+
+def test_fight_unsettled_node_gives_no_worst(tmp_path):
+    figs, out = run_deck(fight_deck(fight_excursions(40.0), drift={(0, 4, 5): 5.0}), tmp_path)
+    assert "fight_worst_mv" not in figs
+    assert "s0_4: contended node I5 not settled" in out
+
+
+def test_fight_case_with_no_contended_node_gives_no_worst(tmp_path):
+    # I4 and I6 high turn every PMOS of the case off
+    figs, out = run_deck(fight_deck(fight_excursions(40.0), level={(1, 2, 4): VDD, (1, 2, 6): VDD}), tmp_path)
+    assert "fight_worst_mv" not in figs
+    assert "s1_2: no contended node" in out
+
+
+def test_fight_missing_node_is_an_error(tmp_path):
+    figs, out = run_deck(fight_deck(fight_excursions(40.0), drop=(1, 4, 3)), tmp_path)
+    assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
+
+
+# timing_check: an ideal periphery through the deck's eight cycles (CLK rises at 5 + 10k ns),
+# every edge 100 ps; figures in ns are differences of 50%, 10% or 90% points
+
+TIMING_SELECTED = {0: 15, 1: 15, 2: 0, 3: 10, 5: 15, 7: 15}
+TIMING_READS = (0, 2, 7)
+TIMING_RESETS = {5: 56.0, 7: 76.0}
+TIMING_BITS = {"ceq": [1, 1, 1, 1, 0, 1, 0, 1], "weq": [0, 1, 0, 1, 0, 1, 1, 0],
+               **{f"aq{i}": [(a >> i) & 1 for a in (15, 15, 0, 10, 5, 15, 7, 15)] for i in range(4)},
+               **{f"dq{i}": [0, 1, 1, 0, 0, 1, 1, 1] if i % 2 == 0 else [0, 1, 1, 1, 1, 0, 1, 1]
+                  for i in range(16)}}
+
+
+def timing_events(pch=None, wlen=None, far=None, sae=None, wen=None, pch_fall=None, clear=None):
+    """The 50% points of every edge, as {net: [(ns, level)]}. Delays by cycle, in ns: pch (CLK rise
+    to PCH_N rise), wlen (CLK rise to WLEN rise), far (WLEN to the far end of the word line; the
+    driver end rises 0.04 after WLEN), sae (far end to SAE, reads), wen (far end to WEN, writes),
+    pch_fall (CLK fall to PCH_N fall). clear[(cycle, latch)]: ns from the word lines' last 10%
+    point to that latch output's 90% point as the reset clears it (else 0.3); CEQ clears 0.1 ns
+    after RST_N falls."""
+    def get(table, key, default):
+        return (table or {}).get(key, default)
+    ev = {n: [] for n in ["clk", "rst_n", "pch_n", "wlen", "wen", "sae"] + list(TIMING_BITS)
+          + [f"wl{k}" for k in range(16)] + [f"wf{k}" for k in range(16)]}
+    for c in range(8):
+        ev["clk"] += [(5 + 10 * c, VDD), (10 + 10 * c, 0)]
+    ev["rst_n"] += [(2.0, VDD), (56.0, 0), (72.0, VDD), (76.0, 0)]
+    for c, k in TIMING_SELECTED.items():
+        t = 5 + 10 * c
+        ev["pch_n"].append((t + get(pch, c, 0.1), VDD))
+        t_wlen = t + get(wlen, c, 0.25)
+        t_far = t_wlen + get(far, c, 0.08)
+        ev["wlen"].append((t_wlen, VDD))
+        ev[f"wl{k}"].append((t_wlen + 0.04, VDD))
+        ev[f"wf{k}"].append((t_far, VDD))
+        if c in TIMING_RESETS:
+            off = TIMING_RESETS[c] + 0.2
+            ev["pch_n"].append((TIMING_RESETS[c] + 0.6, 0))
+        else:
+            if c in TIMING_READS:
+                t_sae = t_far + get(sae, c, 1.0)
+                ev["sae"] += [(t_sae, VDD), (t_sae + 1.0, 0)]
+                off = t_sae + 0.3
+            else:
+                ev["wen"] += [(t_far + get(wen, c, -0.03), VDD), (t + 5.05, 0)]
+                off = t + 5.05
+            ev["pch_n"].append((t + 5 + get(pch_fall, c, 0.3), 0))
+        ev["wlen"].append((off, 0))
+        ev[f"wl{k}"].append((off + 0.04, 0))
+        ev[f"wf{k}"].append((off + 0.08, 0))
+    # latches follow their inputs 0.2 ns after each CLK fall (2.2 ns after reset at first, 72.2 ns
+    # after the second reset ends) and clear on reset
+    for name, bits in TIMING_BITS.items():
+        level = 0
+        for c in (0, 1, 2, 3, 4, 5, 7):
+            t = {0: 2.2, 7: 72.2}.get(c, 0.2 + 10 * c)
+            if bits[c] != level:
+                level = bits[c]
+                ev[name].append((t, VDD * level))
+            if c in TIMING_RESETS and level:
+                wl_off = TIMING_RESETS[c] + 0.32
+                t_clear = wl_off + get(clear, (c, name), 0.3) + 0.04
+                if name == "ceq":
+                    t_clear = TIMING_RESETS[c] + 0.1
+                ev[name].append((t_clear, 0))
+                level = 0
+    return ev
+
+
+TIMING_BUMPS = [("sae", 17, 0.04), ("sae", 37, 0.07), ("sae", 66, 0.05), ("sae", 78, 0.03),
+                ("pch_n", 47, 0.05), ("wlen", 47, 0.02), ("wf7", 66, 0.04)]
+
+
+def timing_deck(ev, bumps=TIMING_BUMPS, drop=()):
+    """bumps: (net, ns, V) flat-topped pulses from 0 V, 0.1 ns wide at the top."""
+    L = ["* timing_check measurement known-answer test", "vvdd vdd 0 1.2", ".tran 50p 81n 0 250p"]
+    for net, changes in ev.items():
+        if net in drop:
+            continue
+        changes = [(t, v, 0.1) for t, v in changes]
+        for (bumped, t, v) in bumps:
+            if bumped == net:
+                changes += [(t - 0.1, v, 0.1), (t + 0.1, 0, 0.1)]
+        L.append(edges(net, net, changes, 81.0))
+    return L + measure("timing_check") + [".end"]
+
+
+def test_timing_known_phases_resets_and_levels(tmp_path):
+    figs, _ = run_deck(timing_deck(timing_events()), tmp_path)
+    expected = {
+        "clk_to_wlen_ns": 0.25, "pch_to_wlen_ns": 0.15, "wlen_to_wl15_ns": 0.08, "wl15_to_sae_ns": 1.0,
+        "wl15_to_wen_ns": -0.03, "clkf_to_pch_n_ns": 0.3,
+        "r1_gap_ns": 0.09,              # write: far end's 10% at CLK fall + 0.17, PCH_N's 90% at + 0.26
+        "sae_write_max_mv": 70, "decode_errors": 0, "ce0_pch_n_max_mv": 50, "ce0_wlen_max_mv": 20,
+        "reset_other_wl_max_mv": 40, "reset_wl_rose": 0,
+        "reset_w_sae_max_mv": 50, "reset_r_sae_max_mv": 30}
+    for rc in ("w", "r"):
+        expected.update({f"reset_{rc}_wl15_was_up": 1, f"reset_{rc}_ceq_ns": 0.1, f"reset_{rc}_wlen_ns": 0.2,
+                         f"reset_{rc}_wl_off_ns": 0.32, f"reset_{rc}_pch_gap_ns": 0.24,
+                         f"reset_{rc}_latch_gap_ns": 0.3, f"reset_{rc}_latch_high": 0})
+    for name, value in expected.items():
+        assert figs[name] == pytest.approx(value, abs=0.003 if name.endswith("_ns") else 0.5), name
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_timing_worst_cycles_in_either_order(tmp_path, order):
+    first, last = ((0, 3), (3, 0))[order]
+    ev = timing_events(wlen={first: 0.4, last: 0.3}, pch={(1, 2)[order]: 0.15, (2, 1)[order]: 0.22},
+                       far={(0, 1)[order]: 0.12}, pch_fall={(0, 2)[order]: 0.5, (1, 3)[order]: 0.35,
+                                                              (3, 1)[order]: 0.28},
+                       clear={(5, ("weq", "dq14")[order]): 0.12, (5, ("dq14", "weq")[order]): 0.2,
+                              (7, ("aq0", "dq15")[order]): 0.07, (7, ("dq15", "aq0")[order]): 0.25})
+    bumps = [("sae", 17, (0.09, 0.02)[order]), ("sae", 37, 0.05), ("sae", 66, (0.02, 0.09)[order])]
+    figs, _ = run_deck(timing_deck(ev, bumps), tmp_path)
+    assert figs["clk_to_wlen_ns"] == pytest.approx(0.4, abs=0.003)
+    assert figs["pch_to_wlen_ns"] == pytest.approx(0.03, abs=0.003)     # WLEN at 0.25 after PCH_N at 0.22
+    assert figs["wlen_to_wl15_ns"] == pytest.approx(0.12, abs=0.003)
+    assert figs["clkf_to_pch_n_ns"] == pytest.approx(0.5, abs=0.003)
+    assert figs["r1_gap_ns"] == pytest.approx(0.07, abs=0.003)          # the write whose PCH_N falls at 0.28
+    assert figs["sae_write_max_mv"] == pytest.approx(90, abs=0.5)
+    assert figs["reset_w_latch_gap_ns"] == pytest.approx(0.12, abs=0.003)
+    assert figs["reset_r_latch_gap_ns"] == pytest.approx(0.07, abs=0.003)
+
+
+def test_timing_wen_after_the_word_line_is_positive(tmp_path):
+    figs, _ = run_deck(timing_deck(timing_events(wen={1: 0.05})), tmp_path)
+    assert figs["wl15_to_wen_ns"] == pytest.approx(0.05, abs=0.003)
+
+
+def test_timing_missing_wlen_gives_no_rising_phase_figures(tmp_path):
+    ev = timing_events()
+    ev["wlen"] = [(t, v) for t, v in ev["wlen"] if not 25 < t < 30]
+    figs, _ = run_deck(timing_deck(ev), tmp_path)
+    assert "clk_to_wlen_ns" not in figs and "pch_to_wlen_ns" not in figs
+    assert "wl15_to_sae_ns" in figs
+
+
+def test_timing_sense_enable_before_the_word_line_gives_no_figure(tmp_path):
+    figs, _ = run_deck(timing_deck(timing_events(sae={0: -0.2})), tmp_path)
+    assert "wl15_to_sae_ns" not in figs
+
+
+def test_timing_missing_pch_n_fall_gives_no_falling_phase_figures(tmp_path):
+    ev = timing_events()
+    ev["pch_n"] = [(t, v) for t, v in ev["pch_n"] if not (30 < t < 35 and v == 0)]
+    figs, _ = run_deck(timing_deck(ev), tmp_path)
+    assert "clkf_to_pch_n_ns" not in figs and "r1_gap_ns" not in figs
+
+
+def test_timing_unselected_word_line_that_rises_is_a_decode_error(tmp_path):
+    bumps = TIMING_BUMPS + [("wl3", 27, 0.15)]
+    figs, out = run_deck(timing_deck(timing_events(), bumps), tmp_path)
+    assert figs["decode_errors"] == 1
+    assert "word line 3 rose in cycle 2" in out
+
+
+def test_timing_selected_line_short_at_its_far_end_is_a_decode_error(tmp_path):
+    ev = timing_events()
+    ev["wf15"][0] = (ev["wf15"][0][0], 0.8 * VDD)
+    figs, out = run_deck(timing_deck(ev), tmp_path)
+    assert figs["decode_errors"] == 1
+    assert "word line 15 did not rise in cycle 0" in out
+
+
+def test_timing_word_line_in_a_reset_is_counted(tmp_path):
+    bumps = TIMING_BUMPS + [("wl3", 66, 0.2)]
+    figs, _ = run_deck(timing_deck(timing_events(), bumps), tmp_path)
+    assert figs["reset_other_wl_max_mv"] == pytest.approx(200, abs=0.5)
+    assert figs["reset_wl_rose"] == 1
+    assert figs["decode_errors"] == 1
+
+
+def test_timing_latch_that_does_not_clear_gives_no_gap(tmp_path):
+    ev = timing_events()
+    ev["dq0"] = [(t, v) for t, v in ev["dq0"] if not 56 < t < 58]
+    figs, out = run_deck(timing_deck(ev), tmp_path)
+    assert "reset_w_latch_gap_ns" not in figs
+    assert figs["reset_w_latch_high"] == 1
+    assert "latch output dq0 did not clear in reset w" in out
+    assert figs["reset_r_latch_gap_ns"] == pytest.approx(0.3, abs=0.003)
+
+
+def test_timing_ceq_before_reset_gives_no_reset_figures(tmp_path):
+    ev = timing_events()
+    ev["ceq"] = [(55.8, v) if 56 < t < 57 else (t, v) for t, v in ev["ceq"]]
+    figs, _ = run_deck(timing_deck(ev), tmp_path)
+    assert not [name for name in figs if name.startswith("reset_w_")]
+    assert "reset_r_ceq_ns" in figs
+
+
+def test_timing_missing_word_line_is_an_error(tmp_path):
+    figs, out = run_deck(timing_deck(timing_events(), drop=("wf9",)), tmp_path)
+    assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
+    assert "decode_errors" not in figs
+
+
+# colio_check: A1 write 1 (BLN driven low) at 2 ns, A2 read 1 at 10 ns, A3 write 0 (BL low) at
+# 18 ns, A4 read 0 at 26 ns; SAE is its source delayed by 0.2 ns, so pass 2 puts SAE 50% on the
+# point where the split reaches 150 mV
+
+COLIO_PCH_FALL = (4.6, 20.6)
+
+
+def colio_deck(wdrive=(0.45, 0.3), restore=(1.0, 1.3), low=(4.0, 7.0), slope=(0.3, 0.25),
+               decision=(0.3, 0.45), cell=(990, 1050), kick=15.0, sag=None, wen_in_a1=True,
+               dout_glitch=False, write_level=0.0, drop=None):
+    """wdrive: ns from WEN 50% to the driven line's 10% of VDDA (A1, A3); restore: ns from PCH_N
+    50% to the low line's VDDA - 10 mV; low: mV below VDDA of that line 5 ns after PCH_N falls;
+    slope: mV/ps of the read line's fall from 0.4 ns into A2 and A4 (150 mV after 0.5 and 0.6 ns);
+    decision: ns from SAE 50% to DOUT 50% (A2, A4); cell: lowest 1 node (mV) while word line 15 is
+    up in A2 and A4; kick: mV above VDDA at 10.25 ns; sag: mV below VDDA that the line restored
+    after A1 falls back to before the window's end; write_level: the lowest level of a write (V);
+    drop: a source left out."""
+    tp1, tp3 = COLIO_PCH_FALL
+    L = ["* colio_check measurement known-answer test", "vvdd vdd 0 1.2", "vvdda vdda 0 1.2",
+         ".param tsae1 = 11.6n", ".param tsae2 = 27.6n"]
+    L.append(edges("rst_n", "rst_n", [(1.05, VDD, 0.1)], 30))
+    pch_n = [(2.05, VDD), (tp1, 0), (10.05, VDD), (12.6, 0), (18.05, VDD), (tp3, 0), (26.05, VDD), (28.6, 0)]
+    L.append(edges("pch_n", "pch_n", [(t, v, 0.1) for t, v in pch_n], 30))
+    wen = [(2.4, VDD, 0.15), (4.0, 0, 0.15)] if wen_in_a1 else []
+    L.append(edges("wen", "wen", wen + [(18.4, VDD, 0.15), (20.0, 0, 0.15)], 30))
+    word_line = [(a + d, v, 0.1) for a in (2, 10, 18, 26) for d, v in ((0.35, VDD), (2.15, 0))]
+    L.append(edges("wl15", "wl15", word_line, 30))
+    # SAE: 125 ps edges (100 ps from 10% to 90%); DOUT: 100 ps edges
+    L.append("vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} 1.2 12.0n 1.2 12.05n 0 "
+             "{tsae2} 0 {tsae2+50p} 1.2 28.0n 1.2 28.05n 0 30n 0)")
+    L.append("vsae sae 0 pwl(0 0 {tsae1+162.5p} 0 {tsae1+287.5p} 1.2 12.2n 1.2 12.25n 0 "
+             "{tsae2+162.5p} 0 {tsae2+287.5p} 1.2 28.2n 1.2 28.25n 0 30n 0)")
+    d1, d0 = decision
+    glitch = "5n 0 5.05n 1.2 5.1n 1.2 5.15n 0 " if dout_glitch else ""
+    L.append(f"vdout dout 0 pwl(0 0 {glitch}{{tsae1+{0.175 + d1:.4f}n}} 0 {{tsae1+{0.275 + d1:.4f}n}} 1.2 "
+             f"{{tsae2+{0.175 + d0:.4f}n}} 1.2 {{tsae2+{0.275 + d0:.4f}n}} 0 30n 0)")
+
+    def write(t_wen, drive, tp, r, low_mv, sag_mv):
+        # a 0.2 ns fall that passes 10% of VDDA at WEN + drive; the restore crosses VDDA - 10 mV
+        # at PCH_N + r and settles low_mv below VDDA; then the line returns to VDDA for the read
+        t10 = t_wen + drive
+        pts = [(t10 - 0.18, VDD), (t10 + 0.02, write_level), (tp, write_level),
+               (tp + r - 0.2, VDD - 0.02), (tp + r, VDD - 0.01), (tp + r + 0.2, VDD - low_mv / 1000)]
+        if sag_mv is not None:
+            pts += [(tp + 4.0, VDD - low_mv / 1000), (tp + 4.8, VDD - sag_mv / 1000)]
+        return pts + [(tp + 5.0, pts[-1][1]), (tp + 5.3, VDD)]
+
+    def read(t0, s):
+        return [(t0, VDD), (t0 + 2.2, VDD - s * 2.2), (t0 + 3.2, VDD)]
+
+    bln = ([(0, VDD)] + write(2.4, wdrive[0], tp1, restore[0], low[0], sag) + read(10.4, slope[0])
+           + [(30, VDD)])
+    bl = ([(0, VDD), (10.2, VDD), (10.22, VDD + kick / 1000), (10.3, VDD + kick / 1000), (10.35, VDD)]
+          + write(18.4, wdrive[1], tp3, restore[1], low[1], None) + read(26.4, slope[1]) + [(30, VDD)])
+    L += [pwl("bl", "bl", bl), pwl("bln", "bln", bln)]
+    # row 15 holds 0, is written 1 in A1 and 0 in A3; dips on I3 in A2 and on I6 in A4 while the
+    # word line is up, and a deeper one on I1 after A2's word line has fallen (outside the window)
+    dips = {3: (11.0, cell[0]), 6: (27.0, cell[1]), 1: (13.0, 600)}
+    for k in range(1, 7):
+        one = VDD if k % 2 else 0.0
+        pts = [(0, VDD - one), (2.6, VDD - one), (2.7, one), (18.6, one), (18.7, VDD - one), (30, VDD - one)]
+        if k in dips:
+            t, mv = dips[k]
+            pts = sorted(pts + [(t - 0.2, VDD), (t - 0.1, mv / 1000), (t + 0.1, mv / 1000), (t + 0.2, VDD)])
+        L.append(pwl(f"i{k}", f"xcol.xc15.I{k}", pts))
+    L = [line for line in L if not line.startswith(f"v{drop} ")]
+    return L + measure("colio_check") + [".end"]
+
+
+def test_colio_known_figures(tmp_path):
+    figs, _ = run_deck(colio_deck(), tmp_path)
+    expected = {"wdrive_ns": 0.45, "precharge_restore_ns": 1.3, "bl_at_clk_rise_mv": 7,
+                "sa_split_1_mv": 150, "sa_split_0_mv": 150,
+                "sa_split_1_50ps_mv": 165, "sa_split_0_50ps_mv": 162.5,      # 50 ps more of each slope
+                "sa_decision_1_ns": 0.3, "sa_decision_0_ns": 0.45, "sa_decision_ns": 0.45,
+                "cell_low1_mv": 990, "dout_order_errors": 0, "pch_kick_mv": 15,
+                "pch_n_fall_ps": 80, "wen_rise_ps": 120, "sae_rise_ps": 100}
+    for name, value in expected.items():
+        assert figs[name] == pytest.approx(value, abs=0.003 if name.endswith("_ns") else 0.3), name
+
+
+def test_colio_worse_found_in_either_order(tmp_path):
+    deck = colio_deck(wdrive=(0.3, 0.45), restore=(1.3, 1.0), low=(7.0, 4.0), decision=(0.45, 0.3),
+                      cell=(1050, 990))
+    figs, _ = run_deck(deck, tmp_path)
+    assert figs["wdrive_ns"] == pytest.approx(0.45, abs=0.003)
+    assert figs["precharge_restore_ns"] == pytest.approx(1.3, abs=0.003)
+    assert figs["bl_at_clk_rise_mv"] == pytest.approx(7, abs=0.3)
+    assert figs["sa_decision_ns"] == pytest.approx(0.45, abs=0.003)
+    assert figs["cell_low1_mv"] == pytest.approx(990, abs=0.3)
+    assert figs["dout_order_errors"] == 0
+
+
+def test_colio_split_short_of_150_mv_gives_no_decision_figures(tmp_path):
+    figs, out = run_deck(colio_deck(slope=(0.05, 0.25)), tmp_path)
+    assert not [name for name in figs if name.startswith("sa_")]
+    assert "did not reach 150 mV before SAE in pass 1" in out
+    assert figs["wdrive_ns"] == pytest.approx(0.45, abs=0.003)
+
+
+def test_colio_write_that_stops_short_gives_no_write_figures(tmp_path):
+    figs, out = run_deck(colio_deck(write_level=0.3), tmp_path)
+    assert "wdrive_ns" not in figs and "precharge_restore_ns" not in figs
+    assert "a write did not pull its bitline below 10% of VDDA" in out
+
+
+def test_colio_bitline_low_before_wen_gives_no_wdrive(tmp_path):
+    figs, out = run_deck(colio_deck(wdrive=(0.45, -0.1)), tmp_path)
+    assert "wdrive_ns" not in figs
+    assert "below 10% of VDDA after WEN" in out
+
+
+def test_colio_line_that_sags_after_its_restore_gives_no_restore_time(tmp_path):
+    figs, out = run_deck(colio_deck(sag=15.0), tmp_path)
+    assert "precharge_restore_ns" not in figs
+    assert figs["bl_at_clk_rise_mv"] == pytest.approx(15, abs=0.3)
+    assert "did not settle within 10 mV of VDDA" in out
+
+
+def test_colio_missing_wen_edge_gives_no_edge_figure(tmp_path):
+    figs, out = run_deck(colio_deck(wen_in_a1=False), tmp_path)
+    assert "wen_rise_ps" not in figs and "wdrive_ns" not in figs
+    assert figs["pch_n_fall_ps"] == pytest.approx(80, abs=0.3)
+    assert "no WEN rise in A1" in out
+
+
+def test_colio_dout_glitch_is_counted(tmp_path):
+    figs, _ = run_deck(colio_deck(dout_glitch=True), tmp_path)
+    assert figs["dout_order_errors"] == 2         # high before A2's SAE, and four crossings
+
+
+def test_colio_missing_output_gives_no_decision_figures(tmp_path):
+    figs, out = run_deck(colio_deck(drop="dout"), tmp_path)
+    assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
+    assert "sa_decision_ns" not in figs

@@ -429,3 +429,100 @@ netgen) while drawing; the figures are extracted (capacitance only).
   a 0-to-1 strike goes through the long pull-downs.
 - Not changed: the row is met at every corner with 2.4% to spare; a shorter pull-down would buy
   recovery at the cost of the contention margin (fight) and the claimed pairs.
+
+## The model
+
+### Model split 36% below the column's (DC cell current)
+- Seen: with the cell's read current taken from DC sweeps of I(V_WL, V_BL), the model's split at
+  sense enable was 379 mV against the extracted column's 593 mV at tt (`signoff sim
+  signoff/voust.toml model --corner tt`), and a single cell on 37 fF in a transient gave 580 mV.
+- Cause: the three 0 nodes carry 17 fF (gate and diffusion of the devices they drive) behind
+  weak pull-downs, so they take about 1 ns to rise to their read level of 0.49 V; until then the
+  access devices see a lower source and conduct up to 25% more than in DC.
+- Fix: the model holds the 0 nodes at swept levels in the DC runs, takes the line's current and
+  the nodes' net charging current against node, word line and bitline voltage, and integrates
+  the node with its capacitance from an .ac run. The split then agrees within 5.6% at tt and
+  0.3% at ss_cold.
+
+### Noise estimate of 35 mV at the latch's balance point
+- Seen: .noise with SAE high and equal inputs gave an input-referred 35 mV over the decision
+  window, more than four times the offset sigma.
+- Cause: at the DC balance point the regenerating pair's loop gain is above one, so the small
+  DC gain from the inputs divides the latch's own noise into a large input figure that says
+  nothing about a decision.
+- Fix: .noise in the integrating phase, with SA and SB held at VDD, where the input pair
+  discharges XA and XB into a stable load: 0.95 mV at tt. It stays an estimate, since ngspice
+  has no periodic noise.
+
+### A nominal read cannot see sense enable before the split
+- Seen: with saedelay one stage short (inverting, the planted fault saedelay_stage) SAE rises
+  with the word line, and the read bench still reads both values right at tt, access 0.28 ns:
+  without mismatch the amplifier has no offset, so a split of a few millivolts decides right.
+- Fix: the model refuses a split outside its decision table (0.7 mV here against a table from
+  66 mV), so model_access fails at every corner with the fault; the fault is aimed at it.
+
+## The control logic and its flow
+
+### Synthesis folded the latch clear into D
+- Seen: through the slang frontend, synthesis gave 22 sg13g2_dlhq_1 with the clear as an AND on D
+  and the enable, a race that the hand netlist did not have.
+- Fix: the default frontend and a latch map of our own (flow/cells_latch.v) keep the clear as
+  RESET_B of sg13g2_dllrq_1; flow/run_flow.py fails if a latch of the synthesised or routed
+  netlist has no driven RESET_B.
+
+### Power grid and core origin errors in the stock flow
+- Seen: PDN-0185 at 30% utilisation (the core too narrow for the platform's TopMetal straps) and
+  IFP-0028 (the core's lower edge off the row grid).
+- Fix: explicit die and core areas of about 80 um on the site and row grid, lower core edge at
+  y = 18.90 um.
+
+### The detailed router's report is empty when it is clean
+- Seen: 5_route_drc.rpt is empty after a clean route, so a rule that an empty report fails
+  would fail every clean route.
+- Fix: run_flow.py counts the report's violations and requires the count to equal the router's
+  last logged count; a missing report or count fails.
+
+### OpenSTA gives every borrowing latch zero setup slack
+- Fix: for a latch that borrows, the setup figure is its remaining borrow (the margin to its
+  closing edge), and the path it passes on is checked at the output; the figure is checked
+  against OpenSTA's own worst setup and hold.
+
+### The routed netlist had no kit cells in the benches
+- Seen: `unknown subckt ... sg13g2_dllrq_1` in every macro deck once ctrl came from a netlist
+  given to the sign-off by `netlist =`, which it includes as it is, without the kit cells it
+  adds to schematics; and the full run still asked for ctrl's schematic in cells/ for the read
+  row.
+- Fix: tools/gen_ctrl.py writes the routed netlist as cells/ctrl.spice, ctrl's schematic, which
+  is committed with its generator; CI runs the flow and the generator before it compares the
+  generated files with the committed ones.
+
+### Start values of nodes that no longer exist stop ngspice
+- Seen: `.nodeset syntax error` on the old ctrl's inner nodes after the routed netlist came in.
+- Fix: the start-value files were emptied and rewritten by `make nodesets` from the routed
+  netlist's runs; they must be rewritten after any change to the names of inner nodes.
+
+### A testbench that never reaches $finish
+- Seen: with $finish removed, vvp ran on, since the clock never stops.
+- Fix: each Icarus bench ends itself after a fixed simulated time (100 us and 10 us) without
+  printing its figure, so tb/run_logic.py fails it. A zero-delay loop would still hang, since
+  no wall-clock limit is set.
+
+## Measurements found wrong by their known-answer tests
+- fight: a contended node at or above VDDA was counted as no contended node, and the worst
+  started at 0, so an all-negative worst printed 0. Fixed by counting nodes and cases apart.
+- read: only the gap between edges was checked, so a read 5.5 ns late still printed access_ns.
+  Each event must now lie within 5 ns of its CLK rise.
+- timing_check: a selected word line that reached 90% only at its driver passed decode_errors.
+  It must now reach 90% at both ends.
+- colio_check: the DOUT crossing count came out as 2 - 2.2e-16, so a right sequence counted as an
+  error (now rounded); edge figures were printed with their edge missing; a line that restored
+  and then sagged kept its restore time; a driven line already low before WEN was not refused.
+All are fixed in the measurement includes; the figures at tt did not change.
+
+### Port buffers made the routed logic half as large again
+- Seen: the first route had 79 cells against 24 synthesised: 45 port buffers, the clock tree
+  and a hold buffer, 676 transistors against the hand netlist's 460, about 20% more devices in
+  the column march decks, whose CPU time grows with them.
+- Fix: DONT_BUFFER_PORTS, since the inputs come from the macro's pins and the outputs drive the
+  timing block and decoder close by: 34 cells, setup slack 0.389 ns and hold slack 0.183 ns at
+  the worse corner.
