@@ -6,8 +6,9 @@ offset: input-referred offset of the Voust sense amplifier, one colio with its b
 * a PMOS pass device onto the trial split, 20 mV below VDDA (a read's common mode is lower, the
 * less favourable side); the pass devices turn off at 2.85 ns, so the lines float under the
 * amplifier's kickback as in a read; DOUT is read at 3.8 ns.
-* Range +-60 mV (4 sigma of the limit) must read 1 and 0, else no figure; 6 halvings leave a
-* 1.9 mV bracket, whose middle is the figure (within 0.94 mV of the threshold).
+* Bisection from 0 mV in +-60 mV (4 sigma of the limit): 6 halvings leave a 1.9 mV bracket, whose
+* middle is the figure. An end of the range that the bisection never moved is tried last and must
+* read its own side, else no figure.
 .include cells/colio.spice
 
 .csparam vddc = {vdd}

@@ -5,9 +5,9 @@ prints their figures together: the counts summed, CLK to Q the worst of them.
     python3 benches/run_decks.py march       (a signoff command bench; needs SIGNOFF_DIR,
                                               SIGNOFF_HEADER and SIGNOFF_NETLIST)
 
-The decks (benches/<bench>_row.sp and the column decks, from gen_march.py) run one after the
-other, one ngspice process and one thread at a time, so that the bench takes the one core that
-signoff gives it. A deck that fails, or prints a count more or less than once, fails the bench:
+The march decks (from gen_march.py) run one after the other, one ngspice process and one
+thread at a time, so that the bench takes the one core that signoff gives it; the two distinct
+decks run at once. A deck that fails, or prints a count more or less than once, fails the bench:
 the script prints no bit_errors and exits 1.
 """
 import os
@@ -18,6 +18,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = {"march": ["march_row", "march_col_a", "march_col_b"], "distinct": ["distinct_row", "distinct_col"]}
+# distinct runs at one corner, and its row comes last in the sign-off's order, when most cores
+# are idle: its two decks run at once, one thread each
+SIDE_BY_SIDE = {"distinct"}
 COUNTS = ["bits_checked", "reset_q_errors", "q_transitions_outside_reads", "bit_errors"]
 WORST = "clk_to_q_ns"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -109,12 +112,20 @@ def main(argv):
         osdi = sorted((KIT_CELLS.parents[3] / "libs.tech/ngspice/osdi").glob("*.osdi"))
         (run_dir / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{o}'\n" for o in osdi))
     results, failed = {}, []
-    for deck in DECKS[argv[1]]:
+    decks = DECKS[argv[1]]
+    side_by_side = argv[1] in SIDE_BY_SIDE
+    running = []
+    for deck in decks:
         path = run_dir / f"{deck}.sp"
         path.write_text(wrap((ROOT / "benches" / f"{deck}.sp").read_text(), header, netlist))
-        with open(run_dir / f"{deck}.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
+        log = open(run_dir / f"{deck}.log", "w")
+        running.append((deck, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,
+                                                    stderr=subprocess.STDOUT)))
+        if not side_by_side:
+            running[-1][2].wait()
+    for deck, log, process in running:
+        code = process.wait()
+        log.close()
         text = (run_dir / f"{deck}.log").read_text(errors="replace")
         if code != 0 or re.search(r"^\s*error", text, re.M | re.I):
             failed.append(f"{deck}: ngspice ended with code {code} or an error (see {deck}.log)")

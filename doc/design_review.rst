@@ -235,3 +235,11 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - None yet: no row judges it; RST_N clears the output latch, and the logic bench checks
        Q = 0 after a reset in a read on the behavioural macro only.
      - timing_check at tt (design bench, no row).
+   * - N9
+     - Mismatched cells flip in a DC read at fs_hot (word line held high, both lines at VDDA): in
+       the model's first mismatch run the 40 cells averaged 5 uA against 20 uA.
+     - low
+     - None: in a read the lines float and the word line lasts at most 2.5 ns. The model's
+       mismatch deck with its word line kept up for 2.5 ns at fs_hot, seeds 1 to 3 (240 cells,
+       both values), flipped none; the model now reads each cell for 0.8 ns (2.1% sigma).
+     - that run once outside CI (the deck variant is not kept); no row judges it.

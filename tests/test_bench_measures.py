@@ -225,8 +225,9 @@ def test_offset_finds_a_known_threshold_of_either_sign(tmp_path, threshold):
     assert figs["offset_mv"] == pytest.approx(threshold, abs=0.95)     # the 1.9 mV bracket
 
 
-def test_offset_outside_the_range_gives_no_figure(tmp_path):
-    figs, out = run_deck(offset_deck(80.0), tmp_path)
+@pytest.mark.parametrize("threshold", [80.0, -80.0])
+def test_offset_outside_the_range_gives_no_figure(tmp_path, threshold):
+    figs, out = run_deck(offset_deck(threshold), tmp_path)
     assert "offset_mv" not in figs
     assert "did not flip" in out
 

@@ -39,6 +39,11 @@ def test_critcol_keeps_the_critical_cell_and_row():
     text = gl.critcol()
     assert "xcol15 BL15 BLN15" in text and "xcolio15 BL15 BLN15 PCH_N DQ15 WEN SAE RST_N Q VDD VDDA VSS colio" in text
     assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 15
+    # the other columns keep their precharge; their write drivers and amplifiers are gate loads
+    assert len(re.findall(r"^xpre\d+ BL\d+ BLN\d+ PCH_N VDDA precharge$", text, re.M)) == 15
+    assert len(re.findall(r"^xcolio\d+ ", text, re.M)) == 1
+    assert re.search(r"^xclsae\d+ VSS SAE VSS VSS sg13_lv_nmos w=6u l=0.13u m=15$", text, re.M)
+    assert not re.search(r"^xclpch_n", text, re.M)
 
 
 def test_critical_row_keeps_row_15_and_every_colio():

@@ -78,8 +78,9 @@ def voust():
 
 
 def critcol():
-    out = [HEAD + """* read and split: column 15 whole, row 15 whole with its sixteen colios; the other word lines
-* reach only column 15"""]
+    out = [HEAD + """* read and split: column 15 whole with its colio; row 15 whole, each of its other cells on
+* precharged bitlines; the other columns' write drivers and sense amplifiers as their gate loads
+* on the controls and DQ; the other word lines reach only column 15"""]
     out.append(".subckt critcol CLK RST_N CE WE A0 A1 A2 A3 D Q VDD VDDA VSS")
     d_nets = ["VSS"] * 15 + ["D"]
     out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS]))
@@ -92,7 +93,8 @@ def critcol():
         out.append(f"xr15c{c} BL{c} BLN{c} wl15_c{c} VDDA VSS bitcell")
         out.append(f"cbl{c} BL{c} VSS {C_BL_OTHER}")
         out.append(f"cbln{c} BLN{c} VSS {C_BL_OTHER}")
-        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
+        out.append(f"xpre{c} BL{c} BLN{c} PCH_N VDDA precharge")
+    out += colio_loads(15, [f"DQ{c}" for c in range(15)], precharge=False)
     out.append(f"rwl15_15 {prev} wl15_c15 {R_WL_COL}")
     for r in range(15):
         out.append(f"rwl{r}_15 WL{r} wl{r}_c15 {15 * int(R_WL_COL) + int(R_WL_COL)}")
@@ -163,11 +165,14 @@ COLIO_GATES = [("PCH_N", "sg13_lv_pmos", "1u", 2, "VDDA"), ("PCH_N", "sg13_lv_pm
 DW_GATES = [("sg13_lv_pmos", "1u", "VDD"), ("sg13_lv_nmos", "0.5u", "VSS"), ("sg13_lv_nmos", "2u", "VSS")]
 
 
-def colio_loads(n, dq_nets):
+def colio_loads(n, dq_nets, precharge=True):
     """The gate load of n colios left out: one kit device a gate kind with m = n on each control
-    line, channel at its rail, and each left-out column's DQ on its write driver's three gates."""
+    line, channel at its rail, and each left-out column's DQ on its write driver's three gates.
+    precharge=False leaves out the precharge's gates, for columns that keep their precharge."""
     out = []
     for k, (net, dev, w, count, rail) in enumerate(COLIO_GATES):
+        if net == "PCH_N" and not precharge:
+            continue
         out.append(f"xcl{net.lower()}{k} {rail} {net} {rail} {rail} {dev} w={w} l=0.13u m={count * n}")
     for dq in dq_nets:
         for k, (dev, w, rail) in enumerate(DW_GATES):

@@ -372,6 +372,26 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   runs of two reads on the critical column with all sixteen colios), offset 15, distinct 10.5,
   read 10.
 
+### CI over its budget again with the model, the logic and the routed netlist
+- Seen: the clean-clone CI of commit 17aa95e took 171 CPU-minutes and 2098 s wall (SIGNOFF OPEN
+  with only listed rows, every fault caught). By the run folders' times: march 44 minutes, split
+  34, model 17 and its planted fault another 15 (a model run at each corner, two at a time, so
+  9.4 min of wall), offset 15, read 12.5, distinct 7.5 (its row is the last that signoff starts,
+  at 15 min, so it ended the spec phase at 22.5 min).
+- Fixes (measured on single runs before the next CI):
+  - the reduced march and distinct decks at a relative tolerance of 1e-3 (was 3e-4): the
+    column march at tt 214 s against 360 s, every bit right at all five corners, CLK to Q moved
+    by 30 ps at most (ss_cold); the whole macro keeps 3e-4, where 1e-3 stopped on 'timestep too
+    small';
+  - the critical column's other fifteen columns keep their cell and precharge, and their write
+    drivers and sense amplifiers become the gate loads on the controls and DQ that the column
+    march already uses: 1488 devices against 2383, the read bench at tt 47 s a run against 75 s,
+    access 1.083 against 1.102 ns at 125 C and 0.895 against 0.914 ns at -40 C;
+  - the offset search bisects from 0 mV and tries an end of its range only if it never moved it,
+    and halves 6 times (1.9 mV bracket, which adds 0.5 mV in quadrature to a 10 mV sigma): 6
+    transients a sample against 8 (10 before 17aa95e);
+  - distinct runs its two decks at once, and the tile's sign-off runs beside the macro's.
+
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
   by the test deck through .include, judged all 24 ideal cases unrecovered; the real bench,
@@ -443,6 +463,17 @@ netgen) while drawing; the figures are extracted (capacitance only).
   the nodes' net charging current against node, word line and bitline voltage, and integrates
   the node with its capacitance from an .ac run. The split then agrees within 5.6% at tt and
   0.3% at ss_cold.
+
+### Cell current sigma of 118% at fs_hot
+- Seen: the model's read-error probability at fs_hot was 10^-1.07 against 10^-347 at ss_cold:
+  40 mismatched cells read in DC (word line held high, both lines at VDDA) gave a mean of 5 uA
+  and a sigma of 118% (CI trial run before commit 17aa95e).
+- Cause: held in a read for good, mismatched cells flip at fs_hot, so the DC current of a
+  flipped cell entered the spread.
+- Fix: each of the 40 cells reads onto its own 40 fF line for 0.8 ns, about a word line's time
+  before SAE, and the spread of the charge drawn is the current's: 2.1% at fs_hot. With the word
+  line kept up for 2.5 ns, the longest a read holds it, none of 240 mismatched cells flipped at
+  fs_hot (design review N9).
 
 ### Noise estimate of 35 mV at the latch's balance point
 - Seen: .noise with SAE high and equal inputs gave an input-referred 35 mV over the decision
