@@ -192,8 +192,10 @@ def bitline_charge(run_dir, header, netlist, vdda):
         tv, vv = t[after], v[after]
         if vv.min() > v0 - drops[-1]:
             raise BenchError(f"cbl: the {side} line did not fall {drops[-1]:.2f} V")
-        # first time below each drop: the line falls monotonically under the sink
-        times = np.array([tv[np.argmax(vv <= v0 - d)] if d > 0 else start for d in drops])
+        # the time of each drop, interpolated between time points (the sink's 20 uA moves 0.4 fC in
+        # one 20 ps step); the running minimum keeps the line's level falling for the interpolation
+        level = np.minimum.accumulate(vv)
+        times = np.array([np.interp(-(v0 - d), -level, tv) if d > 0 else start for d in drops])
         charge = sink * (times - start)
         keep = np.concatenate(([True], np.diff(charge) > 0))
         out[side] = vm.BitlineCharge(drops[keep], charge[keep])

@@ -235,3 +235,21 @@ def test_missing_table_fails(tmp_path):
     (tmp_path / "bad.txt").write_text("time v\n0 nan\n1 2\n")
     with pytest.raises(run_model.BenchError):
         run_model.table(tmp_path / "bad.txt", 2)
+
+
+def test_bitline_charge_interpolates_between_time_points(tmp_path):
+    """A 37 fF line under the bench's 20 uA sink, sampled every 20 ps as the simulator does: the
+    capacitance must come out to well under the 1.3 fF that one step would be worth."""
+    c, sink, start = 37e-15, 20e-6, 0.61e-9
+    t = np.arange(0, 5e-9, 20e-12)
+    v = 1.2 - np.clip(t - start, 0, None) * sink / c
+    for name in ("cbl_bln.txt", "cbl_bl.txt"):
+        np.savetxt(tmp_path / name, np.column_stack([t, v]), header="time v", comments="")
+    (tmp_path / "cbl.log").write_text("cbl_sink_ua = 20\ncbl_sink_start_ns = 0.61\n")
+    run_model.REPLAY = True
+    try:
+        lines = run_model.bitline_charge(tmp_path, None, None, 1.2)
+    finally:
+        run_model.REPLAY = False
+    for side in ("one", "zero"):
+        assert lines[side].capacitance(0.3) == pytest.approx(c, rel=5e-3)

@@ -77,6 +77,21 @@ def voust():
     return "\n".join(out) + "\n"
 
 
+def critical_row():
+    """Row 15 as the critical column has it: each cell of columns 0 to 14 on its own precharged
+    bitlines with their lumped wire, their write drivers and sense amplifiers as gate loads."""
+    out, prev = [], "WL15"
+    for c in range(15):
+        out.append(f"rwl15_{c} {prev} wl15_c{c} {R_WL_COL}")
+        prev = f"wl15_c{c}"
+        out.append(f"xr15c{c} BL{c} BLN{c} wl15_c{c} VDDA VSS bitcell")
+        out.append(f"cbl{c} BL{c} VSS {C_BL_OTHER}")
+        out.append(f"cbln{c} BLN{c} VSS {C_BL_OTHER}")
+        out.append(f"xpre{c} BL{c} BLN{c} PCH_N VDDA precharge")
+    out.append(f"rwl15_15 {prev} wl15_c15 {R_WL_COL}")
+    return out
+
+
 def critcol():
     out = [HEAD + """* read and split: column 15 whole with its colio; row 15 whole, each of its other cells on
 * precharged bitlines; the other columns' write drivers and sense amplifiers as their gate loads
@@ -86,22 +101,31 @@ def critcol():
     out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS]))
     out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
     out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
-    prev = "WL15"
-    for c in range(15):
-        out.append(f"rwl15_{c} {prev} wl15_c{c} {R_WL_COL}")
-        prev = f"wl15_c{c}"
-        out.append(f"xr15c{c} BL{c} BLN{c} wl15_c{c} VDDA VSS bitcell")
-        out.append(f"cbl{c} BL{c} VSS {C_BL_OTHER}")
-        out.append(f"cbln{c} BLN{c} VSS {C_BL_OTHER}")
-        out.append(f"xpre{c} BL{c} BLN{c} PCH_N VDDA precharge")
+    out += critical_row()
     out += colio_loads(15, [f"DQ{c}" for c in range(15)], precharge=False)
-    out.append(f"rwl15_15 {prev} wl15_c15 {R_WL_COL}")
     for r in range(15):
         out.append(f"rwl{r}_15 WL{r} wl{r}_c15 {15 * int(R_WL_COL) + int(R_WL_COL)}")
         out.append(f"cwwl{r} WL{r} VSS {15 * 1.15:.2f}f")
     out.append("xcol15 BL15 BLN15 " + " ".join(f"wl{r}_c15" for r in ROWS) + " VDDA VSS column")
     out.append("xcolio15 BL15 BLN15 PCH_N DQ15 WEN SAE RST_N Q VDD VDDA VSS colio")
     out.append(".ends critcol")
+    return "\n".join(out) + "\n"
+
+
+def critper():
+    out = [HEAD + """* the model's periphery block: timing, saedelay and rowdec on the critical row and the control
+* loads as the critical column has them, without ctrl and without column 15's other cells (its
+* bitlines carry their lumped wire instead)"""]
+    out.append(".subckt critper CLK CEQ WEQ AQ0 AQ1 AQ2 AQ3 RST_N PCH_N WLEN WEN SAE VDD VDDA VSS")
+    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
+    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += critical_row()
+    out += colio_loads(15, [], precharge=False)
+    out.append("xr15c15 BL15 BLN15 wl15_c15 VDDA VSS bitcell")
+    out.append(f"cbl15 BL15 VSS {C_BL_OTHER}")
+    out.append(f"cbln15 BLN15 VSS {C_BL_OTHER}")
+    out.append("xcolio15 BL15 BLN15 PCH_N VSS WEN SAE RST_N DOUT VDD VDDA VSS colio")
+    out.append(".ends critper")
     return "\n".join(out) + "\n"
 
 
@@ -215,6 +239,7 @@ def distcol():
 
 
 FILES = {"column.spice": column, "array.spice": array, "voust.spice": voust, "critcol.spice": critcol,
+         "critper.spice": critper,
          "critrow.spice": critrow,
          "marchcol.spice": marchcol, "distcol.spice": distcol}
 
