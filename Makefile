@@ -79,11 +79,9 @@ pytest:
 
 # signoff exits 0 on SIGNOFF PASS and SIGNOFF OPEN (all that failed is on signoff/pending),
 # non-zero on FAIL or ERROR; only SIGNOFF PASS is signed off.
-# the tile's run goes beside the macro's, whose last rows leave most cores idle; its log follows
 signoff: all layout flow
-	signoff run signoff/tile.toml > build/tile.signoff.log 2>&1 & tile=$$!; \
-	signoff run $(CONFIG); macro=$$?; wait $$tile; tile=$$?; cat build/tile.signoff.log; \
-	test $$macro -eq 0 && test $$tile -eq 0
+	signoff run $(CONFIG)
+	signoff run signoff/tile.toml
 
 test: all pytest signoff
 

@@ -390,7 +390,9 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   - the offset search bisects from 0 mV and tries an end of its range only if it never moved it,
     and halves 6 times (1.9 mV bracket, which adds 0.5 mV in quadrature to a 10 mV sigma): 6
     transients a sample against 8 (10 before 17aa95e);
-  - distinct runs its two decks at once, and the tile's sign-off runs beside the macro's.
+  - distinct runs its two decks at once. Running the tile's sign-off beside the macro's was tried
+    and dropped: in the CI run of commit 92ea081 it slowed the macro's first runs (the march by
+    15%), so the macro's run ended later and the whole took longer.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
@@ -475,6 +477,15 @@ netgen) while drawing; the figures are extracted (capacitance only).
   line kept up for 2.5 ns, the longest a read holds it, none of 240 mismatched cells flipped at
   fs_hot (design review N9).
 
+### Model decision 12.7% off once the column's other columns became loads
+- Seen: in the CI run of commit e792068, model_decision missed at ss_cold (12.65%) and sf_cold
+  (10.4%): the critical column now hung the other columns' amplifiers on SAE as gate loads,
+  while the model's periphery block still drove sixteen whole amplifiers, so the two SAE edges
+  differed.
+- Fix: the periphery block runs on cells/critper.spice, which gen_levels writes from the same
+  row and load lines as the critical column (without ctrl and column 15's other cells): 2.3% at
+  ss_cold and 2.0% at sf_cold (signoff sim model).
+
 ### Noise estimate of 35 mV at the latch's balance point
 - Seen: .noise with SAE high and equal inputs gave an input-referred 35 mV over the decision
   window, more than four times the offset sigma.
@@ -489,8 +500,12 @@ netgen) while drawing; the figures are extracted (capacitance only).
 - Seen: with saedelay one stage short (inverting, the planted fault saedelay_stage) SAE rises
   with the word line, and the read bench still reads both values right at tt, access 0.28 ns:
   without mismatch the amplifier has no offset, so a split of a few millivolts decides right.
-- Fix: the model refuses a split outside its decision table (0.7 mV here against a table from
-  66 mV), so model_access fails at every corner with the fault; the fault is aimed at it.
+- First attempt: the model refused a split outside its decision table, so the model bench
+  stopped; the sign-off counts a fault as caught only when its row goes from met to missed, and
+  a bench that stops gives no figure (CI trial before commit 17aa95e).
+- Fix: below its measured splits the decision follows the latch's log law with the slope of the
+  two lowest points, and the column deck accepts SAE before the word line's 50%. With the fault
+  the model gives 0.36 ns against the column's 0.28 ns at tt (model_access 36%).
 
 ## The control logic and its flow
 
