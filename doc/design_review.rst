@@ -164,14 +164,14 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        800 fC on the row's own test (the upset bench's measurement, recovery within 5 ns and
        all six nodes at their rails), starting from the bench's own run at 100 fC.
      - own row model_upset: the model and the upset bench name the same failed cases at 100 fC,
-       every corner (0 mismatches; 6 read cases fail at tt and ss_cold).
+       every corner (0 mismatches; 6 to 12 cases fail, CI run of 92ea081).
    * - R18
      - model_access cannot see a wrong split: t_SA moves as the log of the split.
      - medium
      - Own rows model_split and model_decision (within 10% of the column, split at the last
        point before SAE moves, SAE 50% to Q 50%), each read, every corner.
      - model_split, model_decision; model_split_sees_cbl: the same model with its bitline
-       capacitance doubled misses model_split (50% at ss_cold), every corner.
+       capacitance doubled misses model_split by 48 to 52%, every corner (CI run of 92ea081).
    * - R19
      - The march would run a logic netlist that the flow never times.
      - medium
@@ -221,14 +221,16 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - high
      - The cell enters the model with its 0-node voltage as a state: line and node currents
        from DC sweeps with the nodes held, node capacitance from .ac.
-     - model_split: 5.6% at tt, 0.3% at ss_cold (signoff sim model).
+     - model_split: 4.2% at tt, 1.3% at ss_cold, 7.4% at worst (fs_hot), CI run of 92ea081.
    * - N7
      - A read with sense enable before any split still reads right on nominal devices (the
-       saedelay fault read at 0.28 ns), so read_access cannot catch it.
+       saedelay fault read at 0.28 ns), so read_access cannot catch it, and a row can only be
+       failed by a figure, not by a bench that stops.
      - medium
-     - The model refuses a split outside its decision table; the circuit fault is aimed at
+     - The model's decision follows the latch's log law below its measured splits, and the
+       column's edges may come in any order a real read gives; the circuit fault is aimed at
        model_access.
-     - fault saedelay_stage, caught by model_access (0.7 mV split at tt).
+     - fault saedelay_stage: model_access 36% at tt (a 0.7 mV split), caught in the CI run.
    * - N8
      - RST_N falling 1 ns into a read still lets SAE rise fully (reset_r_sae_max_mv 1216 at tt).
      - low

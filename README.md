@@ -44,42 +44,50 @@ RST_N low: no access, every latch output known, Q = 0; held low at power-up. VDD
 Every figure names its netlist. **Extracted**: the drawn bitcell, precharge, write driver and
 sense amplifier enter every bench as their extracted netlists (capacitance only; the word line
 keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while the row decoder,
-timing, sense-enable delay and input latches stay hand-written SPICE, so signoff prints such
-rows as "met on the schematic". **Schematic**: no drawn cell takes part. Unless a row says
-otherwise, the figures come from one run: the CI run of commit e604ca2 on a clean clone,
-2026-12-23 (`.ci/run`: SIGNOFF OPEN for voust, SIGNOFF PASS for tile, 1589 s wall,
-133 CPU-minutes). The last column gives the first cut's figure (schematic, CI run of 735a5e7).
+timing and sense-enable delay stay hand-written SPICE and the input latches are the routed
+netlist of their RTL in kit cells, so signoff prints such rows as "met on the schematic".
+**Schematic**: no drawn cell takes part. **Model**: model/voust_model.py. Unless a row says
+otherwise, the figures come from one run: the CI run of commit 92ea081 on a clean clone,
+2026-12-24 (`.ci/run`: SIGNOFF OPEN for voust with only the rows of signoff/pending, SIGNOFF
+PASS for tile, 1786 s wall and 153 CPU-minutes). The last column gives the figure of the CI run of e604ca2, before the
+model, the RTL and the routed netlist.
 
-| row (specification) | limit | figure | where | netlist | status | first cut |
+| row (specification) | limit | figure | where | netlist | status | e604ca2 |
 |---|---|---|---|---|---|---|
-| function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 144 |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.04 (ff_hot) to 1.75 ns (ss_cold) | all five | extracted | met | 0; 1.05 to 1.75 ns |
-| function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 156 |
-| function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits | tt | schematic (first cut, not rerun) | met | |
-| upset_single_node: 100 fC on every node | <= 5 ns | hold recovers (upset_hold); 6 of the 12 read strikes flip the cell at every corner (nodes at 1 on the high bitline) | all five, -40 and 125 C | extracted | **unmet**, pending | read: 6 to 12 of 12 flip |
-| upset_hold (own row): the 12 hold strikes | <= 5 ns | 4.88 ns worst; 3.89 ns at tt | ss_cold, 125 C | extracted | met | 3.31 ns; 2.77 ns |
-| upset_claimed_pairs (stretch) | 0 failed pairs | 1 to 7 of 8 fail (7 at fs_hot, -40 C) | all five, -40 and 125 C | extracted | unmet (stretch) | 3 to 8 |
-| qcrit_6t (stretch) | reported | 9.0 to 11.1 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | 9.0 to 11.0 fC |
-| qcrit_double_node (stretch) | reported | 42.3 to 91.6 fC (61.5 fC tt) | all five | extracted | reported | 40.9 to 78.1 fC |
-| read_access: word line 50% to DOUT 50% | <= 5 ns | 1.55 ns worst (0.67 ns best, ff_hot -40 C) | ss_cold, 125 C | extracted | met | 1.55 ns |
-| bitline_split, 40 mismatch runs | >= 150 mV | 467 mV minimum | ss_cold | extracted | met | 462 mV |
-| sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.6 mV tt, 8.3 mV ss_cold | ff_hot | extracted | met | 11.9 mV; 8.6, 6.8 |
-| write_margin, 40 runs each | >= 200 mV | 268 mV minimum | sf_cold | extracted | met | 255 mV |
-| hold_leakage | <= 1 uA | 0.317 uA | tt, 27 C, 1.2 V | extracted | met | 0.318 uA |
+| function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 136 |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.04 (ff_hot) to 1.78 ns (ss_cold) | all five | extracted | met | 0; 1.04 to 1.75 ns |
+| function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 148 |
+| function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits, twice: hand ctrl netlist, and the first routed one (79 cells) | tt | extracted | met | schematic |
+| upset_single_node: 100 fC on every node | <= 5 ns | hold recovers (upset_hold); 6 of the 12 read strikes flip the cell at every corner (nodes at 1 on the high bitline) | all five, -40 and 125 C | extracted | **unmet**, pending | the same |
+| upset_hold (own row): the 12 hold strikes | <= 5 ns | 4.88 ns worst; 3.89 ns at tt | ss_cold, 125 C | extracted | met | 4.88 ns |
+| upset_claimed_pairs (stretch) | 0 failed pairs | 1 to 7 of 8 fail (7 at fs_hot, -40 C) | all five, -40 and 125 C | extracted | unmet (stretch) | 1 to 7 |
+| qcrit_6t (stretch) | reported | 9.0 to 11.1 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | the same |
+| qcrit_double_node (stretch) | reported | 42.3 to 91.6 fC (61.5 fC tt) | all five | extracted | reported | the same |
+| read_access: word line 50% to DOUT 50% | <= 5 ns | 1.52 ns worst (0.66 ns best, ff_hot -40 C) | ss_cold, 125 C | extracted | met | 1.55 ns |
+| bitline_split, 40 mismatch runs | >= 150 mV | 459 mV minimum | ss_cold | extracted | met | 467 mV |
+| sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.7 mV tt, 8.4 mV ss_cold | ff_hot | extracted | met | 11.7 mV |
+| write_margin, 40 runs each | >= 200 mV | 268 mV minimum | sf_cold | extracted | met | 268 mV |
+| hold_leakage | <= 1 uA | 0.317 uA | tt, 27 C, 1.2 V | extracted | met | 0.317 uA |
 | hold_leakage_hot (stretch) | <= 20 uA | 18.1 uA | ff_hot | extracted | met (stretch) | 18.1 uA |
-| tile_function (tile.toml): write and read of each tile cell, both values | 0 bit errors | 0 of 9 | all five | extracted tile | met | |
-| model_access | <= 15 % | the model is not built yet | | | pending | |
-| logic_bench, logic_reset, flow rows | | the RTL, its bench and the flow are not built yet | | | pending | |
+| model_access: model against the extracted column | <= 15 % | 0.4% worst (sf_cold); model 0.835 to 1.320 ns against the column's 0.835 to 1.323 ns | all five | model | met | |
+| model_split, model_decision (own rows) | <= 10 % | split 7.4% worst (fs_hot, the model 40 mV low), decision 2.3% worst (ss_cold) | all five | model | met | |
+| model_split_sees_cbl (own row): the model with C_BL doubled | >= 10 % | 48 to 52% | all five | model | met | |
+| model_upset (own row): failed cases at 100 fC, model against the upset bench | 0 differences | 0 of 24 at every corner | all five | model, extracted cell | met | |
+| input_hold (own row): inputs moved 0.5 ns after CLK | 0 errors | 0 | ss_cold, ff_hot | extracted | met | |
+| logic_bench, logic_reset | 0 | 0 failures in 3435 cycles; 0 unknown outputs | Icarus | RTL | met | |
+| flow_setup_slack, flow_hold_slack, flow_route | >= 0, >= 0, 0 | 0.389 ns, 0.183 ns, 0 violations (slow and fast corners, 5% derate; 24 cells synthesised, 34 routed) | OpenROAD | routed | met | |
+| tile_function (tile.toml): write and read of each tile cell, both values | 0 bit errors | 0 of 9 | all five | extracted tile | met | 0 of 9 |
 
-What moved on the drawn cells: hold recovery slowed by 40% (the drawn nodes carry their wiring
-and diffusion capacitance), leaving 2.4% of the 5 ns at ss_cold, 125 C; the claimed pairs
-recover more often (1 to 7 failures against 3 to 8), and the read strikes on 0 nodes at ff_hot
-now recover; write margin rose by 13 mV; read access, split and leakage moved by under 1%.
-The offset sigma rose at ss_cold (6.8 to 8.3 mV) because the offset bench now floats its
-bitlines from sense enable, as a read does (design review R13). At a 150 mV split the
-amplifier's kickback does not shrink the split (170 and 159 mV 50 ps after SAE 50% at ss_cold,
--40 C), and the read cell's lowest 1 node stays at 1032 mV of 1.08 V while its word line is up
-(`signoff sim signoff/voust.toml colio_check --corner ss_cold`, extracted).
+The critical column of the read, split and model benches carries the other fifteen columns as
+their cells on precharged lines, with the write drivers and sense amplifiers as gate loads on
+the controls (as the column march does), which moved read access by under 2% (1.52 against
+1.55 ns worst) and the split by under 2% (459 against 467 mV).
+
+Planted faults, each caught in the CI run: the drawn cell's storage-node labels I2 and I3
+exchanged (upset_hold fails), saedelay one stage short, so that SAE fires before the bitlines
+split (model_access fails at every corner, 36% at tt, while the nominal read still decides
+right), the address latch cleared on RST_N alone (logic_bench fails), and in tile.toml a PMOS
+gate on the wrong node in the cell's schematic and a missing bitline via (LVS fails).
 
 Layout (`make layout`, DRC and LVS clean in signoff/tile.toml): bitcell pitch 4.65 x 7.67 um =
 35.7 um2 against the 30 um2 estimate and the 36 um2 budget (signoff's bitcell.area_um2 is 43.4
@@ -91,10 +99,14 @@ prints them), limited by its shared pull-up band.
 
 ![tile](doc/img/tile.png)
 
-CI time: 133 CPU-minutes (user plus sys) and 1589 s wall on 8 cores in the CI run of e604ca2,
-within the 150 CPU-minute and 30-minute budget but above its 100 CPU-minute aim; the march
-(53 CPU-minutes, about 10.5 a corner) and the split's 40 runs (31) are the largest parts
-(doc/failures.md).
+CI time is just outside its budget of 150 CPU-minutes and 30 minutes of wall on 8 cores: the
+CI run of 92ea081 took 1786 s and 153 CPU-minutes (the tile's sign-off beside the macro's), and
+the CI run of e30b15b, the same benches with the tile's sign-off after the macro's, took 1834 s
+(30.6 min) and 149 CPU-minutes. No ngspice run took over 11 min. The march (43 to 51
+CPU-minutes), the split's 40 runs (24 to 26), the model with its planted fault (about 25), the
+offset's 200 runs (12 to 14) and read (7 to 8) are the largest parts, and the wall time ends
+with distinct, whose row signoff starts last, and the model fault's five runs. This is listed
+on signoff/pending (ci-budget), with what was done in doc/failures.md.
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
 -40 C) are recorded in runs/crossings.md: every block's shortest bench met its limits and budgets
@@ -153,8 +165,10 @@ nothing is released while a row is open.
 - `cells/`: one block a file. Leaf cells: bitcell, bitcell6t (a plain 6T of the same devices,
   critical-charge reference only), precharge, wdriver, senseamp, rowdec, saedelay, timing;
   colio and tile are hand-written levels above. Generated by `tools/gen_levels.py`: column,
-  array, voust (the macro), critcol (read, split), critrow (the critical row with all sixteen
-  colios), marchcol and distcol (columns with their colio, the other columns as loads).
+  array, voust (the macro), critcol (read, split, the model's column), critper (the model's
+  periphery block), critrow (the critical row with all sixteen colios), marchcol and distcol
+  (columns with their colio, the other columns as loads). Generated by `tools/gen_ctrl.py` from
+  the flow's routed netlist: ctrl.
 - `layout/`: tile.tcl and one Magic Tcl script a drawn cell.
 - `benches/`: plain ngspice decks, one per row plus design benches (fight, timing_check,
   colio_check). `gen_march.py` writes the march, distinct, march_full and leak decks,

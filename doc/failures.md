@@ -392,7 +392,14 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
     transients a sample against 8 (10 before 17aa95e);
   - distinct runs its two decks at once. Running the tile's sign-off beside the macro's was tried
     and dropped: in the CI run of commit 92ea081 it slowed the macro's first runs (the march by
-    15%), so the macro's run ended later and the whole took longer.
+    15%).
+- Result: the CI run of e792068 took 29 min 10 s and 144 CPU-minutes (model_decision then
+  missed, fixed in 92ea081); 92ea081 took 1786 s and 153 CPU-minutes with the tile beside;
+  e30b15b, the tile after the macro again, 1834 s (30.6 min) and 149 CPU-minutes. The budget of
+  30 min wall and 150 CPU-minutes is missed by 34 s in the last run (listed as ci-budget). What
+  is left to cut: distinct, whose row signoff starts last (at about 14 min), is the end of the
+  spec phase, and the planted model fault reruns the model at five corners, two at a time (about
+  7 min of wall).
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
