@@ -35,10 +35,15 @@ layout:
 
 # the control logic through the stock OpenROAD flow, and its routed netlist as SPICE for the
 # macro benches (flow output in build/flow; the netlist is cells/ctrl.spice, committed)
+# (a stamp, so that CI's check of the generated files and its sign-off share one run)
 FLOW_V := build/flow/results/ihp-sg13g2/voust_ctrl/base/6_final.v
-flow:
+FLOW_STAMP := build/flow/routed.stamp
+flow: $(FLOW_STAMP)
+
+$(FLOW_STAMP): rtl/voust_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.v flow/*.py) tools/gen_ctrl.py
 	$(PYTHON) flow/run_flow.py build/flow
 	$(PYTHON) tools/gen_ctrl.py $(FLOW_V) cells/ctrl.spice
+	touch $@
 
 march: all layout flow
 	signoff sim $(CONFIG) march --corner tt

@@ -399,7 +399,9 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   30 min wall and 150 CPU-minutes is missed by 34 s in the last run (listed as ci-budget). What
   is left to cut: distinct, whose row signoff starts last (at about 14 min), is the end of the
   spec phase, and the planted model fault reruns the model at five corners, two at a time (about
-  7 min of wall).
+  7 min of wall). The flow also ran twice in each of these runs, for the check of the generated
+  files and again for the sign-off (about 1 min of wall); `make flow` now keeps a stamp so that
+  both share one run, which no CI run has shown yet.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
