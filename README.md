@@ -99,14 +99,12 @@ prints them), limited by its shared pull-up band.
 
 ![tile](doc/img/tile.png)
 
-CI time is just outside its budget of 150 CPU-minutes and 30 minutes of wall on 8 cores: the
-CI run of 92ea081 took 1786 s and 153 CPU-minutes (the tile's sign-off beside the macro's), and
-the CI run of e30b15b, the same benches with the tile's sign-off after the macro's, took 1834 s
-(30.6 min) and 149 CPU-minutes. No ngspice run took over 11 min. The march (43 to 51
-CPU-minutes), the split's 40 runs (24 to 26), the model with its planted fault (about 25), the
-offset's 200 runs (12 to 14) and read (7 to 8) are the largest parts, and the wall time ends
-with distinct, whose row signoff starts last, and the model fault's five runs. This is listed
-on signoff/pending (ci-budget), with what was done in doc/failures.md.
+CI time: the CI run of 1fcf2eb on a clean clone took 1531 s wall and 131 CPU-minutes (SIGNOFF
+OPEN for voust with only the rows of signoff/pending, faults 3 of 3 caught, tile PASS), within
+the budget of 150 CPU-minutes and 30 minutes on 8 cores. Before the flow ran once instead of
+twice, e30b15b took 1834 s and 149 CPU-minutes and 92ea081 1786 s and 153. The march, the
+split's 40 runs, the model with its planted fault, the offset's 200 runs and read are the
+largest parts (doc/failures.md).
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
 -40 C) are recorded in runs/crossings.md: every block's shortest bench met its limits and budgets

@@ -396,12 +396,12 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
 - Result: the CI run of e792068 took 29 min 10 s and 144 CPU-minutes (model_decision then
   missed, fixed in 92ea081); 92ea081 took 1786 s and 153 CPU-minutes with the tile beside;
   e30b15b, the tile after the macro again, 1834 s (30.6 min) and 149 CPU-minutes. The budget of
-  30 min wall and 150 CPU-minutes is missed by 34 s in the last run (listed as ci-budget). What
+  30 min wall and 150 CPU-minutes was missed by 34 s in that run. What
   is left to cut: distinct, whose row signoff starts last (at about 14 min), is the end of the
   spec phase, and the planted model fault reruns the model at five corners, two at a time (about
   7 min of wall). The flow also ran twice in each of these runs, for the check of the generated
   files and again for the sign-off (about 1 min of wall); `make flow` now keeps a stamp so that
-  both share one run, which no CI run has shown yet.
+  both share one run: the CI run of 1fcf2eb took 1531 s and 131 CPU-minutes, within the budget.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
