@@ -24,6 +24,8 @@ netlists:
 decks:
 	$(PYTHON) benches/gen_march.py
 	$(PYTHON) benches/gen_tile.py
+	$(PYTHON) benches/gen_upset.py
+	$(PYTHON) benches/gen_wordline.py
 
 # the drawn cells and the tile, from layout/tile.tcl (output in build/layout, never committed)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -65,7 +67,7 @@ sim-%: all layout flow
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # Operating-point start values (.nodeset) of every node: the critical column's reset state from
-# the read bench and the idle macro from the leak bench, both at tt, 27 C. Start values only: a
+# the read bench, the idle macro from the leak bench and the upset bench's periphery, at tt, 27 C. Start values only: a
 # stale file slows the operating point, it cannot change what a bench computes.
 SIMRUN = build/signoff/voust.sim
 nodesets: all layout flow
@@ -75,6 +77,9 @@ nodesets: all layout flow
 	signoff sim $(CONFIG) leak --corner tt
 	$(PYTHON) tools/gen_nodeset.py $(SIMRUN).leak/spec/leak/tt/run.log benches/voust_nodeset.inc \
 	  --vdd 1.2 --what "voust (leak bench): idle state, CLK and CE low, RST_N high, from the leak bench at tt, 27 C"
+	signoff sim $(CONFIG) upset --corner tt --at temp=27
+	$(PYTHON) tools/gen_nodeset.py $(SIMRUN).upset/spec/upset/tt_temp_27.0/run.log benches/upset_nodeset.inc \
+	  --vdd 1.2 --skip "^q_" --what "upset: CE and WE high, CLK low, from the upset bench at tt, 27 C"
 
 plots:
 	$(PYTHON) tools/plot_datasheet.py build/signoff/voust/spec doc/img

@@ -5,17 +5,23 @@ colio_check: one Voust column's periphery (precharge, write driver, sense amplif
 * written and read; rows 0 to 14 hold 0 (set by .ic) and load the lines with their leakage.
 * Every control comes from a kit buffer (real source impedance) loaded with the other 15 columns'
 * gates (kit MOS, m = 15 copies of the colio's own devices) and ~100 um of wire (20 fF, estimated),
-* so the edges are near 100 ps (printed below). Word line 15 comes from a buf_4 loaded with
-* the other 15 cells' 90 access gates (0.15 um, the access width of cells/bitcell.spice, to follow
-* the cell) and 17 fF of wire.
+* so the edges are near 100 ps (printed below). Word line 15 comes from the macro's own row driver
+* (cells/wldrv.spice, selected, its bias from wlbias) with WLEN and WEQN typed: a write drives it to
+* VDD, a read to its clamp level, so the read current, the split's rate and the cell's read bump are
+* the macro's at each corner. It carries the other 15 cells' 90 access gates (0.15 um, the access
+* width of cells/bitcell.spice, to follow the cell) and 17 fF of wire.
 *
-* Sequence (clock-low half 5.5 ns, so a precharge gets its 5 ns and the next access follows):
+* Sequence (clock-low half 5.5 ns after a write and 3 ns after a read, so a write's precharge gets
+* its 5 ns and the next access follows):
 *   0 - 1 ns    RST_N low: DOUT must be 0. PCH_N low (precharge on) throughout.
 *   A1 2.0 ns   write 1 (DW = 1: BLN pulled to 0 V), PCH_N falls again at 4.5 ns. WEN and the
 *               word line start together, as WLEN starts both in the macro
-*   A2 10.0 ns  read 1 (BL stays high, BLN falls); SAE timed for a 150 mV split (below)
+*   A2 10.0 ns  read 1 (BL stays high, BLN falls); SAE timed for a 150 mV split (below); the word
+*               line is up for 4.3 ns, to leave the clamped read time to split at ss_cold
 *   A3 18.0 ns  write 0 (DW = 0: BL pulled to 0 V), PCH_N falls again at 20.5 ns
 *   A4 26.0 ns  read 0 (BLN stays high, BL falls)
+* WEQN changes while WLEN is low: low (write) from the start, high at 7 ns, low at 16 ns, high at
+* 24 ns.
 * Figures:
 *   wdrive_ns             WEN 50% (rising) to the driven bitline below 10% of VDDA, worse of A1, A3
 *   precharge_restore_ns  PCH_N 50% (falling) after A1 and A3, each with one line at 0 V, to the time
@@ -32,15 +38,15 @@ colio_check: one Voust column's periphery (precharge, write driver, sense amplif
 *   pch_n_fall_ps, wen_rise_ps, sae_rise_ps   10% to 90% edges of the controls (A1, A1, A2)
 *   pch_kick_mv           the lines' level above VDDA after PCH_N rises and before A2's word line
 *                         (the kick of PCH_N's edge through the precharge overlap), higher line
-* SAE timing, two passes in one run: pass 1 raises SAE 1.3 ns after the word line source in each
+* SAE timing, two passes in one run: pass 1 raises SAE 3.8 ns after the WLEN source in each
 * read and finds when the split reaches 150 mV (t150) and the buffer's delay from source to SAE 50%;
 * pass 2 moves the SAE source so that SAE 50% falls on t150. If the split never reaches 150 mV
 * before pass 1's SAE, nothing is printed for the decision.
 .include cells/column.spice
 .include cells/colio.spice
 
-.param tsae1 = 11.6n
-.param tsae2 = 27.6n
+.param tsae1 = 14.1n
+.param tsae2 = 30.1n
 
 vvdd  vdd  0 {vdd}
 vvdda vdda 0 {vdda}
@@ -54,21 +60,26 @@ xbq q dout vdd vss sg13g2_buf_1
 cwq dout vss 20f
 
 * --- controls: sources with 50 ps ramps into kit buffers
-vpchs pchs 0 pwl(0 0 2.0n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 10.0n 0 10.05n {vdd} 12.5n {vdd} 12.55n 0
-+ 18.0n 0 18.05n {vdd} 20.5n {vdd} 20.55n 0 26.0n 0 26.05n {vdd} 28.5n {vdd} 28.55n 0)
-vwls  wls  0 pwl(0 0 2.3n 0 2.35n {vdd} 4.1n {vdd} 4.15n 0 10.3n 0 10.35n {vdd} 12.1n {vdd} 12.15n 0
-+ 18.3n 0 18.35n {vdd} 20.1n {vdd} 20.15n 0 26.3n 0 26.35n {vdd} 28.1n {vdd} 28.15n 0)
+vpchs pchs 0 pwl(0 0 2.0n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 10.0n 0 10.05n {vdd} 15.0n {vdd} 15.05n 0
++ 18.0n 0 18.05n {vdd} 20.5n {vdd} 20.55n 0 26.0n 0 26.05n {vdd} 31.0n {vdd} 31.05n 0)
+vwlens wlens 0 pwl(0 0 2.3n 0 2.35n {vdd} 4.1n {vdd} 4.15n 0 10.3n 0 10.35n {vdd} 14.6n {vdd} 14.65n 0
++ 18.3n 0 18.35n {vdd} 20.1n {vdd} 20.15n 0 26.3n 0 26.35n {vdd} 30.6n {vdd} 30.65n 0)
+vweqns weqns 0 pwl(0 0 7.0n 0 7.05n {vdd} 16.0n {vdd} 16.05n 0 24.0n 0 24.05n {vdd})
 vwens wens 0 pwl(0 0 2.3n 0 2.35n {vdd} 3.9n {vdd} 3.95n 0 18.3n 0 18.35n {vdd} 19.9n {vdd} 19.95n 0)
-vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} {vdd} 12.0n {vdd} 12.05n 0
-+ {tsae2} 0 {tsae2+50p} {vdd} 28.0n {vdd} 28.05n 0)
-vdws  dws  0 pwl(0 0 0.5n 0 0.55n {vdd} 14.0n {vdd} 14.05n 0)
+vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} {vdd} 14.5n {vdd} 14.55n 0
++ {tsae2} 0 {tsae2+50p} {vdd} 30.5n {vdd} 30.55n 0)
+vdws  dws  0 pwl(0 0 0.5n 0 0.55n {vdd} 16.0n {vdd} 16.05n 0)
 vrsts rsts 0 pwl(0 0 1.0n 0 1.05n {vdd})
 xbpch pch_n pchs vdd vss sg13g2_buf_16
-xbwl  wl15  wls  vdd vss sg13g2_buf_4
+xbwlen wlen wlens vdd vss sg13g2_buf_4
+xbweqn weqn weqns vdd vss sg13g2_buf_4
 xbwen wen   wens vdd vss sg13g2_buf_16
 xbsae sae   saes vdd vss sg13g2_buf_16
 xbdw  dw    dws  vdd vss sg13g2_buf_2
 xbrst rst_n rsts vdd vss sg13g2_buf_2
+* word line 15: the row driver, always selected, and the read bias, always on
+xbias vdd vbp vdd vss wlbias
+xwd vdd vdd wlen weqn vbp wl15 vdd vss wldrv
 * the other 15 columns on each control (their colio devices' gates) and wire
 xlpch vdd  pch_n vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u m=15
 xlwen vss  wen   vss  vss  sg13_lv_nmos w=4u   l=0.13u m=15

@@ -2,7 +2,7 @@
 set noaskquit
 save v(vdd) v(vdda) v(bl) v(bln) v(pch_n) v(wen) v(sae) v(dout) v(rst_n) v(wl15) v(saes) v(xcol.xc15.I1) v(xcol.xc15.I2) v(xcol.xc15.I3) v(xcol.xc15.I4) v(xcol.xc15.I5) v(xcol.xc15.I6)
 * ---------- pass 1: SAE late in each read; find the 150 mV points and the SAE buffer delay
-tran 20p 30n
+tran 20p 32n
 let vd = v(vdd)[0]
 let va = v(vdda)[0]
 let h = 0.5*vd
@@ -13,10 +13,10 @@ let tss = -1
 let hs = 0.5*vd
 let sp = v(bl) - v(bln)
 let sn = v(bln) - v(bl)
-meas tran t150a when sp=0.15 rise=1 from=10n to=11.6n
-meas tran t150b when sn=0.15 rise=1 from=26n to=27.6n
-meas tran tss when v(saes)=hs rise=1 from=11n to=12n
-meas tran tsa when v(sae)=hs rise=1 from=11n to=12n
+meas tran t150a when sp=0.15 rise=1 from=10n to=14.1n
+meas tran t150b when sn=0.15 rise=1 from=26n to=30.1n
+meas tran tss when v(saes)=hs rise=1 from=13.5n to=14.6n
+meas tran tsa when v(sae)=hs rise=1 from=13.5n to=14.6n
 set p1ok = 1
 if (t150a < 0) or (t150b < 0) or (tss < 0) or (tsa < 0)
   set p1ok = 0
@@ -34,7 +34,7 @@ if $p1ok = 1
 end
 destroy all
 * ---------- pass 2: the figures
-tran 20p 30n
+tran 20p 32n
 let vd = v(vdd)[0]
 let va = v(vdda)[0]
 let h = 0.5*vd
@@ -135,10 +135,10 @@ let ts2 = -1
 let ts4 = -1
 let td2 = -1
 let td4 = -1
-meas tran ts2 when v(sae)=h rise=1 from=10n to=12.2n
-meas tran ts4 when v(sae)=h rise=1 from=26n to=28.2n
-meas tran td2 when v(dout)=h rise=1 from=10n to=13n
-meas tran td4 when v(dout)=h fall=1 from=26n to=29n
+meas tran ts2 when v(sae)=h rise=1 from=10n to=14.6n
+meas tran ts4 when v(sae)=h rise=1 from=26n to=30.6n
+meas tran td2 when v(dout)=h rise=1 from=10n to=15n
+meas tran td4 when v(dout)=h fall=1 from=26n to=31n
 let sok = $p1ok*(ts2 gt 0)*(ts4 gt 0)*(td2 gt 0)*(td4 gt 0)
 if sok
   let sp = v(bl) - v(bln)
@@ -173,10 +173,10 @@ let w2a = -1
 let w2b = -1
 let w4a = -1
 let w4b = -1
-meas tran w2a when v(wl15)=p10 rise=1 from=9n to=13n
-meas tran w2b when v(wl15)=p10 fall=1 from=10n to=16n
-meas tran w4a when v(wl15)=p10 rise=1 from=25n to=29n
-meas tran w4b when v(wl15)=p10 fall=1 from=26n to=32n
+meas tran w2a when v(wl15)=p10 rise=1 from=9n to=14n
+meas tran w2b when v(wl15)=p10 fall=1 from=11n to=17n
+meas tran w4a when v(wl15)=p10 rise=1 from=25n to=30n
+meas tran w4b when v(wl15)=p10 fall=1 from=27n to=32n
 if (w2a gt 0) and (w2b gt w2a) and (w4a gt 0) and (w4b gt w4a)
   let m13 = (v(xcol.xc15.I1) lt v(xcol.xc15.I3))*v(xcol.xc15.I1) + (v(xcol.xc15.I1) ge v(xcol.xc15.I3))*v(xcol.xc15.I3)
   let hi1 = (m13 lt v(xcol.xc15.I5))*m13 + (m13 ge v(xcol.xc15.I5))*v(xcol.xc15.I5)
@@ -213,7 +213,7 @@ if (ts2 > 0) and (ts4 > 0) and (td2 > 0) and (td4 > 0)
     let errs = errs + 1
   end
   let g4 = td4 + 0.2n
-  meas tran mx4 max v(dout) from=$&g4 to=30n
+  meas tran mx4 max v(dout) from=$&g4 to=32n
   if mx4 > p10
     let errs = errs + 1
   end
@@ -262,8 +262,8 @@ else
 end
 let e1 = -1
 let e2 = -1
-meas tran e1 when v(sae)=p10 rise=1 from=10n to=12.2n
-meas tran e2 when v(sae)=p90 rise=1 from=10n to=12.2n
+meas tran e1 when v(sae)=p10 rise=1 from=10n to=14.6n
+meas tran e2 when v(sae)=p90 rise=1 from=10n to=14.6n
 if (e1 gt 0) and (e2 gt e1)
   let sae_rise_ps = 1e12*(e2 - e1)
   echo "sae_rise_ps = $&sae_rise_ps"

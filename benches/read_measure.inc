@@ -8,44 +8,67 @@ wrdata read_waves.txt v(clk) v(xcc.wl15_c15) v(xcc.sae) v(xcc.bl15) v(xcc.bln15)
 meas tran vsup find v(vdd) at=4n
 let half = 0.5*vsup
 let bad = 0
+let access_ns = 0
+let wlen_to_wl_ns = 0
+let wl_level_mv = 0
 * read of a 1 at 5 ns (Q rises), read of a 0 at 25 ns (Q falls)
-let a1 = -1
-meas tran a1 trig v(xcc.wl15) val=$&half rise=1 td=5n targ v(q) val=$&half rise=1 td=5n
-let a0 = -1
-meas tran a0 trig v(xcc.wl15) val=$&half rise=1 td=25n targ v(q) val=$&half fall=1 td=25n
-let w1 = -1
-meas tran w1 trig v(xcc.wlen) val=$&half rise=1 td=5n targ v(xcc.wl15_c15) val=$&half rise=1 td=5n
-let w0 = -1
-meas tran w0 trig v(xcc.wlen) val=$&half rise=1 td=25n targ v(xcc.wl15_c15) val=$&half rise=1 td=25n
-* the later event of each pair within 5 ns of its cycle's CLK rise: the earlier one lies between
-let q1t = -1
-meas tran q1t when v(q)=$&half rise=1 td=5n
-let q0t = -1
-meas tran q0t when v(q)=$&half fall=1 td=25n
-let f1t = -1
-meas tran f1t when v(xcc.wl15_c15)=$&half rise=1 td=5n
-let f0t = -1
-meas tran f0t when v(xcc.wl15_c15)=$&half rise=1 td=25n
-meas tran q1 find v(q) at=14.8n
-meas tran q0 find v(q) at=29.8n
-foreach m a1 a0 w1 w0
-  if ($m le 0) or ($m gt 5n)
+foreach r 1 0
+  let t0 = 4n + 20n*(1 - $r)
+  let tc = -1
+  let ts = -1
+  let tq = -1
+  meas tran tc when v(clk)=$&half rise=1 from=$&t0 to=30n
+  if tc gt 0
+    meas tran ts when v(xcc.sae)=$&half rise=1 from=$&tc to=30n
+    if $r = 1
+      meas tran tq when v(q)=$&half rise=1 from=$&tc to=30n
+    else
+      meas tran tq when v(q)=$&half fall=1 from=$&tc to=30n
+    end
+  end
+  if (tc le 0) or (ts le tc) or (ts gt tc + 5n)
     let bad = bad + 1
-    echo "read: no event for $m within 5 ns"
+    echo "read: no sense enable within 5 ns of the CLK rise (read of $r)"
+  else
+    * each line's own read level: its highest point from CLK rise to SAE 50%
+    let lw = -1
+    let lf = -1
+    meas tran lw max v(xcc.wl15) from=$&tc to=$&ts
+    meas tran lf max v(xcc.wl15_c15) from=$&tc to=$&ts
+    if (lw lt 0.1*vsup) or (lf lt 0.1*vsup)
+      let bad = bad + 1
+      echo "read: word line 15 did not rise before sense enable (read of $r)"
+    else
+      let hw = 0.5*lw
+      let hf = 0.5*lf
+      let tw = -1
+      let tf = -1
+      let te = -1
+      meas tran tw when v(xcc.wl15)=$&hw rise=1 from=$&tc to=$&ts
+      meas tran tf when v(xcc.wl15_c15)=$&hf rise=1 from=$&tc to=$&ts
+      meas tran te when v(xcc.wlen)=$&half rise=1 from=$&tc to=$&ts
+      if (tw le 0) or (tf le 0) or (te le 0) or (tf le te) or (tq le tw) or (tq gt tc + 5n)
+        let bad = bad + 1
+        echo "read: an event is missing, out of order or more than 5 ns after its CLK rise (read of $r)"
+      else
+        let a = 1e9*(tq - tw)
+        let w = 1e9*(tf - te)
+        let access_ns = (a gt access_ns)*a + (a le access_ns)*access_ns
+        let wlen_to_wl_ns = (w gt wlen_to_wl_ns)*w + (w le wlen_to_wl_ns)*wlen_to_wl_ns
+        let wl_level_mv = (1e3*lw gt wl_level_mv)*1e3*lw + (1e3*lw le wl_level_mv)*wl_level_mv
+      end
+    end
   end
 end
-if (q1t gt 10n) or (f1t gt 10n) or (q0t gt 30n) or (f0t gt 30n)
-  let bad = bad + 1
-  echo "read: an event lies more than 5 ns after its CLK rise"
-end
+meas tran q1 find v(q) at=14.8n
+meas tran q0 find v(q) at=29.8n
 if (q1 lt 0.8*vsup) or (q0 gt 0.2*vsup)
   let bad = bad + 1
   echo "read: wrong data read (Q after the read of 1: $&q1 V, of 0: $&q0 V)"
 end
-let access_ns = 1e9*((a1 gt a0)*a1 + (a1 le a0)*a0)
-let wlen_to_wl_ns = 1e9*((w1 gt w0)*w1 + (w1 le w0)*w0)
 if bad eq 0
   echo "access_ns = $&access_ns"
   echo "wlen_to_wl_ns = $&wlen_to_wl_ns"
+  echo "wl_level_mv = $&wl_level_mv"
 end
 .endc

@@ -5,14 +5,14 @@ set splits = ( )
 foreach s 1 0
   alterparam sv = $s
   reset
-  tran 50p 5.5n
+  tran 50p 7n
   meas tran vsup find v(vdd) at=1.9n
   let half = 0.5*vsup
   let ts = -1
   meas tran ts when v(xcc.sae)=$&half rise=1 td=2n
-  if (ts le 2n) or (ts gt 5.5n)
+  if (ts le 2n) or (ts gt 7n)
     set bad = 1
-    echo "split: no sense enable within 3.5 ns of CLK rise (stored $s)"
+    echo "split: no sense enable within 5 ns of CLK rise (stored $s)"
   else
     meas tran b find v(xcc.bl15) at=$&ts
     meas tran n find v(xcc.bln15) at=$&ts

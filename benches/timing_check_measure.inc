@@ -53,21 +53,139 @@ if found > 0
   let pch_to_wlen_ns = pchw*1e9
   print clk_to_wlen_ns pch_to_wlen_ns
 end
-* --- WLEN to word line 15 at column 15 (cycles 0 and 1, both word 15), then to SAE (read, cycle 0)
-let wlw = 0
+* --- reads of cycles 0 (word 15) and 2 (word 0): each line's read level, its rise, SAE and its end
+let lev15 = -1
+let t50r = -1
+let twr = -1
+let rlev = 0
+let r90 = 0
+let soff = 0
+let cfm = 1e3
 let found = 1
-foreach c 0 1
+foreach c 0 2
+  if $c = 0
+    set k = 15
+  else
+    set k = 0
+  end
   let t0 = $c*10n + 4.5n
-  let t1 = $c*10n + 7.5n
-  let twl = -1
-  let tx = -1
-  meas tran twl when v(wlen)=hi rise=1 from=$&t0 to=$&t1
-  meas tran tx when v(wf15)=hi rise=1 from=$&t0 to=$&t1
-  if twl > 0
-    if tx > twl
-      if tx - twl > wlw
-        let wlw = tx - twl
+  let t1 = $c*10n + 14.5n
+  let tc = -1
+  let tw = -1
+  let ts = -1
+  let tf = -1
+  meas tran tc when v(clk)=hi rise=1 from=$&t0 to=$&t1
+  meas tran tw when v(wlen)=hi rise=1 from=$&t0 to=$&t1
+  meas tran ts when v(sae)=hi rise=1 from=$&t0 to=$&t1
+  meas tran tf when v(clk)=hi fall=1 from=$&t0 to=$&t1
+  let ok = 0
+  if tc > 0
+    if tw > tc
+      if ts > tw
+        if tf > tc
+          let ok = 1
+        end
       end
+    end
+  end
+  if ok > 0
+    let ld = -1
+    let lf = -1
+    meas tran ld max v(wl$k) from=$&tc to=$&ts
+    meas tran lf max v(wf$k) from=$&tc to=$&ts
+    let l50 = 0.5*lf
+    let l90 = 0.9*lf
+    let t50 = -1
+    let t90 = -1
+    let toff = -1
+    meas tran t50 when v(wf$k)=l50 rise=1 from=$&tc to=$&ts
+    meas tran t90 when v(wf$k)=l90 rise=1 from=$&tc to=$&ts
+    * the line's end: both ends below 10%
+    let wboth = (v(wl$k) gt v(wf$k))*v(wl$k) + (v(wl$k) le v(wf$k))*v(wf$k)
+    meas tran toff when wboth=p10 fall=1 from=$&ts to=$&t1
+    let ok = 0
+    if t50 > tw
+      if t90 > tw
+        if toff > ts
+          let ok = 1
+        end
+      end
+    end
+  end
+  if ok > 0
+    if $c = 0
+      let lev15 = lf
+      let t50r = t50
+      let twr = tw
+      let tsr = ts
+    end
+    let lh = (ld gt lf)*ld + (ld le lf)*lf
+    let rlev = (lh gt rlev)*lh + (lh le rlev)*rlev
+    let r90 = ((t90 - tw) gt r90)*(t90 - tw) + ((t90 - tw) le r90)*r90
+    let soff = ((toff - ts) gt soff)*(toff - ts) + ((toff - ts) le soff)*soff
+    let cfm = ((tf - toff) lt cfm)*(tf - toff) + ((tf - toff) ge cfm)*cfm
+  else
+    let found = 0
+    echo "the read of cycle $c has no SAE, level or word-line end in its cycle"
+  end
+end
+if t50r > 0
+  let wl15_to_sae_ns = (tsr - t50r)*1e9
+  print wl15_to_sae_ns
+end
+if found > 0
+  let wlen_to_read90_ns = r90*1e9
+  let read_level_mv = rlev*1e3
+  let sae_to_wl_off_ns = soff*1e9
+  let read_wl_off_before_clkf_ns = cfm*1e9
+  print wlen_to_read90_ns read_level_mv sae_to_wl_off_ns read_wl_off_before_clkf_ns
+end
+* --- WLEN to word line 15 at column 15 at half its level: the read of cycle 0, the write of cycle 1
+let tw = -1
+let tx = -1
+meas tran tw when v(wlen)=hi rise=1 from=14.5n to=17.5n
+meas tran tx when v(wf15)=hi rise=1 from=14.5n to=17.5n
+if t50r > 0
+  if tw > 0
+    if tx > tw
+      let w0 = t50r - twr
+      let w1 = tx - tw
+      let wlen_to_wl15_ns = ((w0 gt w1)*w0 + (w0 le w1)*w1)*1e9
+      print wlen_to_wl15_ns
+    end
+  end
+end
+* --- writes of cycles 1 (word 15) and 3 (word 10): WEN against the written line
+let te = -1
+meas tran te when v(wen)=hi rise=1 from=14.5n to=17.5n
+if tx > 0
+  if te > 0
+    let wl15_to_wen_ns = (te - tx)*1e9
+    print wl15_to_wen_ns
+  end
+end
+let wlo = 1e3
+let found = 1
+foreach c 1 3
+  if $c = 1
+    set k = 15
+  else
+    set k = 10
+  end
+  let t0 = $c*10n + 4.5n
+  let t1 = $c*10n + 14.5n
+  let te = -1
+  let tef = -1
+  meas tran te when v(wen)=hi rise=1 from=$&t0 to=$&t1
+  meas tran tef when v(wen)=hi fall=1 from=$&t0 to=$&t1
+  if te > 0
+    if tef > te
+      let md = -1
+      let mf = -1
+      meas tran md max v(wl$k) from=$&te to=$&tef
+      meas tran mf max v(wf$k) from=$&te to=$&tef
+      let ml = (md lt mf)*md + (md ge mf)*mf
+      let wlo = (ml lt wlo)*ml + (ml ge wlo)*wlo
     else
       let found = 0
     end
@@ -76,28 +194,8 @@ foreach c 0 1
   end
 end
 if found > 0
-  let wlen_to_wl15_ns = wlw*1e9
-  print wlen_to_wl15_ns
-end
-let tx = -1
-let ts = -1
-meas tran tx when v(wf15)=hi rise=1 from=4.5n to=7.5n
-meas tran ts when v(sae)=hi rise=1 from=4.5n to=9.9n
-if tx > 0
-  if ts > tx
-    let wl15_to_sae_ns = (ts - tx)*1e9
-    print wl15_to_sae_ns
-  end
-end
-let tx = -1
-let te = -1
-meas tran tx when v(wf15)=hi rise=1 from=14.5n to=17.5n
-meas tran te when v(wen)=hi rise=1 from=14.5n to=17.5n
-if tx > 0
-  if te > 0
-    let wl15_to_wen_ns = (te - tx)*1e9
-    print wl15_to_wen_ns
-  end
+  let write_wl_pct = 100*wlo/vh
+  print write_wl_pct
 end
 * --- falling phases, cycles 0..3: CLK fall -> PCH_N fall, and the R1 gap
 let cpf = 0
@@ -172,6 +270,11 @@ let sel[4] = -1
 let sel[5] = 15
 let sel[6] = -1
 let sel[7] = 15
+* reads among them
+let rd = vector(8)*0
+let rd[0] = 1
+let rd[2] = 1
+let rd[7] = 1
 let decode_errors = 0
 let nfound = 0
 foreach c 0 1 2 3 4 5 6 7
@@ -190,13 +293,25 @@ foreach c 0 1 2 3 4 5 6 7
         let nfound = nfound + 1
       end
     end
-    * a selected line must reach 90% at both ends, an unselected one stay below 10% at both
+    * a selected write line must reach 90% of VDD at both ends, a selected read line stop between
+    * 30% and 75% of VDD at both ends, an unselected one stay below 10% at both
     let mkhi = (mk gt mk0)*mk + (mk le mk0)*mk0
     let mklo = (mk lt mk0)*mk + (mk ge mk0)*mk0
     if sel[$c] = $k
-      if mklo < p90
-        let decode_errors = decode_errors + 1
-        echo "word line $k did not rise in cycle $c"
+      if rd[$c] > 0
+        if mklo < 0.3*vh
+          let decode_errors = decode_errors + 1
+          echo "read word line $k did not rise to its level in cycle $c"
+        end
+        if mkhi > 0.75*vh
+          let decode_errors = decode_errors + 1
+          echo "read word line $k rose above 75% of VDD in cycle $c"
+        end
+      else
+        if mklo < p90
+          let decode_errors = decode_errors + 1
+          echo "word line $k did not rise in cycle $c"
+        end
       end
     else
       if mkhi > p10
@@ -271,12 +386,21 @@ foreach ri 0 1
   if ok > 0
     let w15 = -1
     meas tran w15 find v(wf15) at=$&tr
-    let reset_{$rc}_wl15_was_up = w15 gt p90
+    * up: above 90% of VDD in the write, of word 15's read level (cycle 0) in the read
+    if $ri = 0
+      let reset_{$rc}_wl15_was_up = w15 gt p90
+      print reset_{$rc}_wl15_was_up
+    else
+      if lev15 > 0
+        let reset_{$rc}_wl15_was_up = w15 gt 0.9*lev15
+        print reset_{$rc}_wl15_was_up
+      end
+    end
     let reset_{$rc}_ceq_ns = (tq - tr)*1e9
     let reset_{$rc}_wlen_ns = (twn - tr)*1e9
     let reset_{$rc}_wl_off_ns = (tl - tr)*1e9
     let reset_{$rc}_pch_gap_ns = (tp - tl)*1e9
-    print reset_{$rc}_wl15_was_up reset_{$rc}_ceq_ns reset_{$rc}_wlen_ns reset_{$rc}_wl_off_ns
+    print reset_{$rc}_ceq_ns reset_{$rc}_wlen_ns reset_{$rc}_wl_off_ns
     print reset_{$rc}_pch_gap_ns
     * first of the latch outputs that were high at RST_N fall to pass 90% on its way down
     let tfirst = 1

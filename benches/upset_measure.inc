@@ -1,9 +1,8 @@
 .control
-tran 10p 10.6n
+* needs upset_hold_ts, upset_read_ts (a list, one strike time a read group) and upset_stop
+tran 10p $upset_stop 0 50p
 let e = length(time) - 1
 let vs = v(vdda)[e]
-let ts = 0.6n
-let after = time gt ts
 let lvh = 0.9*vs
 let lvl = 0.1*vs
 * stored level of each node for stored 1 (odd nodes high)
@@ -12,19 +11,36 @@ let nfail = 0
 let worst = 0
 let nfail_hold = 0
 let worst_hold = 0
-* hold cases come first: the first twelve of the loop
 let ncase = 0
 let qmin = 1e9
 let qmax = -1e9
-foreach m hold read
+* hold cases first: one group; then one group a read strike time
+set groups = ( hold )
+let g = 0
+foreach t $upset_read_ts
+  let g = g + 1
+  set groups = ( $groups r$&g )
+end
+let gi = 0
+foreach grp $groups
+  let gi = gi + 1
+  if gi = 1
+    let ts = $upset_hold_ts
+    set phase = hold
+  else
+    let gr = gi - 1
+    let ts = $upset_read_ts[$&gr]
+    set phase = read$&gr
+  end
+  let after = time gt ts
   foreach s 1 0
     foreach k 1 2 3 4 5 6
-      set c = {$m}_s{$s}_{$k}
-      set name = s{$s}_I{$k}_{$m}
+      set c = {$grp}_s{$s}_{$k}
+      set name = s{$s}_I{$k}_{$phase}
       let ncase = ncase + 1
       let ok = 1
       * charge of this case's source
-      meas tran qc integ i(vm_{$c}) from=0 to=10.6n
+      meas tran qc integ i(vm_{$c}) from=0 to=$upset_stop
       let qfc = qc*1e15
       let qmin = qfc*(qfc lt qmin) + qmin*(qfc ge qmin)
       let qmax = qfc*(qfc gt qmax) + qmax*(qfc le qmax)
@@ -46,7 +62,7 @@ foreach m hold read
       if inband = 0
         let ok = 0
       end
-      * all six nodes within 10% of their rails at the end of the window
+      * all six nodes within 10% of their rails at the end
       foreach j 1 2 3 4 5 6
         let vj = v(x{$c}.i{$j})[e]
         if $odd[$j] = $s
@@ -60,7 +76,7 @@ foreach m hold read
         end
       end
       if ok = 1
-        * it left the band after ts and ends in it: its last entry exists
+        * it left the band after its strike and ends in it: its last entry exists
         if $odd[$k] = $s
           meas tran tin when v(x{$c}.i{$k})=$&lvh rise=last
         else
@@ -69,19 +85,20 @@ foreach m hold read
         let rec = (tin - ts)*1e9
         echo "recovery_{$name}_ns = $&rec"
         let worst = rec*(rec gt worst) + worst*(rec le worst)
-        if ncase le 12
+        if gi = 1
           let worst_hold = rec*(rec gt worst_hold) + worst_hold*(rec le worst_hold)
         end
       else
         echo "unrecovered: {$name}"
         let nfail = nfail + 1
-        if ncase le 12
+        if gi = 1
           let nfail_hold = nfail_hold + 1
         end
       end
     end
   end
 end
+echo "upset_cases = $&ncase"
 echo "charge_fc = $&qmin"
 echo "charge_max_fc = $&qmax"
 if nfail = 0
@@ -94,8 +111,4 @@ if nfail_hold = 0
 else
   echo "upset_failed_hold_cases = $&nfail_hold"
 end
-* a hold strike that recovers and a read strike that flips, for the datasheet
-set wr_singlescale
-set wr_vecnames
-wrdata upset_waves.txt v(xhold_s1_2.i2) v(xhold_s1_2.i1) v(xread_s1_1.i1) v(xread_s1_1.i2)
 .endc

@@ -1,15 +1,17 @@
 .subckt bitcell BL BLN WL VDD VSS
 * SCCS-18T-EV (Yan et al., "Two sextuple cross-coupled SRAM cells with double-node-upset
 * protection and cost optimization for aerospace applications", Section IV)
-* every stage PMOS-dominant: a node whose PMOS and NMOS are both on stays within 50 mV of VDD
+* every stage PMOS-dominant: a node whose PMOS and NMOS are both on stays within 65 mV of VDD
 * (fight), so the PMOS it gates stays off while a strike holds its neighbour flipped
 
-* pull-up: near minimum; 7x the pull-down's current at fs_hot. Wider costs write margin at sf_cold
+* pull-up: near minimum, yet the contended node stays 317 mV clear of |Vtp| at fs_hot. Wider
+* costs write margin at sf_cold
 .param wpu=0.3u lpu=0.13u
-* pull-down: long and narrow. Hold recovery grows about as its length squared (2.5 um: 3.3 ns
-* worst against 5 ns); it also sets the read current, 5.6 uA a path at ss_cold
-.param wpd=0.15u lpd=2.5u
-* access: minimum; write margin 301 mV at sf_cold, read bump below the flip level at fs_hot
+* pull-down: long and narrow. Hold recovery grows about as its length; 1.8 um keeps a strike's
+* recovery within 4 ns at ss, 125 C. It also sets the read current
+.param wpd=0.15u lpd=1.8u
+* access: minimum; write margin 236 mV at sf_cold over 40 samples. Reads see it on a clamped word
+* line only (rowdec)
 .param wac=0.15u lac=0.13u
 
 * I1: stored bit

@@ -4,7 +4,7 @@
 
 * keep equal to wpu, lpu, wpd, lpd, wac, lac in bitcell.spice
 .param wpu=0.3u lpu=0.13u
-.param wpd=0.15u lpd=2.5u
+.param wpd=0.15u lpd=1.8u
 .param wac=0.15u lac=0.13u
 
 XP1 Q  QB VDD VDD sg13_lv_pmos w={wpu} l={lpu}

@@ -1,28 +1,25 @@
-.subckt saedelay IN OUT VDD VSS
-* rising edge only matters: SAE falls with WLEN itself
+.subckt saedelay IN PCH_N OUT VDD VSS
+* replica column on a read word line of its own (IN), clamped as a real one: OUT rises once its
+* line has fallen to the detector's threshold, which a real bitline reaches in about a quarter of
+* that fall, so the split at SAE stays near 250 to 310 mV at every corner and temperature
 
-* slow stages: MOS current into MOS gates, so the delay follows the cell's read current over
-* process, supply and temperature. 0.75 um loads: word line to SAE 0.99 ns at ss_cold
-XN1 D1 IN VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP1 D1 IN VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XCN1 VSS D1 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XCP1 VDD D1 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
-XN2 D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP2 D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XCN2 VSS D2 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XCP2 VDD D2 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
-XN3 D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP3 D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XCN3 VSS D3 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XCP3 VDD D3 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
-XN4 D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP4 D4 D3 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XCN4 VSS D4 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XCP4 VDD D4 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
+* line: precharged with the bitlines
+XPP RBL PCH_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* squaring: the slow edge on D4 would make a slow NAND3 input
-XN5 D5 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP5 D5 D4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XN6 OUT D5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XP6 OUT D5 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* read paths: the cell's access device into its pull-down, gate at VDD. Twelve, four times a
+* cell's three, on about a bitline's load
+XNA RBL IN RN VSS sg13_lv_nmos w=0.15u l=0.13u m=12
+XNP RN VDD VSS VSS sg13_lv_nmos w=0.15u l=2.5u m=12
+
+* load: the other access drains of a bitline, off, and its wire
+XNO RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=36
+XCW RBL VSS cap_cmim w=5u l=5u
+
+* detector near VDD/2, squared for the SAE gate
+XN1 D1 RBL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP1 D1 RBL VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 D2 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP2 D2 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN3 OUT D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP3 OUT D2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 .ends saedelay

@@ -1,7 +1,7 @@
-.subckt timing CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS
+.subckt timing CLK CEQ WEQ VBP PCH_N WLEN WEN SAE VDD VSS
 * PCH_N = ACC or not DET: precharge off for an access, on again once the word-line replica is low
 * WLEN = PCH_N and CLK and CEQ and not RD; WEN = WLEN and WEQ
-* SAE = WLEN and saedelay(WLEN) and not WEQ: ends with WLEN, never on a write
+* SAE = CLK and CEQ and saedelay(replica read) and not WEQ: ends with CLK, never on a write
 
 * ACC_N = not (CLK and CEQ): its fall starts the access. CLK at the top of the stack (the late
 * input); PMOS 1 um, small load on CLK, since DET holds PCH_N high anyway
@@ -24,7 +24,7 @@ XN6b n6 CLK n6b VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XN6c n6b EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XP6a WLB PCH_N VDD VDD sg13_lv_pmos w=1u l=0.13u
 XP6b WLB CLK VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-XP6c WLB EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP6c WLB EN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 * EN = CEQ and not RD
 XN16a ENB CEQ n16 VSS sg13_lv_nmos w=1u l=0.13u
@@ -45,34 +45,24 @@ XN19b RDN RD VSS VSS sg13_lv_nmos w=1u l=0.13u
 XP19a RDN RSET p19 VDD sg13_lv_pmos w=2u l=0.13u
 XP19b p19 RD VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* RSET = SAE delayed by two of saedelay's stages (same devices, so it tracks the decision):
-* about 0.5 ns at ss_cold against a 0.33 ns decision
-XN20 R1 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP20 R1 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XC20n VSS R1 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XC20p VDD R1 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
-XN21 R2 R1 VSS VSS sg13_lv_nmos w=0.3u l=0.25u
-XP21 R2 R1 VDD VDD sg13_lv_pmos w=0.6u l=0.25u
-XC21n VSS R2 VSS VSS sg13_lv_nmos w=0.75u l=0.5u
-XC21p VDD R2 VDD VDD sg13_lv_pmos w=0.75u l=0.5u
-XN22 R3 R2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XP22 R3 R2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XN23 RSET R3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XP23 RSET R3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+* RSET = SAE through two small gates: the line may fall once the amplifier has sampled the
+* bitlines, which hold their split while they float; SAE stays up until CLK falls
+XN20 R1 SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XP20 R1 SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XN21 RSET R1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP21 RSET R1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * WLEN driver for ~100 fF
 XN7 WLEN WLB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 XP7 WLEN WLB VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4
 
-* word-line replica: rowdec's NAND3 and driver, same sizes (change both together)
-XNRa RN WLEN rs1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
-XNRb rs1 VDD rs2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
-XNRc rs2 VDD VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
-XPRa RN WLEN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPRb RN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPRc RN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
-XPRd RWL RN VDD VDD sg13_lv_pmos w=7u l=0.13u ng=4
-XNRd RWL RN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* word-line replicas: rowdec's row driver, always selected. RWL writes, so it falls from VDD as
+* the slowest real line does; RWR reads, for the replica column in saedelay
+XRW VDD VDD WLEN VSS VBP RWL VDD VSS wldrv
+XRR VDD VDD WLEN VDD VBP RWR VDD VSS wldrv
+* RWR: a row's 96 access gates and 18 fF of wire, less saedelay's six
+XRRL VSS RWR VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=84
+CRRW RWR VSS 18f
 
 * replica line: 176 access-size gates, 1.8x a real line's 96 plus its wire, so it falls after
 * every real word line (R1 gap 70 ps at ff_hot, 180 ps at ss_cold)
@@ -90,17 +80,21 @@ XP11b WNB WEQ VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 XN12 WEN WNB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XP12 WEN WNB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
-* SAE = WLEN and saedelay(WLEN) and not WEQ: DLY at the top of the NAND3 (the last to arrive),
-* then a driver for ~175 fF
-XDLY WLEN DLY VDD VSS saedelay
+* SAE = CLK and CEQ and DLY and not WEQ: DLY at the top of the NAND4 (the last to arrive), then
+* a driver for ~175 fF. CLK and CEQ, not WLEN, so that the read-done latch can end the word line
+* while SAE holds the amplifier's decision, and SAE still ends at once with CLK or a reset. DLY
+* stays high until PCH_N restores the replica line, after CLK has fallen
+XDLY RWR PCH_N DLY VDD VSS saedelay
 XN13 WEQN WEQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP13 WEQN WEQ VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN14a SNB DLY s14a VSS sg13_lv_nmos w=3u l=0.13u
-XN14b s14a WLEN s14b VSS sg13_lv_nmos w=3u l=0.13u
-XN14c s14b WEQN VSS VSS sg13_lv_nmos w=3u l=0.13u
+XN14a SNB DLY s14a VSS sg13_lv_nmos w=4u l=0.13u
+XN14b s14a CLK s14b VSS sg13_lv_nmos w=4u l=0.13u
+XN14c s14b CEQ s14c VSS sg13_lv_nmos w=4u l=0.13u
+XN14d s14c WEQN VSS VSS sg13_lv_nmos w=4u l=0.13u
 XP14a SNB DLY VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP14b SNB WLEN VDD VDD sg13_lv_pmos w=2u l=0.13u
-XP14c SNB WEQN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP14b SNB CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP14c SNB CEQ VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP14d SNB WEQN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XN15 SAE SNB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XP15 SAE SNB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 .ends timing

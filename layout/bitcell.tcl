@@ -79,20 +79,20 @@ proc half {na nl nr} {
     R ndiff 0.21 0.15 0.36 0.635
     R ndiff 0.135 0.635 0.435 0.935
     C ndc 0.285 0.785
-    R ndiff 0.435 0.71 3.075 0.86
-    R ndiff 3.075 0.635 3.375 0.935
-    C ndc 3.225 0.785
-    R poly 0.505 0.53 3.005 1.04
+    R ndiff 0.435 0.71 2.45 0.86
+    R ndiff 2.45 0.635 2.75 0.935
+    C ndc 2.60 0.785
+    R poly 0.505 0.53 2.305 1.04
     piece $na {0.21 0.35 0.36 0.635} {0.135 0.635 0.435 0.935} {0.435 0.71 0.505 0.86}
 
     # node l: access finger, row 1 pull-down to the left
     R ndiff 3.685 0.15 3.835 1.565
     R ndiff 3.61 1.565 3.91 1.865
     C ndc 3.76 1.715
-    R ndiff 0.97 1.64 3.61 1.79
-    R ndiff 0.67 1.565 0.97 1.865
-    C ndc 0.82 1.715
-    R poly 1.04 1.46 3.54 1.97
+    R ndiff 1.41 1.64 3.61 1.79
+    R ndiff 1.11 1.565 1.41 1.865
+    C ndc 1.26 1.715
+    R poly 1.74 1.46 3.54 1.97
     piece $nl {3.685 0.35 3.835 1.565} {3.61 1.565 3.91 1.865} {3.54 1.64 3.61 1.79}
 
     # node r: access finger, row 2 pull-down to the left
@@ -102,33 +102,35 @@ proc half {na nl nr} {
     R ndiff 1.41 2.33 4.05 2.48
     R ndiff 1.11 2.255 1.41 2.555
     C ndc 1.26 2.405
-    R poly 1.48 2.15 3.98 2.66
+    R poly 2.18 2.15 3.98 2.66
     piece $nr {4.125 0.35 4.275 2.255} {4.05 2.255 4.35 2.555} {3.98 2.33 4.05 2.48}
 
     # ground rail and pull-down sources
+    # rows 1 and 2 keep their source contacts on one column clear of the gate vias above and
+    # below, so their source diffusion runs on past the shortened gate
     R m1 0 0.33 $W 0.51
-    R m1 3.095 0.705 3.355 0.865
-    R m1 3.145 0.4 3.305 0.865
-    R m1 0.74 0.4 0.90 1.845
+    R m1 2.47 0.705 2.73 0.865
+    R m1 2.52 0.4 2.68 0.865
+    R m1 1.13 1.635 1.39 1.795
     R m1 1.13 2.325 1.39 2.485
-    R m1 1.18 1.635 1.34 2.485
-    R m1 0.74 1.635 1.34 1.795
+    R m1 1.18 0.4 1.34 2.485
 
     # node a: up the left edge, gate of row 2
     R m1 0.155 0.705 0.415 0.865
     R m1 0.205 0.705 0.365 2.825
-    R m1 0.205 2.665 1.83 2.825
-    R poly 1.55 2.6 1.85 2.895
-    C pc 1.70 2.745
+    R m1 0.205 2.665 2.46 2.825
+    R poly 2.18 2.6 2.48 2.895
+    C pc 2.33 2.745
 
     # node r: gate of row 0
-    R poly 2.55 1.04 2.85 1.28
-    C pc 2.70 1.13
+    R poly 2.04 0.93 2.34 1.28
+    C pc 2.19 1.13
     R m1 4.12 1.05 4.28 2.535
-    R m1 2.57 1.05 4.28 1.21
+    R m1 2.06 1.05 4.28 1.21
 
-    # gate of row 1, driven from the other half
-    R poly 1.55 1.22 1.85 1.46
+    # gate of row 1, driven from the other half; the tab overhangs the gate's end, so it is drawn up
+    # beside the source diffusion to enclose its contact
+    R poly 1.55 1.22 1.85 1.57
     C pc 1.70 1.37
     R m1 1.595 1.16 1.805 1.6
 
@@ -243,7 +245,6 @@ V1 $x3 4.345
 R m1 [expr {$x3 - 0.105}] 4.2 [expr {$x3 + 0.105}] 4.49
 R m1 [expr {$x3 - 0.105}] 4.24 [expr {$cB + 0.08}] 4.45
 R m1 [expr {$cB - 0.08}] 4.215 [expr {$cB + 0.08}] 4.475
-R m1 1.9 [expr {$H - 1.21}] [expr {$x3 + 0.105}] [expr {$H - 1.05}]
 R m1 [expr {$x3 - 0.105}] [expr {$H - 1.275}] [expr {$x3 + 0.105}] [expr {$H - 0.985}]
 V1 $x3 [expr {$H - 1.13}]
 

@@ -7,6 +7,7 @@ A simulation that fails, or a figure that is missing or printed twice, ends the 
 figures and exit code 1.
 """
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -24,7 +25,6 @@ DECKS = ROOT / "model" / "decks"
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OFFSET_SAMPLES = 6
-UPSET_STEPS = 5
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -124,12 +124,12 @@ def figures(text, names=None):
     return out
 
 
-def table(path, columns):
-    """A wrdata file with one time or sweep column and named vectors."""
+def table(path, columns, rows=2):
+    """A wrdata file with one time or sweep column and named vectors, at least rows long."""
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
     data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != columns or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+    if data.shape[1] != columns or data.shape[0] < rows or not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: expected {columns} finite columns")
     return data
 
@@ -137,38 +137,48 @@ def table(path, columns):
 # blocks
 def periphery(run_dir, header, netlist):
     text = simulate(run_dir, "periphery", (DECKS / "periphery.sp").read_text(), header, netlist)
-    f = figures(text, ["t_wlen_ns", "t_wl_ns", "t_sae_ns", "t_sae_start_ns"])
+    f = figures(text, ["t_wlen_ns", "t_wl_ns", "t_sae_ns", "t_sae_start_ns", "wl_level_v"])
     waves = table(run_dir / "periphery_waves.txt", 3)
-    return {k: f[k] * 1e-9 for k in ("t_wlen_ns", "t_wl_ns", "t_sae_ns", "t_sae_start_ns")}, waves
+    edges = {k: f[k] * 1e-9 for k in ("t_wlen_ns", "t_wl_ns", "t_sae_ns", "t_sae_start_ns")}
+    edges["wl_level_v"] = f["wl_level_v"]
+    return edges, waves
 
 
 def cell_tables(run_dir, header, netlist):
     text = simulate(run_dir, "cell", (DECKS / "cell.sp").read_text(), header, netlist)
-    f = figures(text, ["cell_node_one_ff", "cell_node_zero_ff"])
-    v_node = [f.get(f"cell_node_v{n}") for n in range(15)]
-    v_wl = [f.get(f"cell_wl_v{k}") for k in range(13)]
-    if None in v_node or None in v_wl:
-        raise BenchError("cell: a node or word line level was not printed")
+    f = figures(text, ["cell_node_one_ff", "cell_node_zero_ff", "cell_node_v1", "cell_wl_v1"])
+    v_node = levels(f, "cell_node_v")
+    v_wl = levels(f, "cell_wl_v")
     v_bl, tables = None, None
-    for n in range(15):
-        for k in range(13):
-            d = table(run_dir / f"cell_n{n}_wl{k}.txt", 5)
+    for n in range(len(v_node)):
+        for k in range(len(v_wl)):
+            d = table(run_dir / f"cell_n{n + 1}_wl{k + 1}.txt", 5)
             if v_bl is None:
                 v_bl = d[:, 0]
-                tables = np.zeros((4, 15, 13, v_bl.size))
+                tables = np.zeros((4, len(v_node), len(v_wl), v_bl.size))
             elif d.shape[0] != v_bl.size or np.any(np.abs(d[:, 0] - v_bl) > 1e-9):
-                raise BenchError(f"cell_n{n}_wl{k}.txt: another bitline sweep")
+                raise BenchError(f"cell_n{n + 1}_wl{k + 1}.txt: another bitline sweep")
             tables[:, n, k, :] = d[:, 1:].T
     one = vm.Cell(v_node, v_wl, v_bl, tables[0], tables[1], f["cell_node_one_ff"] * 1e-15)
     zero = vm.Cell(v_node, v_wl, v_bl, tables[2], tables[3], f["cell_node_zero_ff"] * 1e-15)
     return one, zero
 
 
-def current_sigma(run_dir, header_text, netlist):
+def levels(f, prefix):
+    """A deck's numbered levels prefix1, prefix2, ... up to the first missing one."""
+    out = []
+    while f"{prefix}{len(out) + 1}" in f:
+        out.append(f[f"{prefix}{len(out) + 1}"])
+    if len(out) < 2 or f"{prefix}0" in f:
+        raise BenchError(f"the levels {prefix}1, {prefix}2, ... are not printed in order")
+    return out
+
+
+def current_sigma(run_dir, header_text, netlist, waves, t_wl, t_sae_start):
     header = run_dir / "header_mismatch_1.spice"
     header.write_text(mismatch_header(header_text, 1))
-    text = simulate(run_dir, "cell_mismatch", (DECKS / "cell_mismatch.sp").read_text(), header, netlist)
-    f = figures(text)
+    deck = (DECKS / "cell_mismatch.sp").read_text().replace(".include wl_wave.inc", word_line_source(waves, t_wl, t_sae_start))
+    f = figures(simulate(run_dir, "cell_mismatch", deck, header, netlist))
     out = {}
     for side in ("one", "zero"):
         values = np.array([f.get(f"cell_{side}_ua_{k}", np.nan) for k in range(1, 41)])
@@ -176,6 +186,27 @@ def current_sigma(run_dir, header_text, netlist):
             raise BenchError(f"cell_mismatch: a current of the stored-{side} cells is missing or not positive")
         out[side] = (float(values.mean()) * 1e-6, float(values.std(ddof=1) / values.mean()))
     return out
+
+
+def word_line_source(waves, t_wl, t_sae_start, lead=0.3e-9, least=0.3e-9):
+    """The periphery run's word line at column 15 as a PWL source, moved to start lead before
+    its 50%, and the window of the read (word line 50% to SAE start) for the deck's measures. A
+    sense enable that comes before the word line (a wrong saedelay) still gets a window, the
+    word line's first 0.3 ns (at ss_cold a mismatched cell carries next to nothing in 0.1 ns),
+    so that the model gives its figures and misses its rows."""
+    t, v = waves[:, 0], waves[:, 1]
+    shift = t_wl - lead
+    t_end = max(t_sae_start, t_wl + least)
+    keep = (t >= shift) & (t <= t_end)
+    if keep.sum() < 2:
+        raise BenchError("periphery: no word line between its 50% and SAE")
+    points = [(0.0, 0.0)] + [(ti - shift + 1e-12, vi) for ti, vi in zip(t[keep], v[keep])]
+    words = [f"{ti:.6e} {vi:.5f}" for ti, vi in points]
+    lines = ["vwl wl 0 pwl("] + ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
+    lines[-1] += ")"
+    lines += [".control", f"set read_from = {lead:.6e}", f"set read_to = {t_end - shift:.6e}",
+              f"set run_to = {t_end - shift + 0.05e-9:.6e}", ".endc"]
+    return "\n".join(lines)
 
 
 def bitline_charge(run_dir, header, netlist, vdda):
@@ -253,53 +284,212 @@ def offset_sigma(run_dir, header_text, netlist):
     return float(np.std(values, ddof=1)), values
 
 
-def upset_deck(charges):
-    """The upset bench's deck with each case's own peak current (charge / 150 ps)."""
-    text = (ROOT / "benches/upset.sp").read_text()
-    params = []
-    for phase, stored, node in vm.CASES:
-        case = f"{phase}_s{stored}_{node}"
-        text, n = re.subn(rf"^(ii_{case}\s.*EXP\(0 )\{{ipk\}}", rf"\1{{ipk_{case}}}", text, flags=re.M)
-        if n != 1:
-            raise BenchError(f"upset deck: no source of case {case}")
-        params.append(f".param ipk_{case} = {charges[(phase, stored, node)] / 150e-12:.6e}")
-    title, body = text.split("\n", 1)
-    return title + "\n" + "\n".join(params) + "\n" + body
+# upset: the bench's generator, imported afresh for each deck so that no change to its constants
+# outlives the deck
+def upset_generator():
+    spec = importlib.util.spec_from_file_location("gen_upset_copy", ROOT / "benches/gen_upset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def upset_results(text):
-    """Case -> recovered on the row's test (recovery printed and at most 5 ns)."""
+def strike_shape():
+    """Rise and fall time constants of the bench's strike source."""
+    line = next(l for l in upset_generator().cell("c", "wl", 1, 1, 1.0) if l.startswith("ii_c "))
+    m = re.search(r"EXP\(0 \{ipk\} \S+ (\S+)p \S+ (\S+)p\)", line)
+    if not m:
+        raise BenchError(f"upset: the bench's strike source is not a double exponential: {line}")
+    return float(m.group(1)) * 1e-12, float(m.group(2)) * 1e-12
+
+
+def gated_nodes():
+    """For each storage node, the nodes whose pull-up or pull-down it gates (cells/bitcell.spice)."""
+    text = (ROOT / "cells/bitcell.spice").read_text()
     out = {}
-    for phase, stored, node in vm.CASES:
-        name = vm.case_name(phase, stored, node)
-        rec = re.findall(rf"^recovery_{name}_ns = (\S+)\s*$", text, re.M | re.I)
-        failed = re.findall(rf"^unrecovered: {name}\s*$", text, re.M | re.I)
-        if len(rec) + len(failed) != 1:
-            raise BenchError(f"upset: case {name} reported {len(rec) + len(failed)} times")
-        out[(phase, stored, node)] = bool(rec) and float(rec[0]) <= 5.0
+    for drain, gate in re.findall(r"^X[PN]\d+\s+I(\d)\s+I(\d)\s", text, re.M):
+        out.setdefault(int(gate), set()).add(int(drain))
+    if sorted(out) != list(range(1, 7)) or any(len(v) != 2 for v in out.values()):
+        raise BenchError("bitcell: each storage node must gate one pull-up and one pull-down")
     return out
 
 
-def upset_table(run_dir, header, netlist):
-    """The bench's own run at 100 fC is the first step of every case's bisection."""
-    bench = upset_results(simulate(run_dir, "upset_bench", (ROOT / "benches/upset.sp").read_text(), header, netlist))
-    upset = vm.UpsetTable()
-    for case, ok in bench.items():
-        upset.entries[case].add(vm.Q_FIRST, ok)
-    for step in range(1, UPSET_STEPS):
-        charges = {c: e.next_charge() for c, e in upset.entries.items()}
-        got = upset_results(simulate(run_dir, f"upset_step{step}", upset_deck(charges), header, netlist))
-        for case, ok in got.items():
-            upset.entries[case].add(charges[case], ok)
-    return bench, upset
+def upset_block_deck():
+    """The bench's cell on its precharge and lines (gen_upset), one a case: the struck node forced by
+    vx, its line by vline, the other line at VDDA; the two nodes that the struck one gates follow it
+    through 10 Mohm to their stored levels, the other three are held there. Swept with the word
+    line low (hold) and at the clamp level of a row driver (read)."""
+    gen = upset_generator()
+    gated = gated_nodes()
+    L = ["Voust model block: the struck node's and its line's currents against their levels, each case",
+         "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vpch pchc 0 {vdd}",
+         "* the read level: a row driver reading, on its own bias",
+         "xbias vdd vbp vdd 0 wlbias", "xclamp vdd vdd vdd vdd vbp wlread vdd 0 wldrv",
+         "vwl wl 0 dc 0", "vx vx 0 dc 0 ac 1", "vline vline 0 dc {vdda} ac 0"]
+    names = []
+    for stored, node in gen.CASES:
+        c = f"s{stored}_{node}"
+        names.append(c)
+        L += [l for l in gen.cell(c, "wl", stored, node, 1.0) if not l.startswith((f"ii_{c} ", ".ic"))]
+        near, far = (f"bl_{c}", f"bln_{c}") if node % 2 else (f"bln_{c}", f"bl_{c}")
+        L += [f"vf_{c} q_{c} vx 0", f"vml_{c} {near} vline 0", f"vmo_{c} {far} vdda 0"]
+        for j in range(1, 7):
+            level = "vdda" if gen.high(stored, j) else "0"
+            if j in gated[node]:
+                L.append(f"rt_{c}_{j} x{c}.I{j} {level} 10meg")
+            elif j != node:
+                L.append(f"vt_{c}_{j} x{c}.I{j} {level} 0")
+    levels = " ".join(f"{v:g}" for v in UPSET_CAP_LEVELS)
+    L += [".control", "op", "let vv = v(vdda)", "let wr = v(wlread)", "set vsup = $&vv",
+          "let vh = vv + 1.6", "set vhi = $&vh", "let vl = vv - 1.8", "set vlo = $&vl", "set wlr = $&wr",
+          'echo "upset_wl_read_v = $&wr"', "set wr_singlescale", "set wr_vecnames",
+          f"set levels = ( {levels} )"]
+    for phase, level in (("hold", "0"), ("read", "$wlr")):
+        L += [f"alter vwl dc = {level}",
+              "alter vline dc = $vsup",
+              "dc vx -1.8 $vhi 0.05 vline $vlo $vsup 0.3",
+              f"wrdata upset_dc_{phase}.txt " + " ".join(f"i(vm_{c}) i(vml_{c})" for c in names),
+              "foreach n " + " ".join(str(k + 1) for k in range(len(UPSET_CAP_LEVELS))),
+              "  alter vx dc = $levels[$n]",
+              "  ac lin 1 1e9 1e9",
+              f"  wrdata upset_ac_{phase}_{{$n}}.txt " + " ".join(f"imag(i(vm_{c}))" for c in names),
+              "end"]
+    L += ["alter vx dc = 0", "alter vwl dc = 0", "alter @vx[acmag] = 0", "alter @vline[acmag] = 1",
+          "ac lin 1 1e9 1e9",
+          "wrdata upset_ac_line.txt " + " ".join(f"imag(i(vml_{c}))" for c in names),
+          ".endc", ".end"]
+    return "\n".join(L) + "\n", names
+
+
+UPSET_CAP_LEVELS = (-1.5, -1.0, -0.5, -0.25, 0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5)
+
+
+def struck_nodes(run_dir, header, netlist, vdda):
+    """(phase, stored, node) -> StruckNode, and the read level of the word line."""
+    deck, names = upset_block_deck()
+    f = figures(simulate(run_dir, "upset_block", deck, header, netlist), ["upset_wl_read_v"])
+    gen = upset_generator()
+    omega = 2 * np.pi * 1e9
+    # the line's ammeter points from the line into the source
+    line_cap = -table(run_dir / "upset_ac_line.txt", 1 + len(names), 1)[0, 1:] / omega
+    out = {}
+    for phase in vm.PHASES:
+        data = table(run_dir / f"upset_dc_{phase}.txt", 1 + 2 * len(names))
+        sweep = data[:, 0]
+        inner = int(np.argmax(np.diff(sweep) < 0)) + 1
+        if inner < 2 or data.shape[0] % inner:
+            raise BenchError(f"upset_dc_{phase}.txt: not a nested sweep")
+        v_node = sweep[:inner]
+        lines = data.shape[0] // inner
+        v_line = vdda - 1.8 + 0.3 * np.arange(lines)
+        if abs(v_line[-1] - vdda) > 1e-6:
+            raise BenchError(f"upset_dc_{phase}.txt: the line sweep does not end at VDDA")
+        currents = data[:, 1:].reshape(lines, inner, -1)
+        caps = np.array([table(run_dir / f"upset_ac_{phase}_{n + 1}.txt", 1 + len(names), 1)[0, 1:]
+                         for n in range(len(UPSET_CAP_LEVELS))]) / omega
+        for i, (stored, node) in enumerate(gen.CASES):
+            high = gen.high(stored, node)
+            # vm_ points along the strike: out of a node at 1, into a node at 0
+            sign = 1.0 if high else -1.0
+            out[(phase, stored, node)] = vm.StruckNode(
+                v_node, v_line, sign * currents[:, :, 2 * i], currents[:, :, 2 * i + 1],
+                np.array(UPSET_CAP_LEVELS), -sign * caps[:, i], float(line_cap[i]), high, vdda)
+    return out, f["upset_wl_read_v"]
+
+
+JUDGED_CHARGES = (100e-15, 40e-15, 250e-15)
+READ_STRIKE = 3                      # the bench's fourth strike time: word line up, lines floating
+HOLD_LINES = ("wl2", "wl3")          # rowdec lines that no access selects
+
+
+def upset_judged_deck(charges=JUDGED_CHARGES):
+    """The upset bench's deck (gen_upset) cut to the judged runs: the twelve read cases at one strike
+    time and the twelve hold cases, each at every judged charge, one cell a case and charge. The read
+    groups at the second and third charges sit on row drivers of their own, as the bench's later
+    strike times do; the hold groups on rowdec's word lines that stay low."""
+    gen = upset_generator()
+    count = len(charges)
+    read_ts = gen.READ_TS[READ_STRIKE]
+    gen.READ_TS = [read_ts] * count + [gen.HOLD_TS] * (count - 1)
+    gen.STOP = max(gen.READ_TS) + gen.WINDOW
+    text = gen.deck()
+    for j in range(count, 2 * count - 1):
+        text, n = re.subn(rf"^xwr{j} .*\n", "", text, flags=re.M)
+        text, m = re.subn(rf"\bwlr{j}\b", HOLD_LINES[j - count], text)
+        if n != 1 or m < 1:
+            raise BenchError(f"upset deck: no read group {j + 1} to move to a hold line")
+    text, n = re.subn(r"^\* a hold strike and a read strike.*?^\.endc\n", "", text, flags=re.M | re.S)
+    if n != 1:
+        raise BenchError("upset deck: the waveform block was not found")
+    text = own_nodesets(text)
+    out, sources = [], 0
+    for line in text.splitlines():
+        m = re.match(r"^ii_(hold|r(\d+))_s[01]_\d\s.*\{ipk\}", line)
+        if m:
+            k = 0 if m.group(1) == "hold" else int(m.group(2)) - 1
+            k = k if k < count else k - count + 1
+            line = line.replace("{ipk}", f"{charges[k] / 150e-12:.6e}")
+            sources += 1
+        out.append(line)
+    if sources != 2 * count * len(gen.CASES):
+        raise BenchError(f"upset deck: {sources} strike sources set, {2 * count * len(gen.CASES)} expected")
+    return "\n".join(out) + "\n", read_ts * 1e-9
+
+
+def own_nodesets(text):
+    """The bench's operating-point start values pasted in, less those of nodes that the cut deck
+    does not have (ngspice stops on a start value of a missing node)."""
+    include = ".include benches/upset_nodeset.inc"
+    if text.count(include) != 1:
+        raise BenchError("upset deck: the start-value include was not found once")
+    nets, instances = set(), set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xrcvi":
+            nets.update(w.lower() for w in words[1:])
+            if words[0][0].lower() == "x":
+                instances.add(words[0].lower())
+    kept = []
+    for line in (ROOT / "benches/upset_nodeset.inc").read_text().splitlines():
+        m = re.match(r"^\.nodeset\s+v\(([^)]+)\)", line, re.I)
+        if m:
+            node = m.group(1).lower()
+            if not (node.split(".")[0] in instances if "." in node else node in nets):
+                continue
+        kept.append(line)
+    return text.replace(include, "\n".join(kept))
+
+
+def judged_group(phase, index, count=len(JUDGED_CHARGES)):
+    """The measurement's name for the group of a phase and charge index in the judged deck."""
+    if phase == "read":
+        return f"read{index + 1}"
+    return "hold" if index == 0 else f"read{count + index}"
+
+
+def upset_results(text, count=len(JUDGED_CHARGES)):
+    """(phase, stored, node, charge index) -> recovery time in seconds, or None where unrecovered."""
+    out = {}
+    for phase, stored, node in vm.CASES:
+        for k in range(count):
+            name = f"s{stored}_I{node}_{judged_group(phase, k, count)}"
+            rec = re.findall(rf"^recovery_{name}_ns = (\S+)\s*$", text, re.M | re.I)
+            failed = re.findall(rf"^unrecovered: {name}\s*$", text, re.M | re.I)
+            if len(rec) + len(failed) != 1:
+                raise BenchError(f"upset: case {name} reported {len(rec) + len(failed)} times")
+            try:
+                out[(phase, stored, node, k)] = float(rec[0]) * 1e-9 if rec else None
+            except ValueError:
+                raise BenchError(f"upset: case {name}: recovery {rec[0]} is not a number")
+    return out
 
 
 def column(run_dir, header, netlist):
     f = figures(simulate(run_dir, "column", (DECKS / "column.sp").read_text(), header, netlist), ["column_done"])
     out = {}
     for side in ("one", "zero"):
-        for what, unit in (("access", 1e-9), ("split", 1e-3), ("decision", 1e-9), ("wl_to_sae", 1e-9)):
-            key = f"column_{what}_{side}_{'mv' if what == 'split' else 'ns'}"
+        for what, unit in (("access", 1e-9), ("split", 1e-3), ("decision", 1e-9), ("wl_to_sae", 1e-9),
+                           ("wl_level", 1.0)):
+            key = f"column_{what}_{side}_{dict(split='mv', wl_level='v').get(what, 'ns')}"
             if key not in f:
                 raise BenchError(f"{key} was not printed")
             out[(what, side)] = f[key] * unit
@@ -322,14 +512,16 @@ def read_model(run_dir, header, netlist, vdd, vdda, cbl_scale):
                                         edges["t_sae_start_ns"])
         t_decs[side] = decide[side](splits[side])
 
-    sigma = current_sigma(run_dir, header_text, netlist)
+    sigma = current_sigma(run_dir, header_text, netlist, waves, edges["t_wl_ns"], edges["t_sae_start_ns"])
     freq, density = noise(run_dir, header, netlist)
     offset_sd, offsets = offset_sigma(run_dir, header_text, netlist)
     ref = column(run_dir, header, netlist)
 
     t_wlen_to_sae = edges["t_sae_ns"] - edges["t_wlen_ns"]
     t_wlen_to_wl = edges["t_wl_ns"] - edges["t_wlen_ns"]
-    lines += [f"t_wlen_to_sae_ns = {t_wlen_to_sae * 1e9:.4f}", f"t_wlen_to_wl_ns = {t_wlen_to_wl * 1e9:.4f}"]
+    lines += [f"t_wlen_to_sae_ns = {t_wlen_to_sae * 1e9:.4f}", f"t_wlen_to_wl_ns = {t_wlen_to_wl * 1e9:.4f}",
+              f"t_wl_to_sae_ns = {(edges['t_sae_ns'] - edges['t_wl_ns']) * 1e9:.4f}",
+              f"wl_level_v = {edges['wl_level_v']:.4f}"]
     reads = {}
     for side in ("one", "zero"):
         split, t_dec = splits[side], t_decs[side]
@@ -343,6 +535,7 @@ def read_model(run_dir, header, netlist, vdd, vdda, cbl_scale):
                   f"cbl_{side}_ff = {bitlines[side].capacitance(0.3) * 1e15:.2f}",
                   f"split_{side}_mv = {split * 1e3:.2f}",
                   f"column_split_{side}_mv = {ref[('split', side)] * 1e3:.2f}",
+                  f"column_wl_level_{side}_v = {ref[('wl_level', side)]:.4f}",
                   f"split_sigma_{side}_mv = {spread * 1e3:.3f}",
                   f"decision_{side}_ns = {t_dec * 1e9:.4f}",
                   f"column_decision_{side}_ns = {ref[('decision', side)] * 1e9:.4f}",
@@ -366,23 +559,32 @@ def read_model(run_dir, header, netlist, vdd, vdda, cbl_scale):
 
 
 # the upset model at this corner
-def upset_model(run_dir, header, netlist):
-    bench_upset, upset = upset_table(run_dir, header, netlist)
-    lines = []
-    predicted, undecided = upset.predicted_failures(vm.Q_FIRST)
-    failed = {c for c, ok in bench_upset.items() if not ok}
-    mismatched = (predicted ^ failed) | undecided
-    for case in vm.CASES:
-        e = upset.entries[case]
-        name = vm.case_name(*case)
-        low = f"{e.recovered * 1e15:.1f}" if e.recovered is not None else "none"
-        high = f"{e.failed * 1e15:.1f}" if e.failed is not None else "none"
-        lines.append(f"qcrit {name}: recovers up to {low} fC, fails from {high} fC")
-    for case in sorted(mismatched):
-        lines.append(f"upset: model and bench differ at 100 fC on {vm.case_name(*case)}")
-    lines += [f"upset_bench_failed_cases = {len(failed)}",
-              f"upset_model_failed_cases = {len(predicted)}",
-              f"upset_case_mismatches = {len(mismatched)}"]
+def upset_model(run_dir, header, netlist, vdda):
+    nodes, wl_read = struck_nodes(run_dir, header, netlist, vdda)
+    rise, fall = strike_shape()
+    keys = [(phase, stored, node, k) for phase, stored, node in vm.CASES for k in range(len(JUDGED_CHARGES))]
+    predicted = vm.recovery([nodes[key[:3]] for key in keys], [JUDGED_CHARGES[key[3]] for key in keys], rise, fall)
+    model = {key: seconds for key, (seconds, _) in zip(keys, predicted)}
+
+    deck, read_ts = upset_judged_deck()
+    bench = upset_results(simulate(run_dir, "upset_judged", deck, header, netlist))
+
+    lines = [f"upset_wl_read_v = {wl_read:.4f}", f"upset_read_strike_ns = {read_ts * 1e9:.2f}"]
+    mismatched = 0
+    for key in keys:
+        phase, stored, node, k = key
+        name = f"{vm.case_name(phase, stored, node)} at {JUDGED_CHARGES[k] * 1e15:.0f} fC"
+        m, b = model[key], bench[key]
+        shown = [f"{x * 1e9:.3f} ns" if x is not None else "unrecovered" for x in (m, b)]
+        verdict = "differ" if vm.upset_mismatch(m, b) else "agree"
+        lines.append(f"upset {name}: model {shown[0]}, bench {shown[1]}: {verdict}")
+        mismatched += verdict == "differ"
+    worst = max((abs(model[k] - bench[k]) / bench[k] for k in keys if model[k] and bench[k]), default=0.0)
+    lines += [f"upset_judged_cases = {len(keys)}",
+              f"upset_bench_failed_cases = {sum(not vm.recovers(bench[k]) for k in keys)}",
+              f"upset_model_failed_cases = {sum(not vm.recovers(model[k]) for k in keys)}",
+              f"upset_worst_time_error_pct = {100 * worst:.2f}",
+              f"upset_case_mismatches = {mismatched}"]
     return lines
 
 
@@ -409,7 +611,7 @@ def main(argv):
         if args.part == "read":
             lines = read_model(run_dir, header, netlist, vdd, vdda, args.cbl_scale)
         else:
-            lines = upset_model(run_dir, header, netlist)
+            lines = upset_model(run_dir, header, netlist, vdda)
     except (BenchError, ValueError, OSError) as e:
         print(f"model: {e}")
         return 1

@@ -1,8 +1,8 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+from bisect import bisect_right
 from math import log, sqrt
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 from scipy.stats import norm
 
 LN10 = log(10.0)
@@ -32,16 +32,29 @@ class Cell:
             raise ValueError("cell current axes must rise")
         if not self.c_node > 0:
             raise ValueError("the cell's node capacitance must be positive")
-        self._line = RegularGridInterpolator(axes, self.line_amps)
-        self._node = RegularGridInterpolator(axes, self.node_amps)
+        self._axes = [a.tolist() for a in axes]
+        self._line = self.line_amps.tolist()
+        self._node = self.node_amps.tolist()
 
     def currents(self, v_node, v_wl, v_bl):
+        """Trilinear in the tables, the word line and bitline clipped to them."""
         if not self.v_node[0] - 1e-9 <= v_node <= self.v_node[-1] + 1e-9:
             raise ValueError(f"0-node voltage {v_node:.3f} V lies outside the cell's table")
-        point = (min(max(v_node, self.v_node[0]), self.v_node[-1]),
-                 min(max(v_wl, self.v_wl[0]), self.v_wl[-1]),
-                 min(max(v_bl, self.v_bl[0]), self.v_bl[-1]))
-        return self.scale * float(self._line(point)), self.scale * float(self._node(point))
+        corners = []
+        for axis, x in zip(self._axes, (v_node, v_wl, v_bl)):
+            x = min(max(x, axis[0]), axis[-1])
+            i = min(max(bisect_right(axis, x) - 1, 0), len(axis) - 2)
+            corners.append((i, (x - axis[i]) / (axis[i + 1] - axis[i])))
+        (i, a), (j, b), (k, c) = corners
+        out = []
+        for grid in (self._line, self._node):
+            value = 0.0
+            for di, wi in ((0, 1 - a), (1, a)):
+                for dj, wj in ((0, 1 - b), (1, b)):
+                    row = grid[i + di][j + dj]
+                    value += wi * wj * (row[k] * (1 - c) + row[k + 1] * c)
+            out.append(self.scale * value)
+        return out[0], out[1]
 
     def scaled(self, k):
         return Cell(self.v_node, self.v_wl, self.v_bl, self.line_amps, self.node_amps, self.c_node,
@@ -190,63 +203,171 @@ def worst_read(reads):
     }
 
 
-# upset recovery: critical charge by node, stored value and phase, each bisected on the upset
-# row's own test (the struck node within 10% of its rail by 5 ns, all six nodes at their rails)
+# upset recovery: the struck node's charge balance, C(V) dV/dt = I_cell(V, V_line) +- I_strike(t),
+# and its bitline's, C_line dV_line/dt = I_line(V, V_line), from the cell's DC currents and
+# capacitances (block runs at no strike); judged against the upset bench by recovery time
 PHASES = ("hold", "read")
 CASES = [(phase, stored, node) for phase in PHASES for stored in (1, 0) for node in range(1, 7)]
-Q_FIRST = 100e-15
-Q_BRACKET = (12.5e-15, 800e-15)
+ROW_LIMIT = 5e-9            # the upset row's recovery limit
+TIME_TOLERANCE = (0.2e-9, 0.10)   # model and bench agree within 0.2 ns or 10%, the larger
 
 
 def case_name(phase, stored, node):
-    return f"s{stored}_i{node}_{phase}"
+    return f"s{stored}_I{node}_{phase}"
+
+
+def strike_current(t, charge, rise, fall):
+    """The bench's double exponential, I(t) = Ipk (exp(-t/fall) - exp(-t/rise)), carrying charge."""
+    t = np.maximum(np.asarray(t, float), 0.0)
+    return charge / (fall - rise) * (np.exp(-t / fall) - np.exp(-t / rise))
 
 
 @dataclass
-class Qcrit:
-    recovered: float = None     # largest charge seen to recover
-    failed: float = None        # smallest charge seen to fail
+class StruckNode:
+    """One case: currents into the struck node and into its bitline from the cell, against node
+    and line level (the rest of the cell at its stored levels, the nodes that the struck one
+    gates following it); the node's capacitance against its level; the line's capacitance."""
+    v_node: np.ndarray      # V, ascending, evenly spaced
+    v_line: np.ndarray      # V, ascending, evenly spaced
+    node_amps: np.ndarray   # A into the node, shape (line, node)
+    line_amps: np.ndarray   # A into the line, same shape
+    cap_levels: np.ndarray  # V, ascending
+    cap: np.ndarray         # F at those levels
+    c_line: float           # F
+    high: bool              # the node holds 1
+    vdda: float
 
-    def add(self, charge, ok):
-        if ok:
-            if self.failed is not None and charge >= self.failed:
-                raise ValueError("a charge above one that failed recovered")
-            self.recovered = charge if self.recovered is None else max(self.recovered, charge)
+    def __post_init__(self):
+        self.v_node = np.asarray(self.v_node, float)
+        self.v_line = np.asarray(self.v_line, float)
+        self.node_amps = np.asarray(self.node_amps, float)
+        self.line_amps = np.asarray(self.line_amps, float)
+        self.cap_levels = np.asarray(self.cap_levels, float)
+        self.cap = np.asarray(self.cap, float)
+        shape = (self.v_line.size, self.v_node.size)
+        if self.node_amps.shape != shape or self.line_amps.shape != shape:
+            raise ValueError("struck-node current tables do not match their axes")
+        for axis in (self.v_node, self.v_line):
+            step = np.diff(axis)
+            if axis.size < 2 or np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
+                raise ValueError("struck-node axes must rise in even steps")
+        if self.cap_levels.size < 2 or self.cap.size != self.cap_levels.size or np.any(np.diff(self.cap_levels) <= 0):
+            raise ValueError("node capacitance needs two or more rising levels")
+        if np.any(self.cap <= 0) or not self.c_line > 0:
+            raise ValueError("node and line capacitances must be positive")
+        if not self.v_node[0] < 0 < self.vdda < self.v_node[-1]:
+            raise ValueError("the node's table must reach past both rails")
+
+    @property
+    def rail(self):
+        return self.vdda if self.high else 0.0
+
+
+def _charge(levels, cap, v, q):
+    """Charge and capacitance at v (case,) for capacitances cap (case, level) on common levels with
+    the charge q (case, level) at them; C is linear between the levels, so the charge is its exact
+    integral, and held at its end values outside them."""
+    n = np.arange(cap.shape[0])
+    i = np.minimum(np.maximum(np.searchsorted(levels, v) - 1, 0), levels.size - 2)
+    dv = np.minimum(np.maximum(v, levels[0]), levels[-1]) - levels[i]
+    slope = (cap[n, i + 1] - cap[n, i]) / (levels[i + 1] - levels[i])
+    c = cap[n, i] + slope * dv
+    charge = q[n, i] + cap[n, i] * dv + 0.5 * slope * dv ** 2
+    charge += np.where(v < levels[0], cap[n, 0] * (v - levels[0]), 0.0)
+    charge += np.where(v > levels[-1], cap[n, -1] * (v - levels[-1]), 0.0)
+    return charge, c
+
+
+def _bilinear(tables, xs, ys, x, y):
+    """tables (case, y, x) on even grids xs, ys (case, n); x, y (case,): clipped to the grids.
+    Returns the value and its slope along x."""
+    n = np.arange(tables.shape[0])
+    fx = (x - xs[:, 0]) / (xs[:, 1] - xs[:, 0])
+    fy = (y - ys[:, 0]) / (ys[:, 1] - ys[:, 0])
+    i = np.minimum(np.maximum(np.floor(fx).astype(int), 0), xs.shape[1] - 2)
+    j = np.minimum(np.maximum(np.floor(fy).astype(int), 0), ys.shape[1] - 2)
+    ax = np.minimum(np.maximum(fx - i, 0.0), 1.0)
+    ay = np.minimum(np.maximum(fy - j, 0.0), 1.0)
+    t00, t01, t10, t11 = tables[n, j, i], tables[n, j, i + 1], tables[n, j + 1, i], tables[n, j + 1, i + 1]
+    low = t00 + (t01 - t00) * ax
+    high = t10 + (t11 - t10) * ax
+    slope = ((t01 - t00) * (1 - ay) + (t11 - t10) * ay) / (xs[:, 1] - xs[:, 0])
+    return low + (high - low) * ay, slope
+
+
+def recovery(nodes, charges, rise, fall, t_end=10e-9, step=(2e-12, 10e-12)):
+    """Recovery after a strike at t = 0 of each node with its charge, all at once: backward Euler on
+    the node's charge (Newton on its level), the line's level carried forward; the short step for
+    the strike's first five fall times, the long one after. For each returns
+    (time of the last entry into the band within 10% of VDDA of the rail, or None if the node ends
+    outside it; the largest excursion from the rail). The line starts at VDDA, floating."""
+    if len(nodes) != len(charges) or not nodes:
+        raise ValueError("one charge per struck node")
+    if len({(n.v_node.size, n.v_line.size) for n in nodes}) != 1:
+        raise ValueError("the struck nodes' tables must share their sizes")
+    levels = nodes[0].cap_levels
+    if any(n.cap_levels.shape != levels.shape or np.any(n.cap_levels != levels) for n in nodes):
+        raise ValueError("the struck nodes' capacitances must share their levels")
+    cap = np.array([n.cap for n in nodes])
+    q_levels = np.concatenate([np.zeros((len(nodes), 1)),
+                               np.cumsum(0.5 * (cap[:, 1:] + cap[:, :-1]) * np.diff(levels), axis=1)], axis=1)
+    node_amps = np.array([n.node_amps for n in nodes])
+    line_amps = np.array([n.line_amps for n in nodes])
+    xs = np.array([n.v_node for n in nodes])
+    ys = np.array([n.v_line for n in nodes])
+    sign = np.array([-1.0 if n.high else 1.0 for n in nodes])
+    vdda = np.array([n.vdda for n in nodes])
+    rail = np.array([n.rail for n in nodes])
+    c_line = np.array([n.c_line for n in nodes])
+    charges = np.asarray(charges, float)
+    v, v_line = rail.copy(), vdda.copy()
+    inside = np.ones(len(nodes), bool)
+    last = np.zeros(len(nodes))
+    excursion = np.zeros(len(nodes))
+    short = int(round(5 * fall / step[0]))
+    times = np.concatenate((step[0] * np.arange(1, short + 1),
+                            np.arange(short * step[0] + step[1], t_end + 0.5 * step[1], step[1])))
+    for k, t in enumerate(times):
+        dt = t - (times[k - 1] if k else 0.0)
+        strike = sign * strike_current(t, charges, rise, fall)
+        q_old = _charge(levels, cap, v, q_levels)[0]
+
+        # Newton held inside a bracket that the residual's sign keeps (the charge rises with the
+        # level, the cell's current falls with it), so a kink of the tables cannot cycle it
+        low, high = xs[:, 0].copy(), xs[:, -1].copy()
+        x = v.copy()
+        for _ in range(80):
+            q_new, c_new = _charge(levels, cap, x, q_levels)
+            i_cell, slope = _bilinear(node_amps, xs, ys, x, v_line)
+            f = q_new - q_old - dt * (i_cell + strike)
+            low = np.where(f < 0, x, low)
+            high = np.where(f > 0, x, high)
+            newton = x - f / (c_new - dt * np.minimum(slope, 0.0))
+            moved = np.where((newton > low) & (newton < high), newton, 0.5 * (low + high))
+            done = (np.abs(moved - x) < 1e-6) | (high - low < 1e-6)
+            x = moved
+            if np.all(done):
+                break
         else:
-            if self.recovered is not None and charge <= self.recovered:
-                raise ValueError("a charge below one that recovered failed")
-            self.failed = charge if self.failed is None else min(self.failed, charge)
-
-    def next_charge(self):
-        if self.recovered is None and self.failed is None:
-            return Q_FIRST
-        low = self.recovered if self.recovered is not None else Q_BRACKET[0]
-        high = self.failed if self.failed is not None else Q_BRACKET[1]
-        return sqrt(low * high)
-
-    def recovers(self, charge):
-        """True, False, or None where the charge lies inside the bracket."""
-        if self.recovered is not None and charge <= self.recovered:
-            return True
-        if self.failed is not None and charge >= self.failed:
-            return False
-        return None
+            raise ValueError("struck-node step did not converge")
+        v_line = v_line + dt * _bilinear(line_amps, xs, ys, x, v_line)[0] / c_line
+        v = x
+        excursion = np.maximum(excursion, np.abs(v - rail))
+        now = np.abs(v - rail) <= 0.1 * vdda
+        last = np.where(now & ~inside, t, last)
+        inside = now
+    return [(float(l) if ok else None, float(e)) for l, ok, e in zip(last, inside, excursion)]
 
 
-@dataclass
-class UpsetTable:
-    entries: dict = field(default_factory=lambda: {c: Qcrit() for c in CASES})
+def recovers(seconds):
+    """The upset row's test: back within its band and by the row's limit."""
+    return seconds is not None and seconds <= ROW_LIMIT
 
-    def recovers(self, phase, stored, node, charge):
-        return self.entries[(phase, stored, node)].recovers(charge)
 
-    def predicted_failures(self, charge):
-        """Cases the table says fail at this charge; the undecided ones are returned apart."""
-        fail, undecided = set(), set()
-        for case, entry in self.entries.items():
-            verdict = entry.recovers(charge)
-            if verdict is None:
-                undecided.add(case)
-            elif not verdict:
-                fail.add(case)
-        return fail, undecided
+def upset_mismatch(model, bench):
+    """Model and bench disagree: on the row's test, or on a recovery time by more than the tolerance."""
+    if recovers(model) != recovers(bench):
+        return True
+    if model is None or bench is None:
+        return False
+    return abs(model - bench) > max(TIME_TOLERANCE[0], TIME_TOLERANCE[1] * bench)

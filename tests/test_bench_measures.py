@@ -48,46 +48,55 @@ def edges(name, node, changes, stop, start=0.0):
     return pwl(name, node, pts)
 
 
-# upset: 24 cases, names and node polarity as the deck has them
-TS = 0.6
+# upset: the hold group and two read groups, names, strike times and node polarity as
+# benches/gen_upset.py writes them
+TS = {"hold": 0.6, "r1": 1.0, "r2": 1.5}
+STOP = 11.5
 
 
 def upset_case_names():
-    return [(m, s, k) for m in ("hold", "read") for s in (1, 0) for k in range(1, 7)]
+    return [(m, s, k) for m in TS for s in (1, 0) for k in range(1, 7)]
+
+
+def printed(m, s, k):
+    return f"s{s}_i{k}_" + ("hold" if m == "hold" else "read" + m[1:])
 
 
 def upset_deck(recovery, stuck=(), flat=(), relapse=()):
-    """recovery[(m, s, k)]: ns from TS to the struck node's return into 10% of its rail (a linear
-    return from the far rail that crosses the band edge exactly then). stuck: cases whose struck
-    node stays flipped; flat: cases whose node never moves (source not on its node); relapse:
-    cases that return and are pulled over again at 6 ns, ending out of the band."""
+    """recovery[(m, s, k)]: ns from the group's strike to the struck node's return into 10% of
+    its rail (a linear return from the far rail that crosses the band edge exactly then). stuck:
+    cases whose struck node stays flipped; flat: cases whose node never moves (source not on its
+    node); relapse: cases that return and are pulled over again at 8 ns, ending out of the band."""
     L = ["* upset measurement known-answer test", "vvdda vdda 0 1.2"]
     for (m, s, k) in upset_case_names():
         c = f"{m}_s{s}_{k}"
+        ts = TS[m]
         for j in range(1, 7):
             high = (j % 2 == 1) == (s == 1)
             rail = VDD if high else 0.0
             node = f"x{c}.i{j}"
             if j != k or (m, s, k) in flat:
-                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (10.6, rail)]))
+                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (STOP, rail)]))
                 continue
             far = 0.0 if high else VDD
             if (m, s, k) in stuck:
-                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (TS, rail), (TS + 0.1, far), (10.6, far)]))
+                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (ts, rail), (ts + 0.1, far), (STOP, far)]))
                 continue
             # leave the rail at once, then a straight return from the far rail that reaches the
-            # 10% band edge (0.9 VDD for a 1, 0.1 VDD for a 0) at TS + recovery
-            t_edge = TS + recovery[(m, s, k)]
+            # 10% band edge (0.9 VDD for a 1, 0.1 VDD for a 0) at ts + recovery
+            t_edge = ts + recovery[(m, s, k)]
             t_start, t_end = t_edge - 0.45, t_edge + 0.05        # the band edge is 90% of the way
-            pts = [(0, rail), (TS, rail), (TS + 0.1, far), (t_start, far), (t_end, rail)]
+            pts = [(0, rail), (ts, rail), (ts + 0.1, far), (t_start, far), (t_end, rail)]
             if (m, s, k) in relapse:
-                pts += [(6.0, rail), (6.1, far), (10.6, far)]
+                pts += [(8.0, rail), (8.1, far), (STOP, far)]
             else:
-                pts += [(10.6, rail)]
+                pts += [(STOP, rail)]
             L.append(pwl(f"n_{c}_{j}", node, pts))
         # 100 fC through the ammeter: a triangle of 0.5 mA peak over 0.4 ns
         L.append(f"vm_{c} q_{c} 0 0")
-        L.append(f"ii_{c} 0 q_{c} pwl(0 0 {TS}n 0 {TS + 0.2}n 0.5m {TS + 0.4}n 0)")
+        L.append(f"ii_{c} 0 q_{c} pwl(0 0 {ts}n 0 {ts + 0.2}n 0.5m {ts + 0.4}n 0)")
+    L += [".control", f"set upset_hold_ts = {TS['hold']}n", f"set upset_read_ts = ( {TS['r1']}n {TS['r2']}n )",
+          f"set upset_stop = {STOP}n", ".endc"]
     L += measure("upset")
     L.append(".end")
     return L
@@ -100,28 +109,40 @@ def all_cases(value):
 def test_upset_recovery_is_the_worst_case_and_hold_is_its_own(tmp_path):
     rec = all_cases(1.2)
     rec[("hold", 0, 3)] = 2.5
-    rec[("read", 1, 2)] = 4.0
-    figs, _ = run_deck(upset_deck(rec), tmp_path)
+    rec[("r2", 1, 2)] = 4.0
+    figs, out = run_deck(upset_deck(rec), tmp_path)
     assert figs["recovery_ns"] == pytest.approx(4.0, abs=0.02)
     assert figs["recovery_hold_ns"] == pytest.approx(2.5, abs=0.02)
     assert figs["charge_fc"] == pytest.approx(100, abs=1)
+    assert figs["upset_cases"] == 36
+
+
+def test_upset_read_recovery_runs_from_its_own_strike(tmp_path):
+    rec = all_cases(1.2)
+    rec[("r1", 0, 5)] = 3.0
+    figs, _ = run_deck(upset_deck(rec), tmp_path)
+    assert figs["recovery_s0_i5_read1_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figs["recovery_ns"] == pytest.approx(3.0, abs=0.02)
 
 
 def test_upset_worst_found_in_either_order(tmp_path):
     a = all_cases(1.2)
     a[("hold", 1, 1)], a[("hold", 0, 6)] = 3.0, 1.6
+    a[("r1", 1, 4)], a[("r2", 0, 2)] = 3.5, 2.1
     b = all_cases(1.2)
     b[("hold", 1, 1)], b[("hold", 0, 6)] = 1.6, 3.0
+    b[("r1", 1, 4)], b[("r2", 0, 2)] = 2.1, 3.5
     fa, _ = run_deck(upset_deck(a), tmp_path)
     fb, _ = run_deck(upset_deck(b), tmp_path)
-    assert fa["recovery_hold_ns"] == pytest.approx(3.0, abs=0.02)
-    assert fb["recovery_hold_ns"] == pytest.approx(3.0, abs=0.02)
+    for f in (fa, fb):
+        assert f["recovery_hold_ns"] == pytest.approx(3.0, abs=0.02)
+        assert f["recovery_ns"] == pytest.approx(3.5, abs=0.02)
 
 
 def test_upset_stuck_read_case_leaves_the_hold_figure(tmp_path):
-    figs, out = run_deck(upset_deck(all_cases(1.2), stuck=[("read", 1, 1)]), tmp_path)
+    figs, out = run_deck(upset_deck(all_cases(1.2), stuck=[("r2", 1, 1)]), tmp_path)
     assert "recovery_ns" not in figs
-    assert "unrecovered: s1_i1_read" in out.lower()
+    assert "unrecovered: s1_i1_read2" in out.lower()
     assert figs["upset_failed_cases"] == 1
     assert figs["recovery_hold_ns"] == pytest.approx(1.2, abs=0.02)
 
@@ -140,8 +161,8 @@ def test_upset_relapse_after_return_fails(tmp_path):
 
 
 def test_upset_source_off_its_node_fails(tmp_path):
-    figs, out = run_deck(upset_deck(all_cases(1.2), flat=[("hold", 1, 5)]), tmp_path)
-    assert "recovery_hold_ns" not in figs
+    figs, out = run_deck(upset_deck(all_cases(1.2), flat=[("r1", 1, 5)]), tmp_path)
+    assert "recovery_ns" not in figs
     assert "source not on its node" in out
 
 
@@ -149,6 +170,15 @@ def test_upset_missing_node_fails(tmp_path):
     lines = [l for l in upset_deck(all_cases(1.2)) if not l.startswith("vn_hold_s1_3_3 ")]
     figs, _ = run_deck(lines, tmp_path)
     assert "recovery_hold_ns" not in figs and "recovery_ns" not in figs
+
+
+def test_upset_hold_deck_alone(tmp_path):
+    """The short hold bench: no read group."""
+    lines = [l for l in upset_deck(all_cases(1.2)) if not re.match(r"^\S+_r[12]_", l)]
+    lines = [l.replace(f"( {TS['r1']}n {TS['r2']}n )", "( )") for l in lines]
+    figs, _ = run_deck(lines, tmp_path)
+    assert figs["upset_cases"] == 12
+    assert figs["recovery_hold_ns"] == pytest.approx(1.2, abs=0.02)
 
 
 # wmargin: the low bitline ramps from VDDA at 2.2 ns to 0 at 42.2 ns; the cell flips at a set time
@@ -237,6 +267,8 @@ def test_offset_missing_output_fails(tmp_path):
     assert "offset_mv" not in figs
 
 
+DNU_TS = 0.6
+
 # dnu: eight pairs, both nodes struck; a pair recovers when all six nodes end at their rails
 
 DNU_PAIRS = [(1, 1, 3), (1, 1, 5), (1, 1, 6), (1, 2, 5), (1, 3, 4), (0, 2, 4), (0, 2, 5), (0, 3, 4)]
@@ -255,14 +287,14 @@ def dnu_deck(recovery, stuck=(), flat=()):
                 L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (10.6, rail)]))
                 continue
             if (s, a, b) in stuck and j == a:
-                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (TS, rail), (TS + 0.05, far), (10.6, far)]))
+                L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (DNU_TS, rail), (DNU_TS + 0.05, far), (10.6, far)]))
                 continue
-            t_edge = TS + recovery[(s, a, b)][0 if j == a else 1]
-            L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (TS, rail), (TS + 0.05, far), (t_edge - 0.45, far),
+            t_edge = DNU_TS + recovery[(s, a, b)][0 if j == a else 1]
+            L.append(pwl(f"n_{c}_{j}", node, [(0, rail), (DNU_TS, rail), (DNU_TS + 0.05, far), (t_edge - 0.45, far),
                                                (t_edge + 0.05, rail), (10.6, rail)]))
         for k in (a, b):
             L.append(f"vm_{c}_{k} q_{c}_{k} 0 0")
-            L.append(f"ii_{c}_{k} 0 q_{c}_{k} pwl(0 0 {TS}n 0 {TS + 0.2}n 0.5m {TS + 0.4}n 0)")
+            L.append(f"ii_{c}_{k} 0 q_{c}_{k} pwl(0 0 {DNU_TS}n 0 {DNU_TS + 0.2}n 0.5m {DNU_TS + 0.4}n 0)")
     return L + measure("dnu") + [".end"]
 
 
@@ -365,55 +397,83 @@ def test_qcrit_missing_node_is_an_error(tmp_path):
     assert re.search(r"^Error", out, re.M)
 
 
-# read: word line 15 rises 0.05 ns after WLEN in each cycle (5, 15 and 25 ns CLK rises)
+# read: in each read (CLK rises at 5 and 25 ns) word line 15 ramps to its read level, at the driver in
+# 0.4 ns with its 50% point 0.05 ns after WLEN, at column 15 in 0.6 ns to 0.9 of that level; the
+# write between (15 ns) drives it to VDD. Bumps to VDD before the CLK rise and after SAE lie outside
+# the window in which a read's level is taken.
 
-def read_deck(access1=0.98, access0=1.2, far1=0.11, far0=0.15, late1=0.0, q_rises=True, q_back=False,
-              drop=None):
-    """access: word line 50% to Q 50% (read of 1 at 5 ns, of 0 at 25 ns); far: WLEN 50% to the far
-    end's 50%; late1 moves the whole read of 1 later; q_back: Q returns to 1 after the read of 0."""
-    def access(c, late=0.0):
+def read_deck(access1=0.98, access0=1.2, far1=0.11, far0=0.15, levels=(0.56, 0.62), late1=0.0, sae_after=1.2,
+              q_rises=True, q_back=False, drop=None):
+    """access: word line 50% of its level to Q 50% (read of 1 at 5 ns, of 0 at 25 ns); far: WLEN 50%
+    to the far end's 50% of its own level; levels: the driver end's read level of each read; late1
+    moves the whole read of 1 later; sae_after: WLEN to SAE; q_back: Q returns to 1 after the read
+    of 0."""
+    def start(c, late=0.0):
         return 5 + 10 * c + 0.3 + late
-    wlen, wl, far = [], [], []
-    for c, f in ((0, far1), (1, 0.1), (2, far0)):
-        t = access(c, late1 if c == 0 else 0.0)
-        wlen += [(t, VDD, 0.1), (t + 1.7, 0, 0.1)]
-        wl += [(t + 0.05, VDD, 0.1), (t + 1.75, 0, 0.1)]
-        far += [(t + f, VDD, 0.1), (t + 1.8, 0, 0.1)]
-    q = [(access(0, late1) + 0.05 + access1, VDD, 0.1)] if q_rises else []
-    q += [(access(2) + 0.05 + access0, 0, 0.1)] + ([(28.0, VDD, 0.1)] if q_back else [])
+    wlen, wl, far, sae = [], [], [], []
+    for c, f, level in ((0, far1, levels[0]), (1, 0.1, VDD), (2, far0, levels[1])):
+        t = start(c, late1 if c == 0 else 0.0)
+        end = t + sae_after + 0.5 if c != 1 else t + 4.5
+        wlen += [(t - 0.025, 0), (t + 0.025, VDD), (end, VDD), (end + 0.05, 0)]
+        wl += [(t - 0.15, 0), (t + 0.25, level), (end + 0.05, level), (end + 0.15, 0)]
+        far += [(t + f - 0.3, 0), (t + f + 0.3, 0.9 * level), (end + 0.1, 0.9 * level), (end + 0.2, 0)]
+        if c != 1:
+            sae += [(t + sae_after - 0.05, 0), (t + sae_after + 0.05, VDD), (t + sae_after + 1.0, VDD),
+                    (t + sae_after + 1.05, 0)]
+    wl = sorted(wl + [(24.4, 0), (24.45, VDD), (24.5, VDD), (24.55, 0)])
+    t_sae0 = start(2) + sae_after
+    wl = [(t, v) for t, v in wl if not t_sae0 + 0.1 < t < t_sae0 + 0.4]
+    wl = sorted(wl + [(t_sae0 + 0.15, levels[1]), (t_sae0 + 0.2, VDD), (t_sae0 + 0.3, VDD),
+                      (t_sae0 + 0.35, levels[1])])
+    q = [(start(0, late1) + 0.05 + access1, VDD, 0.1)] if q_rises else []
+    q += [(start(2) + 0.05 + access0, 0, 0.1)] + ([(28.0, VDD, 0.1)] if q_back else [])
     clk = [(t, v, 0.1) for c in range(3) for t, v in ((5 + 10 * c, VDD), (10 + 10 * c, 0))]
-    sae = [(6.5, VDD, 0.1), (7.5, 0, 0.1), (26.5, VDD, 0.1), (27.5, 0, 0.1)]
-    sources = {"clk": edges("clk", "clk", clk, 30), "wlen": edges("wlen", "xcc.wlen", wlen, 30),
-               "wl": edges("wl", "xcc.wl15", wl, 30), "far": edges("far", "xcc.wl15_c15", far, 30),
-               "sae": edges("sae", "xcc.sae", sae, 30), "q": edges("q", "q", q, 30)}
+    sources = {"clk": edges("clk", "clk", clk, 30), "wlen": pwl("wlen", "xcc.wlen", [(0, 0)] + wlen + [(30, 0)]),
+               "wl": pwl("wl", "xcc.wl15", [(0, 0)] + wl + [(30, 0)]),
+               "far": pwl("far", "xcc.wl15_c15", [(0, 0)] + far + [(30, 0)]),
+               "sae": pwl("sae", "xcc.sae", [(0, 0)] + sae + [(30, 0)]), "q": edges("q", "q", q, 30)}
     L = ["* read measurement known-answer test", "vvdd vdd 0 1.2", ".tran 50p 30n"]
     L += [line for key, line in sources.items() if key != drop]
     return L + measure("read") + [".end"]
 
 
-@pytest.mark.parametrize("access1, access0, far1, far0", [(0.98, 1.2, 0.11, 0.15), (1.3, 0.9, 0.2, 0.1)])
-def test_read_figures_are_the_worse_read_in_either_order(tmp_path, access1, access0, far1, far0):
-    figs, _ = run_deck(read_deck(access1, access0, far1, far0), tmp_path)
+@pytest.mark.parametrize("access1, access0, far1, far0, levels",
+                         [(0.98, 1.2, 0.11, 0.15, (0.56, 0.62)), (1.3, 0.9, 0.2, 0.1, (0.7, 0.5))])
+def test_read_figures_are_the_worse_read_in_either_order(tmp_path, access1, access0, far1, far0, levels):
+    figs, _ = run_deck(read_deck(access1, access0, far1, far0, levels), tmp_path)
     assert figs["access_ns"] == pytest.approx(max(access1, access0), abs=0.005)
     assert figs["wlen_to_wl_ns"] == pytest.approx(max(far1, far0), abs=0.005)
+    assert figs["wl_level_mv"] == pytest.approx(1e3 * max(levels), abs=1)
 
 
 def test_read_output_that_never_rises_gives_no_figure(tmp_path):
     figs, out = run_deck(read_deck(q_rises=False), tmp_path)
     assert "access_ns" not in figs and "wlen_to_wl_ns" not in figs
-    assert "no event for a1 within 5 ns" in out
+    assert "out of order or more than 5 ns after its CLK rise (read of 1)" in out
 
 
 def test_read_output_later_than_5_ns_gives_no_figure(tmp_path):
     figs, out = run_deck(read_deck(access1=5.5), tmp_path)
     assert "access_ns" not in figs
-    assert "no event for a1 within 5 ns" in out
+    assert "more than 5 ns after its CLK rise (read of 1)" in out
 
 
-def test_read_access_more_than_5_ns_after_clk_gives_no_figure(tmp_path):
+def test_read_sense_enable_more_than_5_ns_after_clk_gives_no_figure(tmp_path):
     figs, out = run_deck(read_deck(late1=5.5), tmp_path)
     assert "access_ns" not in figs
-    assert "more than 5 ns after its CLK rise" in out
+    assert "no sense enable within 5 ns of the CLK rise (read of 1)" in out
+
+
+def test_read_missing_sense_enable_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(drop="sae"), tmp_path)
+    assert "access_ns" not in figs and "wlen_to_wl_ns" not in figs
+    assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
+
+
+def test_read_word_line_that_stays_low_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(levels=(0.56, 0.08)), tmp_path)
+    assert "access_ns" not in figs
+    assert "word line 15 did not rise before sense enable (read of 0)" in out
 
 
 def test_read_wrong_data_gives_no_figure(tmp_path):
@@ -438,7 +498,7 @@ def split_deck(split1, split0, sae_for_0=True, sae_at=4.0, drop=None):
     sources = {"bl": f"vbl xcc.bl15 0 pwl(0 1.2 3n 1.2 5n {{1.2 - 2*(1-sv)*{d0}}})",
                "bln": f"vbln xcc.bln15 0 pwl(0 1.2 3n 1.2 5n {{1.2 - 2*sv*{d1}}})",
                "sae": f"vsae xcc.sae 0 pwl(0 0 {sae_at - 0.05}n 0 {sae_at + 0.05}n {sae_high} "
-                      f"5.5n {sae_high})"}
+                      f"{max(5.5, sae_at + 0.5)}n {sae_high})"}
     L = ["* split measurement known-answer test", ".param sv = 1", "vvdd vdd 0 1.2"]
     L += [line for key, line in sources.items() if key != drop]
     return L + measure("split") + [".end"]
@@ -460,7 +520,14 @@ def test_split_of_the_wrong_sign_is_negative(tmp_path):
 def test_split_missing_sense_enable_gives_no_figure(tmp_path):
     figs, out = run_deck(split_deck(120, 90, sae_for_0=False), tmp_path)
     assert "split_mv" not in figs
-    assert "no sense enable within 3.5 ns of CLK rise (stored 0)" in out
+    assert "no sense enable within 5 ns of CLK rise (stored 0)" in out
+
+
+def test_split_late_sense_enable_is_read_at_its_own_time(tmp_path):
+    """A clamped read's SAE comes up to 3.5 ns after the word line: 6.5 ns lies in the window, where
+    the lines have reached their final split, twice that at 4 ns."""
+    figs, _ = run_deck(split_deck(120, 90, sae_at=6.5), tmp_path)
+    assert figs["split_mv"] == pytest.approx(180, abs=0.5)
 
 
 def test_split_sense_enable_before_clk_gives_no_figure(tmp_path):
@@ -579,24 +646,35 @@ def test_fight_missing_node_is_an_error(tmp_path):
 
 
 # timing_check: an ideal periphery through the deck's eight cycles (CLK rises at 5 + 10k ns),
-# every edge 100 ps; figures in ns are differences of 50%, 10% or 90% points
+# every edge 100 ps except a read line's rise (0.3 ns at the driver, 0.5 ns at column 15, so its 90%
+# point is 0.2 ns after its 50% point); a read line stops at its read level, a write line at VDD;
+# figures in ns are differences of 50%, 10% or 90% points
 
 TIMING_SELECTED = {0: 15, 1: 15, 2: 0, 3: 10, 5: 15, 7: 15}
 TIMING_READS = (0, 2, 7)
 TIMING_RESETS = {5: 56.0, 7: 76.0}
+TIMING_LEVELS = {0: 0.62, 2: 0.58, 7: 0.62}
 TIMING_BITS = {"ceq": [1, 1, 1, 1, 0, 1, 0, 1], "weq": [0, 1, 0, 1, 0, 1, 1, 0],
                **{f"aq{i}": [(a >> i) & 1 for a in (15, 15, 0, 10, 5, 15, 7, 15)] for i in range(4)},
                **{f"dq{i}": [0, 1, 1, 0, 0, 1, 1, 1] if i % 2 == 0 else [0, 1, 1, 1, 1, 0, 1, 1]
                   for i in range(16)}}
 
 
-def timing_events(pch=None, wlen=None, far=None, sae=None, wen=None, pch_fall=None, clear=None):
-    """The 50% points of every edge, as {net: [(ns, level)]}. Delays by cycle, in ns: pch (CLK rise
-    to PCH_N rise), wlen (CLK rise to WLEN rise), far (WLEN to the far end of the word line; the
-    driver end rises 0.04 after WLEN), sae (far end to SAE, reads), wen (far end to WEN, writes),
-    pch_fall (CLK fall to PCH_N fall). clear[(cycle, latch)]: ns from the word lines' last 10%
-    point to that latch output's 90% point as the reset clears it (else 0.3); CEQ clears 0.1 ns
-    after RST_N falls."""
+def cross10(level):
+    """ns from a line's 50% point on its 0.1 ns fall from level to its 10%-of-VDD point."""
+    return 0.1 * (0.5 - 0.1 * VDD / level)
+
+
+def timing_events(pch=None, wlen=None, far=None, sae=None, done=None, wen=None, pch_fall=None, clear=None,
+                  levels=None, write_far=None, write_near=None):
+    """The 50% points of every edge, as {net: [(ns, level[, edge ns])]}. Delays by cycle, in ns: pch
+    (CLK rise to PCH_N rise), wlen (CLK rise to WLEN rise), far (WLEN to the far end of the word
+    line at half its level; the driver end 0.04 after WLEN), sae (far end to SAE, reads; SAE falls
+    0.1 after CLK), done (SAE to WLEN fall, reads), wen (far end to WEN, writes), pch_fall (CLK fall
+    to PCH_N fall). levels:
+    read levels by cycle (V); write_far, write_near: a write line's level at either end (x VDD).
+    clear[(cycle, latch)]: ns from the word lines' last 10% point to that latch output's 90% point
+    as the reset clears it (else 0.3); CEQ clears 0.1 ns after RST_N falls."""
     def get(table, key, default):
         return (table or {}).get(key, default)
     ev = {n: [] for n in ["clk", "rst_n", "pch_n", "wlen", "wen", "sae"] + list(TIMING_BITS)
@@ -604,22 +682,31 @@ def timing_events(pch=None, wlen=None, far=None, sae=None, wen=None, pch_fall=No
     for c in range(8):
         ev["clk"] += [(5 + 10 * c, VDD), (10 + 10 * c, 0)]
     ev["rst_n"] += [(2.0, VDD), (56.0, 0), (72.0, VDD), (76.0, 0)]
+    wl_off = {}
     for c, k in TIMING_SELECTED.items():
         t = 5 + 10 * c
         ev["pch_n"].append((t + get(pch, c, 0.1), VDD))
         t_wlen = t + get(wlen, c, 0.25)
         t_far = t_wlen + get(far, c, 0.08)
         ev["wlen"].append((t_wlen, VDD))
-        ev[f"wl{k}"].append((t_wlen + 0.04, VDD))
-        ev[f"wf{k}"].append((t_far, VDD))
+        if c in TIMING_READS:
+            level = get(levels, c, TIMING_LEVELS[c])
+            near_level = far_level = level
+            ev[f"wl{k}"].append((t_wlen + 0.04, level, 0.3))
+            ev[f"wf{k}"].append((t_far, level, 0.5))
+        else:
+            near_level = get(write_near, c, 1.0) * VDD
+            far_level = get(write_far, c, 1.0) * VDD
+            ev[f"wl{k}"].append((t_wlen + 0.04, near_level))
+            ev[f"wf{k}"].append((t_far, far_level))
         if c in TIMING_RESETS:
             off = TIMING_RESETS[c] + 0.2
             ev["pch_n"].append((TIMING_RESETS[c] + 0.6, 0))
         else:
             if c in TIMING_READS:
-                t_sae = t_far + get(sae, c, 1.0)
-                ev["sae"] += [(t_sae, VDD), (t_sae + 1.0, 0)]
-                off = t_sae + 0.3
+                t_sae = t_far + get(sae, c, 2.0)
+                ev["sae"] += [(t_sae, VDD), (t + 5.1, 0)]
+                off = t_sae + get(done, c, 0.3)
             else:
                 ev["wen"] += [(t_far + get(wen, c, -0.03), VDD), (t + 5.05, 0)]
                 off = t + 5.05
@@ -627,6 +714,7 @@ def timing_events(pch=None, wlen=None, far=None, sae=None, wen=None, pch_fall=No
         ev["wlen"].append((off, 0))
         ev[f"wl{k}"].append((off + 0.04, 0))
         ev[f"wf{k}"].append((off + 0.08, 0))
+        wl_off[c] = off + 0.08 + cross10(far_level)
     # latches follow their inputs 0.2 ns after each CLK fall (2.2 ns after reset at first, 72.2 ns
     # after the second reset ends) and clear on reset
     for name, bits in TIMING_BITS.items():
@@ -637,13 +725,12 @@ def timing_events(pch=None, wlen=None, far=None, sae=None, wen=None, pch_fall=No
                 level = bits[c]
                 ev[name].append((t, VDD * level))
             if c in TIMING_RESETS and level:
-                wl_off = TIMING_RESETS[c] + 0.32
-                t_clear = wl_off + get(clear, (c, name), 0.3) + 0.04
+                t_clear = wl_off[c] + get(clear, (c, name), 0.3) + 0.04
                 if name == "ceq":
                     t_clear = TIMING_RESETS[c] + 0.1
                 ev[name].append((t_clear, 0))
                 level = 0
-    return ev
+    return ev, wl_off
 
 
 TIMING_BUMPS = [("sae", 17, 0.04), ("sae", 37, 0.07), ("sae", 66, 0.05), ("sae", 78, 0.03),
@@ -652,11 +739,13 @@ TIMING_BUMPS = [("sae", 17, 0.04), ("sae", 37, 0.07), ("sae", 66, 0.05), ("sae",
 
 def timing_deck(ev, bumps=TIMING_BUMPS, drop=()):
     """bumps: (net, ns, V) flat-topped pulses from 0 V, 0.1 ns wide at the top."""
+    if isinstance(ev, tuple):
+        ev = ev[0]
     L = ["* timing_check measurement known-answer test", "vvdd vdd 0 1.2", ".tran 50p 81n 0 250p"]
     for net, changes in ev.items():
         if net in drop:
             continue
-        changes = [(t, v, 0.1) for t, v in changes]
+        changes = [(c[0], c[1], c[2] if len(c) > 2 else 0.1) for c in changes]
         for (bumped, t, v) in bumps:
             if bumped == net:
                 changes += [(t - 0.1, v, 0.1), (t + 0.1, 0, 0.1)]
@@ -665,18 +754,23 @@ def timing_deck(ev, bumps=TIMING_BUMPS, drop=()):
 
 
 def test_timing_known_phases_resets_and_levels(tmp_path):
-    figs, _ = run_deck(timing_deck(timing_events()), tmp_path)
+    ev, wl_off = timing_events()
+    figs, _ = run_deck(timing_deck(ev), tmp_path)
     expected = {
-        "clk_to_wlen_ns": 0.25, "pch_to_wlen_ns": 0.15, "wlen_to_wl15_ns": 0.08, "wl15_to_sae_ns": 1.0,
-        "wl15_to_wen_ns": -0.03, "clkf_to_pch_n_ns": 0.3,
+        "clk_to_wlen_ns": 0.25, "pch_to_wlen_ns": 0.15, "wlen_to_wl15_ns": 0.08, "wlen_to_read90_ns": 0.28,
+        "read_level_mv": 620, "wl15_to_sae_ns": 2.0, "sae_to_wl_off_ns": 0.38 + cross10(0.62),
+        "read_wl_off_before_clkf_ns": 10.0 - wl_off[0],     # read 0 ends 1.5 ps before read 2 does
+        "wl15_to_wen_ns": -0.03, "write_wl_pct": 100, "clkf_to_pch_n_ns": 0.3,
         "r1_gap_ns": 0.09,              # write: far end's 10% at CLK fall + 0.17, PCH_N's 90% at + 0.26
         "sae_write_max_mv": 70, "decode_errors": 0, "ce0_pch_n_max_mv": 50, "ce0_wlen_max_mv": 20,
         "reset_other_wl_max_mv": 40, "reset_wl_rose": 0,
         "reset_w_sae_max_mv": 50, "reset_r_sae_max_mv": 30}
-    for rc in ("w", "r"):
+    for rc, reset, c in (("w", 56.0, 5), ("r", 76.0, 7)):
         expected.update({f"reset_{rc}_wl15_was_up": 1, f"reset_{rc}_ceq_ns": 0.1, f"reset_{rc}_wlen_ns": 0.2,
-                         f"reset_{rc}_wl_off_ns": 0.32, f"reset_{rc}_pch_gap_ns": 0.24,
+                         f"reset_{rc}_wl_off_ns": wl_off[c] - reset,
+                         f"reset_{rc}_pch_gap_ns": reset + 0.56 - wl_off[c],
                          f"reset_{rc}_latch_gap_ns": 0.3, f"reset_{rc}_latch_high": 0})
+    assert expected["reset_r_wl_off_ns"] == pytest.approx(0.3106, abs=1e-4)      # a read line at 0.62 V
     for name, value in expected.items():
         assert figs[name] == pytest.approx(value, abs=0.003 if name.endswith("_ns") else 0.5), name
 
@@ -684,21 +778,41 @@ def test_timing_known_phases_resets_and_levels(tmp_path):
 @pytest.mark.parametrize("order", [0, 1])
 def test_timing_worst_cycles_in_either_order(tmp_path, order):
     first, last = ((0, 3), (3, 0))[order]
-    ev = timing_events(wlen={first: 0.4, last: 0.3}, pch={(1, 2)[order]: 0.15, (2, 1)[order]: 0.22},
-                       far={(0, 1)[order]: 0.12}, pch_fall={(0, 2)[order]: 0.5, (1, 3)[order]: 0.35,
-                                                              (3, 1)[order]: 0.28},
-                       clear={(5, ("weq", "dq14")[order]): 0.12, (5, ("dq14", "weq")[order]): 0.2,
-                              (7, ("aq0", "dq15")[order]): 0.07, (7, ("dq15", "aq0")[order]): 0.25})
+    sae = ({0: 2.5, 2: 1.5}, {0: 1.5, 2: 2.5})[order]
+    done = ({0: 0.6, 2: 0.4}, {0: 0.4, 2: 0.6})[order]
+    levels = ({0: 0.62, 2: 0.66}, {0: 0.66, 2: 0.62})[order]
+    far = ({0: 0.12, 2: 0.10}, {1: 0.12, 0: 0.10, 2: 0.12})[order]
+    ev, wl_off = timing_events(wlen={first: 0.4, last: 0.3}, pch={(1, 2)[order]: 0.15, (2, 1)[order]: 0.22},
+                               far=far, sae=sae, done=done, levels=levels,
+                               write_far=({1: 0.97}, {})[order], write_near=({}, {3: 0.97})[order],
+                               pch_fall={(0, 2)[order]: 0.5, (1, 3)[order]: 0.35, (3, 1)[order]: 0.28},
+                               clear={(5, ("weq", "dq14")[order]): 0.12, (5, ("dq14", "weq")[order]): 0.2,
+                                      (7, ("aq0", "dq15")[order]): 0.07, (7, ("dq15", "aq0")[order]): 0.25})
     bumps = [("sae", 17, (0.09, 0.02)[order]), ("sae", 37, 0.05), ("sae", 66, (0.02, 0.09)[order])]
     figs, _ = run_deck(timing_deck(ev, bumps), tmp_path)
     assert figs["clk_to_wlen_ns"] == pytest.approx(0.4, abs=0.003)
     assert figs["pch_to_wlen_ns"] == pytest.approx(0.03, abs=0.003)     # WLEN at 0.25 after PCH_N at 0.22
     assert figs["wlen_to_wl15_ns"] == pytest.approx(0.12, abs=0.003)
+    assert figs["wlen_to_read90_ns"] == pytest.approx(0.32, abs=0.003)
+    assert figs["read_level_mv"] == pytest.approx(660, abs=0.5)
+    assert figs["wl15_to_sae_ns"] == pytest.approx(sae[0], abs=0.003)
+    assert figs["sae_to_wl_off_ns"] == pytest.approx(0.68 + cross10(0.62), abs=0.003)
+    assert figs["read_wl_off_before_clkf_ns"] == pytest.approx(min(10 + 10 * c - wl_off[c] for c in (0, 2)),
+                                                               abs=0.003)
+    assert figs["write_wl_pct"] == pytest.approx(97, abs=0.1)
     assert figs["clkf_to_pch_n_ns"] == pytest.approx(0.5, abs=0.003)
     assert figs["r1_gap_ns"] == pytest.approx(0.07, abs=0.003)          # the write whose PCH_N falls at 0.28
     assert figs["sae_write_max_mv"] == pytest.approx(90, abs=0.5)
     assert figs["reset_w_latch_gap_ns"] == pytest.approx(0.12, abs=0.003)
     assert figs["reset_r_latch_gap_ns"] == pytest.approx(0.07, abs=0.003)
+
+
+def test_timing_word_line_up_when_clk_falls_is_negative(tmp_path):
+    ev, wl_off = timing_events(done={0: 3.0})
+    figs, _ = run_deck(timing_deck(ev), tmp_path)
+    assert figs["sae_to_wl_off_ns"] == pytest.approx(3.08 + cross10(0.62), abs=0.003)
+    assert figs["read_wl_off_before_clkf_ns"] == pytest.approx(10.0 - wl_off[0], abs=0.003)
+    assert figs["read_wl_off_before_clkf_ns"] < -0.4
 
 
 def test_timing_wen_after_the_word_line_is_positive(tmp_path):
@@ -707,11 +821,22 @@ def test_timing_wen_after_the_word_line_is_positive(tmp_path):
 
 
 def test_timing_missing_wlen_gives_no_rising_phase_figures(tmp_path):
-    ev = timing_events()
+    ev, _ = timing_events()
     ev["wlen"] = [(t, v) for t, v in ev["wlen"] if not 25 < t < 30]
-    figs, _ = run_deck(timing_deck(ev), tmp_path)
+    figs, out = run_deck(timing_deck(ev), tmp_path)
     assert "clk_to_wlen_ns" not in figs and "pch_to_wlen_ns" not in figs
+    assert "wlen_to_read90_ns" not in figs and "sae_to_wl_off_ns" not in figs
+    assert "the read of cycle 2 has no SAE, level or word-line end in its cycle" in out
     assert "wl15_to_sae_ns" in figs
+
+
+def test_timing_missing_sense_enable_gives_no_read_figures(tmp_path):
+    ev, _ = timing_events()
+    ev["sae"] = [(t, v) for t, v in ev["sae"] if not 5 < t < 10]
+    figs, out = run_deck(timing_deck(ev), tmp_path)
+    assert "wl15_to_sae_ns" not in figs and "read_level_mv" not in figs and "wlen_to_wl15_ns" not in figs
+    assert "the read of cycle 0 has no SAE, level or word-line end in its cycle" in out
+    assert "reset_r_wl15_was_up" not in figs and "reset_w_wl15_was_up" in figs
 
 
 def test_timing_sense_enable_before_the_word_line_gives_no_figure(tmp_path):
@@ -720,7 +845,7 @@ def test_timing_sense_enable_before_the_word_line_gives_no_figure(tmp_path):
 
 
 def test_timing_missing_pch_n_fall_gives_no_falling_phase_figures(tmp_path):
-    ev = timing_events()
+    ev, _ = timing_events()
     ev["pch_n"] = [(t, v) for t, v in ev["pch_n"] if not (30 < t < 35 and v == 0)]
     figs, _ = run_deck(timing_deck(ev), tmp_path)
     assert "clkf_to_pch_n_ns" not in figs and "r1_gap_ns" not in figs
@@ -733,12 +858,24 @@ def test_timing_unselected_word_line_that_rises_is_a_decode_error(tmp_path):
     assert "word line 3 rose in cycle 2" in out
 
 
-def test_timing_selected_line_short_at_its_far_end_is_a_decode_error(tmp_path):
-    ev = timing_events()
-    ev["wf15"][0] = (ev["wf15"][0][0], 0.8 * VDD)
-    figs, out = run_deck(timing_deck(ev), tmp_path)
+def test_timing_selected_write_line_short_at_its_far_end_is_a_decode_error(tmp_path):
+    figs, out = run_deck(timing_deck(timing_events(write_far={1: 0.8})), tmp_path)
     assert figs["decode_errors"] == 1
-    assert "word line 15 did not rise in cycle 0" in out
+    assert "word line 15 did not rise in cycle 1" in out
+    assert figs["write_wl_pct"] == pytest.approx(80, abs=0.1)
+
+
+def test_timing_read_line_at_vdd_is_a_decode_error(tmp_path):
+    figs, out = run_deck(timing_deck(timing_events(levels={0: VDD})), tmp_path)
+    assert figs["decode_errors"] == 1
+    assert "read word line 15 rose above 75% of VDD in cycle 0" in out
+    assert figs["read_level_mv"] == pytest.approx(1200, abs=0.5)
+
+
+def test_timing_read_line_left_low_is_a_decode_error(tmp_path):
+    figs, out = run_deck(timing_deck(timing_events(levels={2: 0.3})), tmp_path)
+    assert figs["decode_errors"] == 1
+    assert "read word line 0 did not rise to its level in cycle 2" in out
 
 
 def test_timing_word_line_in_a_reset_is_counted(tmp_path):
@@ -750,7 +887,7 @@ def test_timing_word_line_in_a_reset_is_counted(tmp_path):
 
 
 def test_timing_latch_that_does_not_clear_gives_no_gap(tmp_path):
-    ev = timing_events()
+    ev, _ = timing_events()
     ev["dq0"] = [(t, v) for t, v in ev["dq0"] if not 56 < t < 58]
     figs, out = run_deck(timing_deck(ev), tmp_path)
     assert "reset_w_latch_gap_ns" not in figs
@@ -760,7 +897,7 @@ def test_timing_latch_that_does_not_clear_gives_no_gap(tmp_path):
 
 
 def test_timing_ceq_before_reset_gives_no_reset_figures(tmp_path):
-    ev = timing_events()
+    ev, _ = timing_events()
     ev["ceq"] = [(55.8, v) if 56 < t < 57 else (t, v) for t, v in ev["ceq"]]
     figs, _ = run_deck(timing_deck(ev), tmp_path)
     assert not [name for name in figs if name.startswith("reset_w_")]
@@ -774,8 +911,8 @@ def test_timing_missing_word_line_is_an_error(tmp_path):
 
 
 # colio_check: A1 write 1 (BLN driven low) at 2 ns, A2 read 1 at 10 ns, A3 write 0 (BL low) at
-# 18 ns, A4 read 0 at 26 ns; SAE is its source delayed by 0.2 ns, so pass 2 puts SAE 50% on the
-# point where the split reaches 150 mV
+# 18 ns, A4 read 0 at 26 ns; a write's word line goes to VDD, a read's to 0.6 V for 4.3 ns; SAE is
+# its source delayed by 0.2 ns, so pass 2 puts SAE 50% on the point where the split reaches 150 mV
 
 COLIO_PCH_FALL = (4.6, 20.6)
 
@@ -792,23 +929,24 @@ def colio_deck(wdrive=(0.45, 0.3), restore=(1.0, 1.3), low=(4.0, 7.0), slope=(0.
     drop: a source left out."""
     tp1, tp3 = COLIO_PCH_FALL
     L = ["* colio_check measurement known-answer test", "vvdd vdd 0 1.2", "vvdda vdda 0 1.2",
-         ".param tsae1 = 11.6n", ".param tsae2 = 27.6n"]
-    L.append(edges("rst_n", "rst_n", [(1.05, VDD, 0.1)], 30))
-    pch_n = [(2.05, VDD), (tp1, 0), (10.05, VDD), (12.6, 0), (18.05, VDD), (tp3, 0), (26.05, VDD), (28.6, 0)]
-    L.append(edges("pch_n", "pch_n", [(t, v, 0.1) for t, v in pch_n], 30))
+         ".param tsae1 = 14.1n", ".param tsae2 = 30.1n"]
+    L.append(edges("rst_n", "rst_n", [(1.05, VDD, 0.1)], 32))
+    pch_n = [(2.05, VDD), (tp1, 0), (10.05, VDD), (15.1, 0), (18.05, VDD), (tp3, 0), (26.05, VDD), (31.1, 0)]
+    L.append(edges("pch_n", "pch_n", [(t, v, 0.1) for t, v in pch_n], 32))
     wen = [(2.4, VDD, 0.15), (4.0, 0, 0.15)] if wen_in_a1 else []
-    L.append(edges("wen", "wen", wen + [(18.4, VDD, 0.15), (20.0, 0, 0.15)], 30))
-    word_line = [(a + d, v, 0.1) for a in (2, 10, 18, 26) for d, v in ((0.35, VDD), (2.15, 0))]
-    L.append(edges("wl15", "wl15", word_line, 30))
+    L.append(edges("wen", "wen", wen + [(18.4, VDD, 0.15), (20.0, 0, 0.15)], 32))
+    word_line = [(a + d, v, 0.1) for a in (2, 18) for d, v in ((0.35, VDD), (2.15, 0))]
+    word_line += [(a + d, v, 0.1) for a in (10, 26) for d, v in ((0.45, 0.6), (4.7, 0))]
+    L.append(edges("wl15", "wl15", word_line, 32))
     # SAE: 125 ps edges (100 ps from 10% to 90%); DOUT: 100 ps edges
-    L.append("vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} 1.2 12.0n 1.2 12.05n 0 "
-             "{tsae2} 0 {tsae2+50p} 1.2 28.0n 1.2 28.05n 0 30n 0)")
-    L.append("vsae sae 0 pwl(0 0 {tsae1+162.5p} 0 {tsae1+287.5p} 1.2 12.2n 1.2 12.25n 0 "
-             "{tsae2+162.5p} 0 {tsae2+287.5p} 1.2 28.2n 1.2 28.25n 0 30n 0)")
+    L.append("vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} 1.2 14.5n 1.2 14.55n 0 "
+             "{tsae2} 0 {tsae2+50p} 1.2 30.5n 1.2 30.55n 0 32n 0)")
+    L.append("vsae sae 0 pwl(0 0 {tsae1+162.5p} 0 {tsae1+287.5p} 1.2 14.7n 1.2 14.75n 0 "
+             "{tsae2+162.5p} 0 {tsae2+287.5p} 1.2 30.7n 1.2 30.75n 0 32n 0)")
     d1, d0 = decision
     glitch = "5n 0 5.05n 1.2 5.1n 1.2 5.15n 0 " if dout_glitch else ""
     L.append(f"vdout dout 0 pwl(0 0 {glitch}{{tsae1+{0.175 + d1:.4f}n}} 0 {{tsae1+{0.275 + d1:.4f}n}} 1.2 "
-             f"{{tsae2+{0.175 + d0:.4f}n}} 1.2 {{tsae2+{0.275 + d0:.4f}n}} 0 30n 0)")
+             f"{{tsae2+{0.175 + d0:.4f}n}} 1.2 {{tsae2+{0.275 + d0:.4f}n}} 0 32n 0)")
 
     def write(t_wen, drive, tp, r, low_mv, sag_mv):
         # a 0.2 ns fall that passes 10% of VDDA at WEN + drive; the restore crosses VDDA - 10 mV
@@ -824,16 +962,16 @@ def colio_deck(wdrive=(0.45, 0.3), restore=(1.0, 1.3), low=(4.0, 7.0), slope=(0.
         return [(t0, VDD), (t0 + 2.2, VDD - s * 2.2), (t0 + 3.2, VDD)]
 
     bln = ([(0, VDD)] + write(2.4, wdrive[0], tp1, restore[0], low[0], sag) + read(10.4, slope[0])
-           + [(30, VDD)])
+           + [(32, VDD)])
     bl = ([(0, VDD), (10.2, VDD), (10.22, VDD + kick / 1000), (10.3, VDD + kick / 1000), (10.35, VDD)]
-          + write(18.4, wdrive[1], tp3, restore[1], low[1], None) + read(26.4, slope[1]) + [(30, VDD)])
+          + write(18.4, wdrive[1], tp3, restore[1], low[1], None) + read(26.4, slope[1]) + [(32, VDD)])
     L += [pwl("bl", "bl", bl), pwl("bln", "bln", bln)]
     # row 15 holds 0, is written 1 in A1 and 0 in A3; dips on I3 in A2 and on I6 in A4 while the
     # word line is up, and a deeper one on I1 after A2's word line has fallen (outside the window)
-    dips = {3: (11.0, cell[0]), 6: (27.0, cell[1]), 1: (13.0, 600)}
+    dips = {3: (11.0, cell[0]), 6: (27.0, cell[1]), 1: (15.5, 600)}
     for k in range(1, 7):
         one = VDD if k % 2 else 0.0
-        pts = [(0, VDD - one), (2.6, VDD - one), (2.7, one), (18.6, one), (18.7, VDD - one), (30, VDD - one)]
+        pts = [(0, VDD - one), (2.6, VDD - one), (2.7, one), (18.6, one), (18.7, VDD - one), (32, VDD - one)]
         if k in dips:
             t, mv = dips[k]
             pts = sorted(pts + [(t - 0.2, VDD), (t - 0.1, mv / 1000), (t + 0.1, mv / 1000), (t + 0.2, VDD)])

@@ -80,6 +80,22 @@ def test_empty_table_fails():
         gn.solution(empty)
 
 
+def test_skip_leaves_out_the_named_nodes_only():
+    import re
+    lines = gn.nodeset_lines(gn.solution(LOG), 1.2, re.compile(r"\.xsa\."))
+    assert lines == [".nodeset v(xcc.pch_n)=0", ".nodeset v(xcc.xtiming.det)={1*vdd}"]
+
+
+def test_garbled_skip_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    out = tmp_path / "out.inc"
+    assert gn.main([str(log), str(out), "--vdd", "1.2", "--what", "t", "--skip", "q_[("]) == 1
+    assert not out.exists()
+    assert gn.main([str(log), str(out), "--vdd", "1.2", "--what", "t", "--skip", "^xcc\\.xsa"]) == 0
+    assert "xsa" not in out.read_text() and "xtiming.det" in out.read_text()
+
+
 def test_main_writes_nothing_on_a_bad_log(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("no table\n")

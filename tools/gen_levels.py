@@ -64,12 +64,17 @@ def ctrl_line(d_nets, dq_nets):
             " CEQ WEQ AQ0 AQ1 AQ2 AQ3 " + " ".join(dq_nets) + " VDD VSS ctrl")
 
 
+def periphery_lines():
+    return ["xwlbias CEQ VBP VDD VSS wlbias",
+            "xtiming CLK CEQ WEQ VBP PCH_N WLEN WEN SAE VDD VSS timing",
+            f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN WEQ VBP {words('WL', ROWS)} VDD VSS rowdec"]
+
+
 def voust():
     out = [HEAD + """* VDD: periphery and logic; VDDA: the 256 bitcells and the bitline precharge"""]
     out.append(".subckt voust CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " " + words("Q", BITS) + " VDD VDDA VSS")
     out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
-    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
-    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += periphery_lines()
     out.append(f"xarray {words('BL', COLS)} {words('BLN', COLS)} {words('WL', ROWS)} VDDA VSS array")
     for c in COLS:
         out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
@@ -99,8 +104,7 @@ def critcol():
     out.append(".subckt critcol CLK RST_N CE WE A0 A1 A2 A3 D Q VDD VDDA VSS")
     d_nets = ["VSS"] * 15 + ["D"]
     out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS]))
-    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
-    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += periphery_lines()
     out += critical_row()
     out += colio_loads(15, [f"DQ{c}" for c in range(15)], precharge=False)
     for r in range(15):
@@ -117,8 +121,7 @@ def critper():
 * loads as the critical column has them, without ctrl and without column 15's other cells (its
 * bitlines carry their lumped wire instead)"""]
     out.append(".subckt critper CLK CEQ WEQ AQ0 AQ1 AQ2 AQ3 RST_N PCH_N WLEN WEN SAE VDD VDDA VSS")
-    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
-    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += periphery_lines()
     out += critical_row()
     out += colio_loads(15, [], precharge=False)
     out.append("xr15c15 BL15 BLN15 wl15_c15 VDDA VSS bitcell")
@@ -139,8 +142,7 @@ def reduced_macro(name, whole_cols, purpose):
 * (m = 6 a cell), and their wire"""]
     out.append(f".subckt {name} CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " " + words("Q", BITS) + " VDD VDDA VSS")
     out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
-    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
-    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += periphery_lines()
     c_bl15 = 15 * float(C_BL_CELL[:-1])
     for r in range(15):
         out += word_line_load(r, whole)
@@ -214,8 +216,7 @@ def colmacro(name, cols, purpose):
     out.append(f".subckt {name} CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " "
                + " ".join(f"Q{c}" for c in cols) + " VDD VDDA VSS")
     out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
-    out.append("xtiming CLK CEQ WEQ PCH_N WLEN WEN SAE VDD VSS timing")
-    out.append(f"xrowdec AQ0 AQ1 AQ2 AQ3 WLEN {words('WL', ROWS)} VDD VSS rowdec")
+    out += periphery_lines()
     for r in ROWS:
         out += word_line_load(r, cols)
     for c in cols:

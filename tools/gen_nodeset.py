@@ -59,8 +59,10 @@ def solution(text):
     return nodes
 
 
-def keep(name):
+def keep(name, skip=None):
     n = name.lower()
+    if skip is not None and skip.search(n):
+        return False
     return not (n.endswith("#branch") or n in SKIP or n.endswith("_src") or CELL_NODE.search(n))
 
 
@@ -71,8 +73,8 @@ def fraction_text(volts, vdd):
     return f"{{{f:g}*vdd}}"
 
 
-def nodeset_lines(nodes, vdd):
-    return [f".nodeset v({n})={fraction_text(v, vdd)}" for n, v in nodes if keep(n)]
+def nodeset_lines(nodes, vdd, skip=None):
+    return [f".nodeset v({n})={fraction_text(v, vdd)}" for n, v in nodes if keep(n, skip)]
 
 
 def main(argv):
@@ -81,7 +83,13 @@ def main(argv):
     ap.add_argument("out_inc")
     ap.add_argument("--vdd", type=float, required=True, help="the supply of the run that made the log")
     ap.add_argument("--what", required=True, help="one line naming the deck and the state")
+    ap.add_argument("--skip", help="a regular expression of further nodes to leave out")
     a = ap.parse_args(argv)
+    try:
+        skip = re.compile(a.skip) if a.skip else None
+    except re.error as e:
+        print(f"gen_nodeset: --skip: {e}", file=sys.stderr)
+        return 1
     if a.vdd <= 0:
         print("gen_nodeset: --vdd must be positive", file=sys.stderr)
         return 1
@@ -90,7 +98,7 @@ def main(argv):
     except (OSError, LogError) as e:
         print(f"gen_nodeset: {a.run_log}: {e}", file=sys.stderr)
         return 1
-    body = nodeset_lines(nodes, a.vdd)
+    body = nodeset_lines(nodes, a.vdd, skip)
     if not body:
         print(f"gen_nodeset: {a.run_log}: no node left to set", file=sys.stderr)
         return 1

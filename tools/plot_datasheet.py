@@ -58,11 +58,22 @@ def style(ax, xlabel, ylabel):
     ax.grid(alpha=0.3)
 
 
+def run_folder(spec, bench, corner, temp):
+    """The run of bench at corner and temp: signoff run names it CORNER_temp_125, signoff sim with
+    --at temp=... CORNER_temp_125.0."""
+    folders = [f for f in (spec / bench).glob(f"{corner}_temp_*") if f.is_dir()
+               and re.fullmatch(r"-?[0-9.]+", f.name.split("_temp_", 1)[1])
+               and float(f.name.split("_temp_", 1)[1]) == temp]
+    if len(folders) != 1:
+        raise PlotError(f"{spec / bench}: {len(folders)} runs at {corner}, {temp:g} C, one expected")
+    return folders[0]
+
+
 def read_plot(spec, out):
-    run = spec / "read" / "tt_temp_125"
+    run = run_folder(spec, "read", "tt", 125)
     d = waves(run / "read_waves.txt", 7)
     t = d[:, 0] * 1e9
-    pick = (t > 4.5) & (t < 8.5)
+    pick = (t > 4.5) & (t < 9.5)
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for col, label in ((2, "word line 15 at column 15"), (3, "SAE"), (4, "BL15"), (5, "BLN15"), (6, "Q")):
         ax.plot(t[pick], d[pick, col], label=label)
@@ -120,20 +131,46 @@ def split_plot(spec, out):
     plt.close(fig)
 
 
+def recovered(t, node, strike, vdd):
+    """Whether a struck node at 1 ends within 10% of VDD; it must have left that band after its strike."""
+    after = t > strike
+    if node[after].min() > 0.9 * vdd:
+        raise PlotError(f"upset: the node struck at {strike:g} ns did not move")
+    return node[-1] >= 0.9 * vdd
+
+
+def strike_times(deck):
+    """The hold strike time and that of read group 4 (the cases xr4_*), in ns, as the deck sets them."""
+    text = deck.read_text() if deck.exists() else ""
+    hold = re.search(r"^set upset_hold_ts = ([0-9.]+)n\s*$", text, re.M)
+    read = re.search(r"^set upset_read_ts = \(([^)]*)\)", text, re.M)
+    reads = read.group(1).split() if read else []
+    if not hold or len(reads) < 4:
+        raise PlotError(f"{deck}: no strike times")
+    return float(hold.group(1)), float(reads[3].rstrip("n"))
+
+
 def upset_plot(spec, out):
-    d = waves(spec / "upset" / "tt_temp_125" / "upset_waves.txt", 5)
+    run = run_folder(spec, "upset", "tt", 125)
+    d = waves(run / "upset_waves.txt", 7)
     t = d[:, 0] * 1e9
+    hold, read = strike_times(run / "run.sp")
     fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    a.plot(t, d[:, 1], label="I2 (struck, at 0)")
-    a.plot(t, d[:, 2], label="I1")
-    a.set_title("Hold, stored 1, 100 fC into I2: recovers", fontsize=9)
-    b.plot(t, d[:, 3], label="I1 (struck, at 1)")
-    b.plot(t, d[:, 4], label="I2")
-    b.set_title("Read, stored 1, 100 fC out of I1: flips", fontsize=9)
+    a.plot(t, d[:, 3], label="I1 (struck, at 1)")
+    a.plot(t, d[:, 4], label="I6")
+    a.set_title(f"Hold, 100 fC out of I1 at {hold} ns: "
+                + ("recovers" if recovered(t, d[:, 3], hold, 1.2) else "flips"), fontsize=9)
+    b.plot(t, d[:, 5], label="I1 (struck, at 1)")
+    b.plot(t, d[:, 6], label="I6")
+    b.plot(t, d[:, 2], "k--", lw=1, label="its word line")
+    b.plot(t, d[:, 1], "k:", lw=1, label="word line 15 (rowdec)")
+    b.set_title(f"Read, 100 fC out of I1 at {read} ns: "
+                + ("recovers" if recovered(t, d[:, 5], read, 1.2) else "flips"), fontsize=9)
     for ax in (a, b):
         style(ax, "time (ns)", "V")
-        ax.legend(fontsize=8)
-    fig.suptitle("Single-node strikes at 0.6 ns, tt 1.2 V 125 C (extracted cell)", fontsize=10)
+        ax.set_xlim(11, 20)
+        ax.legend(fontsize=7)
+    fig.suptitle("Single-node strikes on a stored 1, tt 1.2 V 125 C (extracted cell)", fontsize=10)
     fig.tight_layout()
     fig.savefig(out / "upset_strikes.png", dpi=100)
     plt.close(fig)

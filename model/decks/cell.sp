@@ -47,16 +47,18 @@ let c_zero_ff = 1e15*abs(c_zero)
 echo "cell_node_one_ff = $&c_one_ff"
 echo "cell_node_zero_ff = $&c_zero_ff"
 
-foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let vnode = 0.05*$n
-  alter vn dc = $&vnode
-  echo "cell_node_v$n = $&vnode"
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
-    let vw = $vsup*$k/12
-    alter vwl dc = $&vw
-    if $n eq 0
-      echo "cell_wl_v$k = $&vw"
-    end
+* word line levels: fine steps where a clamped read word line sits and the access device is near
+* threshold, coarse below it and up to VDD
+set wls = ( 0 0.1 0.2 0.3 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.9 1.0 $vsup )
+set nodes = ( 0 0.025 0.05 0.075 0.1 0.125 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  echo "cell_wl_v$k = $wls[$k]"
+end
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter vn dc = $nodes[$n]
+  echo "cell_node_v$n = $nodes[$n]"
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+    alter vwl dc = $wls[$k]
     dc vline 0 $vsup 0.02
     let node_one = i(vn_one2) + i(vn_one4) + i(vn_one6)
     let node_zero = i(vn_zero1) + i(vn_zero3) + i(vn_zero5)

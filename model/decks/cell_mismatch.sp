@@ -1,10 +1,12 @@
 Voust model block: read current of 40 bitcells under mismatch, each stored value
-* each cell reads onto its own 40 fF line for 0.8 ns, about the word line's time before SAE, with
-* its nodes free: the spread of the charge drawn is the spread of the cell's mean read current over
-* a read. A DC read instead (word line held high) flipped mismatched cells at fs_hot.
+* each cell reads onto its own 40 fF line with its nodes free, on the periphery run's own read word
+* line (wl_wave.inc, written by the model's bench) from its 50% to SAE: the spread of the charge
+* drawn is the spread of the cell's mean read current over a read. A DC read instead (word line
+* held high) flipped mismatched cells at fs_hot, and near its clamp level the access device's
+* threshold spread sets the current's
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdda}
-vwl wl 0 pwl(0 0 0.1n 0 0.2n {vdd})
+.include wl_wave.inc
 xone1 vdda one1 wl vdda 0 bitcell
 cone1 one1 0 40f
 xzero1 zero1 vdda wl vdda 0 bitcell
@@ -248,13 +250,14 @@ czero40 zero40 0 40f
 
 .control
 save v(vdda) v(one1) v(zero1) v(one2) v(zero2) v(one3) v(zero3) v(one4) v(zero4) v(one5) v(zero5) v(one6) v(zero6) v(one7) v(zero7) v(one8) v(zero8) v(one9) v(zero9) v(one10) v(zero10) v(one11) v(zero11) v(one12) v(zero12) v(one13) v(zero13) v(one14) v(zero14) v(one15) v(zero15) v(one16) v(zero16) v(one17) v(zero17) v(one18) v(zero18) v(one19) v(zero19) v(one20) v(zero20) v(one21) v(zero21) v(one22) v(zero22) v(one23) v(zero23) v(one24) v(zero24) v(one25) v(zero25) v(one26) v(zero26) v(one27) v(zero27) v(one28) v(zero28) v(one29) v(zero29) v(one30) v(zero30) v(one31) v(zero31) v(one32) v(zero32) v(one33) v(zero33) v(one34) v(zero34) v(one35) v(zero35) v(one36) v(zero36) v(one37) v(zero37) v(one38) v(zero38) v(one39) v(zero39) v(one40) v(zero40)
-tran 10p 0.95n
+tran 10p $run_to
 meas tran vsup find v(vdda) at=0.05n
+let span = $read_to - $read_from
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
-  meas tran lone find v(one$k) at=0.9n
-  meas tran lzero find v(zero$k) at=0.9n
-  let one = 1e6*40f*(vsup - lone)/0.8n
-  let zero = 1e6*40f*(vsup - lzero)/0.8n
+  meas tran lone find v(one$k) at=$read_to
+  meas tran lzero find v(zero$k) at=$read_to
+  let one = 1e6*40f*(vsup - lone)/span
+  let zero = 1e6*40f*(vsup - lzero)/span
   echo "cell_one_ua_$k = $&one"
   echo "cell_zero_ua_$k = $&zero"
 end

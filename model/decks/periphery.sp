@@ -117,20 +117,29 @@ xp clk ceq weq aq aq aq aq rst_n pch_n wlen wen sae vdd vdda 0 critper
 
 .option reltol=3e-4
 .control
-save v(vdd) v(wlen) v(xp.wl15) v(xp.wl15_c15) v(sae)
-tran 20p 4.6n
+save v(vdd) v(clk) v(wlen) v(xp.wl15) v(xp.wl15_c15) v(sae)
+tran 20p 7.5n
 meas tran vsup find v(vdd) at=1.9n
 let half = 0.5*vsup
 let tenth = 0.1*vsup
+let t_clk = -1
 let t_wlen = -1
 let t_wl = -1
 let t_sae = -1
 let t_sae_start = -1
+let wl_level = -1
+meas tran t_clk when v(clk)=$&half rise=1
 meas tran t_wlen when v(wlen)=$&half rise=1 td=2n
-meas tran t_wl when v(xp.wl15)=$&half rise=1 td=2n
 meas tran t_sae when v(sae)=$&half rise=1 td=2n
 meas tran t_sae_start when v(sae)=$&tenth rise=1 td=2n
-if (t_wlen gt 2n) and (t_wl gt t_wlen) and (t_sae gt t_sae_start) and (t_sae_start gt 2n)
+if (t_clk gt 2n) and (t_wlen gt t_clk) and (t_sae gt t_sae_start) and (t_sae_start gt t_clk)
+  * the read word line stops at its clamp: its 50% is half of its own level, the line's highest
+  * point at the driver between CLK and SAE (near 0 V if SAE comes first, and then so is its 50%)
+  meas tran wl_level max v(xp.wl15) from=$&t_clk to=$&t_sae
+  let wl_half = 0.5*wl_level
+  meas tran t_wl when v(xp.wl15)=$&wl_half rise=1 td=2n
+end
+if t_wl gt t_clk
   let t_wlen_ns = 1e9*t_wlen
   let t_wl_ns = 1e9*t_wl
   let t_sae_ns = 1e9*t_sae
@@ -139,11 +148,12 @@ if (t_wlen gt 2n) and (t_wl gt t_wlen) and (t_sae gt t_sae_start) and (t_sae_sta
   echo "t_wl_ns = $&t_wl_ns"
   echo "t_sae_ns = $&t_sae_ns"
   echo "t_sae_start_ns = $&t_sae_start_ns"
+  echo "wl_level_v = $&wl_level"
   set wr_singlescale
   set wr_vecnames
   wrdata periphery_waves.txt v(xp.wl15_c15) v(sae)
 else
-  echo "periphery: an edge of WLEN, word line 15 or SAE is missing"
+  echo "periphery: an edge of CLK, WLEN, word line 15 or SAE is missing or out of order"
 end
 .endc
 .end
