@@ -356,9 +356,14 @@ def march_deck(bench):
         L.append("* column march at tt took 40% less CPU than at 3e-4; CLK to Q moved by 30 ps (1.6%) at most. KLU:")
         L.append("* 13% less CPU")
         L.append(".option reltol=1e-3 klu")
-    L.append("* step ceiling 0.5 ns: the simulator steps finer wherever a node moves, and the deck samples")
-    L.append("* levels 9.8 ns into a cycle; 15% less CPU than 0.1 ns")
-    L.append(f".tran 0.5n {t_stop(bench):.1f}n")
+    if bench.macro == "critrow":
+        L.append("* step ceiling 0.2 ns: at 0.5 ns the critical row stopped on 'timestep too small' in an address")
+        L.append("* latch during a read at sf_cold")
+        L.append(f".tran 0.5n {t_stop(bench):.1f}n 0 0.2n")
+    else:
+        L.append("* step ceiling 0.5 ns: the simulator steps finer wherever a node moves, and the deck samples")
+        L.append("* levels 9.8 ns into a cycle; 15% less CPU than 0.1 ns")
+        L.append(f".tran 0.5n {t_stop(bench):.1f}n")
     L += measure_block(bench)
     L.append(".end")
     return "\n".join(L) + "\n"

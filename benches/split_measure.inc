@@ -5,7 +5,10 @@ set splits = ( )
 foreach s 1 0
   alterparam sv = $s
   reset
+  * stop once SAE is past 0.95 V (above half the supply at every corner): nothing after it is read
+  stop when v(xcc.sae) > 0.95
   tran 50p 7n
+  delete all
   meas tran vsup find v(vdd) at=1.9n
   let half = 0.5*vsup
   let ts = -1

@@ -62,18 +62,14 @@ foreach grp $groups
       if inband = 0
         let ok = 0
       end
-      * all six nodes within 10% of their rails at the end
-      foreach j 1 2 3 4 5 6
-        let vj = v(x{$c}.i{$j})[e]
-        if $odd[$j] = $s
-          if vj lt 0.9*vs
-            let ok = 0
-          end
-        else
-          if vj gt 0.1*vs
-            let ok = 0
-          end
-        end
+      * all six nodes within 10% of their rails at the end (one expression: every let costs)
+      if $s = 1
+        let off = (v(x{$c}.i1)[e] lt lvh) + (v(x{$c}.i2)[e] gt lvl) + (v(x{$c}.i3)[e] lt lvh) + (v(x{$c}.i4)[e] gt lvl) + (v(x{$c}.i5)[e] lt lvh) + (v(x{$c}.i6)[e] gt lvl)
+      else
+        let off = (v(x{$c}.i1)[e] gt lvl) + (v(x{$c}.i2)[e] lt lvh) + (v(x{$c}.i3)[e] gt lvl) + (v(x{$c}.i4)[e] lt lvh) + (v(x{$c}.i5)[e] gt lvl) + (v(x{$c}.i6)[e] lt lvh)
+      end
+      if off gt 0
+        let ok = 0
       end
       if ok = 1
         * it left the band after its strike and ends in it: its last entry exists

@@ -1,21 +1,22 @@
 .control
 * needs wl_reads and wl_writes (the CLK rise of each read and each write of word 15), wl_idle
-* (from and to: standby, CE low) and wl_held (from and to: rowdec's WLEN held high, a read)
-save v(vdd) v(ceq) v(wlen) v(wen) v(sae) v(wl15) v(wl15_c15) i(vmbias)
+* (from and to: standby, CE low), wl_held (from and to: a read held open) and wl_clamp (the line
+* that the held read raises)
+save v(vdd) v(ceq) v(wlen) v(wen) v(sae) v(wl15) v(wl15_c15) v($wl_clamp) i(vmbias)
 run
 let e = length(time) - 1
 let vs = v(vdd)[e]
 let half = 0.5*vs
 
-* clamp level: column 15 at the end of the long read, settled within 1 mV over its last 2 ns and
+* clamp level: the held read's line at its end, settled within 1 mV over its last 2 ns and
 * below 90% of VDD (a line at VDD has no clamp to be measured from)
 let clamp_ok = 1
 let held_end = $wl_held[2] - 0.1n
 let held_early = held_end - 2n
 let vclamp = -1
 let vclamp_early = -1
-meas tran vclamp find v(wl15_c15) at=$&held_end
-meas tran vclamp_early find v(wl15_c15) at=$&held_early
+meas tran vclamp find v($wl_clamp) at=$&held_end
+meas tran vclamp_early find v($wl_clamp) at=$&held_early
 let settle = abs(vclamp - vclamp_early)
 if (vclamp le 0) or (vclamp_early le 0)
   let clamp_ok = 0

@@ -23,11 +23,11 @@ def test_committed_decks_are_the_generated_ones(tmp_path):
 
 def test_wordline_deck_has_the_critical_row_and_its_loads():
     text = gw.deck()
-    for line in gen_levels.critical_row() + gen_levels.colio_loads(15, [], precharge=False):
+    for line in gen_levels.word_line_load(15, [15]) + gen_levels.colio_loads(15, []):
         assert line in text.splitlines(), line
     assert "xr15c15 BL15 BLN15 wl15_c15 VDDA VSS bitcell" in text
     assert "xwlbias ceq vbp vdd_bias vss wlbias" in text and "vmbias vdd vdd_bias 0" in text
-    assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 16
+    assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 1
 
 
 def test_wordline_schedule():
@@ -116,6 +116,7 @@ def wordline_deck(rise=(0.3, 0.45, 0.6), far=(3, -7, 12), near=(1, 2, -4), write
           f"set wl_writes = ( {WRITE:g}n )",
           "set wl_idle = ( 12n 19n )",
           "set wl_held = ( 60n 70n )",
+          "set wl_clamp = wl15_c15",
           ".endc"]
     return L + measure("wordline") + [".end"]
 

@@ -6,11 +6,14 @@ cross-coupled SCCS-18T-EV bitcell (A. Yan et al., "Two sextuple cross-coupled SR
 double-node-upset protection and cost optimization for aerospace applications",
 Microelectronics Journal 139, 2023, Section IV). Six storage nodes I1..I6 form one loop; three
 NMOS access devices connect the cell to each bitline. The design goal is that no single-node
-upset changes a stored word at any corner. Every block is a hand-written SPICE schematic. The
-bitcell, the precharge, the write driver and the sense amplifier are drawn in Magic Tcl under
-the kit's logic rules (layout/), and every bench simulates their extracted netlists; the row decoder,
-the timing block and the sense-enable delay are still schematic. The input latches are
-SystemVerilog (rtl/voust_ctrl.sv), routed by the kit's stock OpenROAD flow (flow/), and the
+upset changes a stored word at any corner, in hold or during a read. A read therefore raises its
+word line only to a clamped level that tracks the access device (0.51 to 0.67 V over the
+corners), so that a struck cell's unheld 0 node is lifted by a few uA; a write still drives the
+line to VDD. Every block is a hand-written SPICE schematic. The bitcell, the precharge, the
+write driver and the sense amplifier are drawn in Magic Tcl under the kit's logic rules
+(layout/), and every bench simulates their extracted netlists; the row decoder with its row
+drivers, the read bias, the timing block and its replica column are still schematic. The input
+latches are SystemVerilog (rtl/voust_ctrl.sv), routed by the kit's stock OpenROAD flow (flow/), and the
 macro benches simulate the routed netlist through the kit cells' SPICE.
 
 ```
@@ -18,20 +21,23 @@ macro benches simulate the routed netlist through the kit cells' SPICE.
     |                                                    ^
  +--v------------------+    +---------------------+     |
  | ctrl: RTL, routed   |CEQ | timing: PCH_N, WLEN,|     |
- | (22 latches), open  |WEQ | WEN, SAE (saedelay  |     |
- | only while CLK and  |--->| inside); word-line  |     |
- | PCH_N are low       |    | replica interlock   |     |
- +--+---------+--------+    +--+----+----+----+---+     |
-    | AQ3..0  | DQ15..0        |WLEN|PCH_N|WEN|SAE     |
- +--v------+  |             +--v----v----v----v---------+----+
- | rowdec  |  |             | array 16 x 16 SCCS-18T-EV      |
- | predec. |  |  WL0..WL15  |  row 15 on top, column 15 far  |
- | NAND3 + |----------------> from the decoder (critical cell)|
- | drivers |  |             +--------------------------------+
- +---------+  +------------>| colio x16: precharge to VDDA,  |
-                            | NMOS write driver, StrongARM + |
-                            | output latch (cleared by RST_N)|--> Q
-                            +--------------------------------+
+ | (22 latches), open  |WEQ | WEN, SAE from the   |     |
+ | only while CLK and  |--->| replica column      |     |
+ | PCH_N are low       |    | (saedelay), WL      |     |
+ +--+---------+--------+    | replica, read-done  |     |
+    |         |     CEQ     +--+----+----+----+---+     |
+    |         |   +------+     |WLEN|PCH_N|WEN|SAE     |
+    |         |   |wlbias|VBP  |    |    |    |         |
+    |         |   +--+---+     |    |    |    |         |
+ +--v------+  |      |      +--v----v----v----v---------+----+
+ | rowdec  |<-+------+      | array 16 x 16 SCCS-18T-EV      |
+ | predec. |  |             |  row 15 on top, column 15 far  |
+ | 16 wldrv|----------------> from the decoder (critical cell)|
+ | (write: |  | WL0..WL15   +--------------------------------+
+ | VDD;    |  +------------>| colio x16: precharge to VDDA,  |
+ | read:   |                | NMOS write driver, StrongARM + |
+ | clamp)  |                | output latch (cleared by RST_N)|--> Q
+ +---------+                +--------------------------------+
 ```
 
 Ports: `voust CLK RST_N CE WE A0 A1 A2 A3 D0..D15 Q0..Q15 VDD VDDA VSS`. CLK low: idle,
@@ -124,8 +130,8 @@ which CI prints.
   corners leave out (outside CI; writes runs/crossings.md).
 - `make march-full`: the recorded longer run, the march on all 256 cells at typical (about an
   hour; writes runs/march_full_tt.txt).
-- `make nodesets`: rewrites the operating-point start values of the read, split and leak decks
-  from typical runs, after a change to the circuit. They only start Newton, but a start value
+- `make nodesets`: rewrites the operating-point start values of the read, split, leak and upset
+  decks from typical runs, after a change to the circuit. They only start Newton, but a start value
   of a node that no longer exists stops ngspice, so they must be rewritten when inner node
   names change.
 - `make flow`: the control logic through the stock OpenROAD flow (flow/run_flow.py, output in
@@ -151,9 +157,11 @@ nothing is released while a row is open.
 
 - `signoff/voust.toml` (kind models) includes `signoff/voust.limits.toml`, an exact copy of the
   locked specification limits, and adds the cells, their layouts, the routed control logic,
-  the benches, the planted faults (the drawn cell's node labels, a saedelay stage, the address
-  latch's reset) and the project's own rows (function_distinct_words, upset_hold, model_split,
-  model_decision, model_split_sees_cbl, model_upset, input_hold).
+  the benches, the planted faults (the drawn cell's node labels, SAE's gate on the wrong replica,
+  the address latch's reset, the upset model's node capacitance halved) and the project's own
+  rows (function_distinct_words, upset_hold, model_split, model_decision, model_split_sees_cbl,
+  model_upset, input_hold, wordline_rise, wordline_read_level, wordline_write_level,
+  wordline_standby, static_read).
 - `signoff/tile.toml` (kind analog) holds the DRC and LVS of the four drawn cells and the tile,
   the tile's own row (a write and a read of each of its cells, both values, every corner) and
   two planted faults. The lock has no limits file for it, so its limits are its own.
@@ -161,7 +169,9 @@ nothing is released while a row is open.
 ## Files
 
 - `cells/`: one block a file. Leaf cells: bitcell, bitcell6t (a plain 6T of the same devices,
-  critical-charge reference only), precharge, wdriver, senseamp, rowdec, saedelay, timing;
+  critical-charge reference only), precharge, wdriver, senseamp, wldrv (a row's word-line
+  driver: write pull-up, read source and clamp), rowdec, wlbias (the read sources' bias),
+  saedelay (the replica column that times SAE), timing;
   colio and tile are hand-written levels above. Generated by `tools/gen_levels.py`: column,
   array, voust (the macro), critcol (read, split, the model's column), critper (the model's
   periphery block), critrow (the critical row with all sixteen colios), marchcol and distcol
@@ -170,12 +180,15 @@ nothing is released while a row is open.
 - `layout/`: tile.tcl and one Magic Tcl script a drawn cell.
 - `benches/`: plain ngspice decks, one per row plus design benches (fight, timing_check,
   colio_check). `gen_march.py` writes the march, distinct, march_full and leak decks,
-  `gen_tile.py` the tile deck; `run_decks.py` runs the decks of the march and of distinct at
+  `gen_tile.py` the tile deck, `gen_upset.py` the upset and upset_hold decks, `gen_wordline.py`
+  the wordline and static_read decks; `run_decks.py` runs the decks of the march and of distinct at
   once on the cells that signoff gives and prints their figures together. hold_check moves the
   inputs at the hold time. The measurements of upset, dnu, qcrit, wmargin, offset, read, split,
-  fight, timing_check and colio_check are in `*_measure.inc`, shared with their tests.
-- `model/`: voust_model.py (the model's equations), run_model.py (the command bench model: the
-  block runs, the model, the critical column's own read) and decks/ (the block decks).
+  fight, timing_check, colio_check, wordline and static_read are in `*_measure.inc`, shared with
+  their tests.
+- `model/`: voust_model.py (the model's equations), run_model.py (the command benches model and
+  upset_model: the block runs, the model, the critical column's own read and the upset bench's
+  judged runs) and decks/ (the block decks).
 - `rtl/`: voust_ctrl.sv, the input latches and their reset. `tb/`: the Icarus testbench around a
   behavioural macro (voust_macro.sv, voust_tb.sv), the reset test (reset_tb.sv) and
   run_logic.py, the command bench logic.
