@@ -11,6 +11,7 @@ let bad = 0
 let access_ns = 0
 let wlen_to_wl_ns = 0
 let wl_level_mv = 0
+let split_mv = 1e6
 * read of a 1 at 5 ns (Q rises), read of a 0 at 25 ns (Q falls)
 foreach r 1 0
   let t0 = 4n + 20n*(1 - $r)
@@ -56,6 +57,19 @@ foreach r 1 0
         let access_ns = (a gt access_ns)*a + (a le access_ns)*access_ns
         let wlen_to_wl_ns = (w gt wlen_to_wl_ns)*w + (w le wlen_to_wl_ns)*wlen_to_wl_ns
         let wl_level_mv = (1e3*lw gt wl_level_mv)*1e3*lw + (1e3*lw le wl_level_mv)*wl_level_mv
+        * the split at SAE 50%, in the direction of the stored value: BL - BLN reading a 1
+        let b = -1e3
+        let n = -1e3
+        meas tran b find v(xcc.bl15) at=$&ts
+        meas tran n find v(xcc.bln15) at=$&ts
+        if (b lt -1) or (n lt -1)
+          let bad = bad + 1
+          echo "read: a bitline of column 15 was not found at sense enable (read of $r)"
+        else
+          let sp = 1e3*(b - n)*(2*$r - 1)
+          echo "split_read$r = $&sp mV"
+          let split_mv = (sp lt split_mv)*sp + (sp ge split_mv)*split_mv
+        end
       end
     end
   end
@@ -70,5 +84,6 @@ if bad eq 0
   echo "access_ns = $&access_ns"
   echo "wlen_to_wl_ns = $&wlen_to_wl_ns"
   echo "wl_level_mv = $&wl_level_mv"
+  echo "split_mv = $&split_mv"
 end
 .endc

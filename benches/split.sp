@@ -12,10 +12,11 @@ Voust split: bitline split at sense enable, critical cell on the critical column
 * budget; what is measured (the split at the first sense enable of a read) is the same.
 * The SAE edge is looked for after the CLK rise and must lie within 3.5 ns of it.
 .param sv = 1
-* Relative tolerance 3e-4 for this deck (the configuration sets 1e-4): the split moved by 0.2 mV
-* of 511 mV at ss_cold. KLU: 13% less CPU, the same split to 0.01 mV. Step ceiling 50 ps: 17% less
+* Relative tolerance 1e-3 for this deck (the configuration sets 1e-4): the split moved by 0.24 mV
+* of 323 mV against 3e-4 at ss_cold (sample 1), 18% less CPU; 3e-4 had moved it by 0.2 mV of
+* 511 mV against 1e-4. KLU: 13% less CPU, the same split to 0.01 mV. Step ceiling 50 ps: 17% less
 * CPU than 20 ps, the split 3.6 mV higher at 505 mV (ss_cold, sample 1).
-.option reltol=3e-4 klu
+.option reltol=1e-3 klu
 .include benches/critcol_setup.inc
 * inputs: 100 ps edges through a 1 kohm source resistance
 vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd})

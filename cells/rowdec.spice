@@ -8,7 +8,7 @@ XNA2 A2B A2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPA2 A2B A2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA3 A3B A3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPA3 A3B A3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-* predecoders: NAND2 and an inverter for four NAND3 inputs (~25 fF)
+* predecoders: NAND2 and an inverter for four row drivers' NAND3 inputs (~40 fF)
 * PL0 = A1_bar and A0_bar (pair = 0)
 XNPL0a PL0_n A1B PL0_s VSS sg13_lv_nmos w=1u l=0.13u
 XNPL0b PL0_s A0B VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -18,7 +18,7 @@ XN3a PCH_N ACC_N n3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XN3b n3 DET VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * WLB = not (PCH_N and CLK and EN): on the PCH_N net itself, so the word lines follow the real
-* PCH_N edge. EN is static before an access, so its width costs the clock nothing
+* PCH_N edge. EN is set before an access and falls only to end a read, through the 6 um XP6c
 XN6a WLB PCH_N n6 VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XN6b n6 CLK n6b VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XN6c n6b EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
@@ -35,7 +35,7 @@ XN17 EN ENB VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XP17 EN ENB VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * read-done latch (NOR SR): RD set by RSET, cleared while ACC_N is high. Ends a read's word line
-* once the sense amplifier has decided, which shortens a cell's time on floating bitlines
+* once SAE has fired, which shortens a cell's time on floating bitlines
 XN18a RD ACC_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XN18b RD RDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XP18a RD ACC_N p18 VDD sg13_lv_pmos w=2u l=0.13u
@@ -60,12 +60,12 @@ XP7 WLEN WLB VDD VDD sg13_lv_pmos w=18u l=0.13u ng=4
 * the slowest real line does; RWR reads, for the replica column in saedelay
 XRW VDD VDD WLEN VSS VBP RWL VDD VSS wldrv
 XRR VDD VDD WLEN VDD VBP RWR VDD VSS wldrv
-* RWR: a row's 96 access gates and 18 fF of wire, less saedelay's six
+* RWR: a row's 96 access gates and 18 fF of wire, less saedelay's twelve
 XRRL VSS RWR VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=84
 CRRW RWR VSS 18f
 
 * replica line: 176 access-size gates, 1.8x a real line's 96 plus its wire, so it falls after
-* every real word line (R1 gap 70 ps at ff_hot, 180 ps at ss_cold)
+* every real word line (R1 gap 84 ps at ff_hot, 211 ps at ss_cold)
 XRL VSS RWL VSS VSS sg13_lv_nmos w=0.35u l=0.13u m=176
 
 * DET = not RWL, low switching threshold: rises only once the replica is well down

@@ -2,7 +2,8 @@ Voust design review
 ===================
 
 The plan was read against the specification before design (R1 to R10), read a second time
-(S1 to S3), and the first transistor-level cut was read with its runs (R11 to R19). Later
+(S1 to S3), the first transistor-level cut was read with its runs (R11 to R19), and the drawn
+core, the model and the logic were read with the plan of the read assist (R20 to R28). Later
 findings from building the parts follow (N1 onwards). Severity: high means a stored word or a
 read can be wrong or a row cannot be judged; medium means a budget or a row is missed; low
 means documents or style. Figures are schematic unless the entry says extracted, and each
@@ -45,11 +46,12 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - The cell's sizing rule was impossible: a contended node cannot sit below Vtn and above
        VDD - abs(Vtp) at once, and NMOS-dominant stages leave a 0-to-1 strike stuck.
      - high
-     - Every stage PMOS-dominant: pull-up 0.3/0.13 um, pull-down 0.15/2.5 um, access
-       0.15/0.13 um.
-     - fight: worst contended excursion 51.9 / 46.2 / 44.0 mV against abs(Vtp) 428 / 382 /
-       440 mV at tt / fs_hot / sf_cold; at the crossings the margin is at least 218 mV
-       (runs/crossings.md).
+     - Every stage PMOS-dominant: pull-up 0.3/0.13 um, pull-down 0.15/1.8 um (2.5 um before
+       R21), access 0.15/0.13 um.
+     - fight, extracted cell with 1.8 um pull-downs: worst contended excursion 64.6 / 59.7 mV
+       against abs(Vtp) 382 / 440 mV at fs_hot / sf_cold, margins 317 / 380 mV (signoff sim
+       fight); at the crossings the margin is at least 197 mV (ff, 125 C with the slow
+       resistor and capacitor, runs/crossings.md).
    * - R5
      - The upset bench could pass a cell that never recovered (5 ns window, first crossing,
        no check that the word holds).
@@ -92,10 +94,11 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - A strike early in a read: with the word line up and the bitlines floating, a struck
        1 node's neighbour is pulled up through its own access device.
      - high
-     - The upset bench repeats all twelve strikes early in a read; a read-done latch ends a
-       read's word line after sense enable. Still open: strikes on 1 nodes flip the cell at
-       every corner (three sizing attempts in doc/failures.md).
-     - upset (row upset_single_node, on signoff/pending); the hold set gates as upset_hold.
+     - The read assist (R20 to R28): a read's word line is clamped at the access device's own
+       Vgs, so the unheld 0 node is lifted by a few uA; three sizing attempts before it are in
+       doc/failures.md.
+     - upset_single_node met at every corner and both temperatures (3.76 ns worst, CI run of
+       52da506).
    * - S2
      - A reset in the middle of an access clears the address latches while a word line is
        up, so word line 0 opens onto the accessed word's bitlines.
@@ -124,9 +127,10 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - The hold strikes gate nothing while upset_single_node is open.
      - medium
      - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
-       -40 and 125 C).
-     - upset_hold met at every corner on the extracted cell: 4.88 ns worst (ss_cold, 125 C, CI
-       run of e604ca2); the planted fault bitcell_node_labels fails it.
+       -40 and 125 C), now on a short bench of its own (upset_hold) so that its planted fault
+       reruns 12 cells, not the 144 of the upset bench.
+     - upset_hold met at every corner: 3.58 ns worst (ss_cold, 125 C, CI run of 886bbab); the
+       planted fault bitcell_node_labels fails it.
    * - R13
      - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
        through 5 kohm) did not see.
@@ -152,19 +156,20 @@ is ``signoff sim signoff/voust.toml B --corner C``.
    * - R16
      - The read strikes are judged on a typed word line at one strike time.
      - medium
-     - With the read-strike fix: word line, PCH_N and SAE from the real periphery, strike time
-       swept 0.1 ns apart.
-     - later work (signoff/pending: upset_single_node).
+     - The upset bench (benches/gen_upset.py) strikes on rows driven by rowdec's row driver with
+       wlbias and timing (SAE, read-done latch and PCH_N as in the macro), in a read of word 15
+       that follows a write of word 1 with WE and the address moved at the setup time, at eleven
+       strike times 0.5 ns apart from 0.5 ns before CLK rises to 0.5 ns before it falls.
+     - upset at every corner, -40 and 125 C: all 144 cases recover, 3.76 ns worst (ss_cold,
+       125 C, CI run of 886bbab). Planted fault rowdec_read_clamp (the clamp's enable on the
+       row's select, a read word line at VDD as in the first cut): see N15.
    * - R17
      - The model's upset table, keyed by node and value from hold strikes, predicts that every
        read strike recovers.
      - medium
-     - Table keyed by node, value and phase (hold, and read at the upset bench's strike time,
-       its only one until R16's sweep), each entry bisected in log steps between 12.5 and
-       800 fC on the row's own test (the upset bench's measurement, recovery within 5 ns and
-       all six nodes at their rails), starting from the bench's own run at 100 fC.
-     - own row model_upset: the model and the upset bench name the same failed cases at 100 fC,
-       every corner (0 mismatches; 6 to 12 cases fail, CI run of 92ea081).
+     - Table keyed by node, value and phase, bisected on the row's own test from the bench's own
+       100 fC run; replaced after R20 by a charge balance.
+     - superseded by R20.
    * - R18
      - model_access cannot see a wrong split: t_SA moves as the log of the split.
      - medium
@@ -197,9 +202,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - Hold recovery slows on the drawn cell: 3.31 ns schematic against 4.88 ns extracted at
        ss_cold, 125 C, 2.4% inside the 5 ns row.
      - medium
-     - None now: the row is met at every corner; a faster recovery needs shorter pull-downs,
-       which the PMOS-dominant rule and the claimed pairs pay for.
-     - upset_hold, every corner, both temperatures (CI run of e604ca2).
+     - Pull-downs shortened to 1.8 um and redrawn (R21).
+     - upset_hold 3.58 ns, upset 3.76 ns at ss_cold, 125 C (CI run of 886bbab).
    * - N4
      - With the cell drawn, a slip in cells/bitcell.spice no longer reaches any simulation:
        every bench simulates the extracted layout, so upset_hold cannot see a PMOS gate on the
@@ -223,14 +227,21 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        from DC sweeps with the nodes held, node capacitance from .ac.
      - model_split: 4.2% at tt, 1.3% at ss_cold, 7.4% at worst (fs_hot), CI run of 92ea081.
    * - N7
-     - A read with sense enable before any split still reads right on nominal devices (the
-       saedelay fault read at 0.28 ns), so read_access cannot catch it, and a row can only be
-       failed by a figure, not by a bench that stops.
+     - A read with sense enable before any split still reads right on nominal devices, so
+       read_access cannot catch it, and a row can only be failed by a figure, not by a bench that
+       stops.
      - medium
      - The model's decision follows the latch's log law below its measured splits, and the
-       column's edges may come in any order a real read gives; the circuit fault is aimed at
-       model_access.
-     - fault saedelay_stage: model_access 36% at tt (a 0.7 mV split), caught in the CI run.
+       column's edges may come in any order a real read gives; the circuit fault is aimed at the
+       model. With the replica column the old slip (saedelay's last stage skipped) raises SAE
+       before the word line and the column reads a 0 as a 1, so the fault is now SAE's gate on
+       the write replica word line (sae_replica_input), which reads right with a few millivolts.
+       The read bench prints the split at SAE 50% of its nominal reads, and the own row
+       read_split holds it at 150 mV at every corner and temperature; the fault is aimed there,
+       where its rerun costs the read bench's ten short runs rather than the model's five.
+     - fault sae_replica_input: read_split misses at every corner and temperature, 5 to 44 mV
+       (signoff sim read on a patched copy); before, aimed at model_split, it missed by 24 to
+       286% (caught in the CI run of 886bbab).
    * - N8
      - RST_N falling 1 ns into a read still lets SAE rise fully (reset_r_sae_max_mv 1216 at tt).
      - low
@@ -241,7 +252,127 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - Mismatched cells flip in a DC read at fs_hot (word line held high, both lines at VDDA): in
        the model's first mismatch run the 40 cells averaged 5 uA against 20 uA.
      - low
-     - None: in a read the lines float and the word line lasts at most 2.5 ns. The model's
-       mismatch deck with its word line kept up for 2.5 ns at fs_hot, seeds 1 to 3 (240 cells,
-       both values), flipped none; the model now reads each cell for 0.8 ns (2.1% sigma).
-     - that run once outside CI (the deck variant is not kept); no row judges it.
+     - The clamped read word line (R22).
+     - own row static_read (R22).
+   * - N10
+     - The read-done latch could not end a clamped read's word line before CLK fell at ss_cold:
+       SAE was WLEN and DLY, so the latch waited for the decision through two slow stages, and
+       EN reached WLB through a 2 um PMOS.
+     - medium
+     - SAE = CLK and CEQ and DLY and not WEQ; RSET is SAE through two small gates; the WLB
+       pull-up on EN 6 um.
+     - timing_check: the read word line is below 10% 0.92 ns after SAE and 0.23 ns before CLK
+       falls at ss_cold; clk_to_wlen 0.299 ns there (budget 0.3).
+   * - N11
+     - Start values stop a KLU run when a node has no diagonal element (the node between a strike
+       source and its ammeter) or no longer exists ("out of memory", the run aborted).
+     - medium
+     - gen_nodeset --skip leaves out the ammeter nodes; `make nodesets` rewrites every file after
+       inner names change.
+     - upset with its start values: operating point in 14 iterations against about 190.
+   * - N12
+     - The upset bench on the real periphery took 5.5 min a run.
+     - medium
+     - 50 ps step ceiling, start values, relative tolerance 1e-3, the hold cases on their own
+       short bench, the final-state check in one expression: about 1.3 min a run.
+     - CI time (README).
+   * - N13
+     - The first wordline bench held a read open with an ideal switch between timing and rowdec.
+     - medium
+     - A copy of the row driver, selected for the held read, gives the clamp level.
+     - wordline: the same clamp level to 0.1 mV at tt.
+   * - N14
+     - The critical-row march deck stopped on 'timestep too small' in an address latch during a
+       read at sf_cold (step ceiling 0.5 ns).
+     - high
+     - Step ceiling 0.2 ns on the critical-row decks (march and distinct): 0 bit errors at
+       sf_cold in a copy of the failed run.
+     - function at every corner (CI run of 886bbab).
+   * - N15
+     - R16's check that the bench sees a read word line at VDD.
+     - medium
+     - Planted fault tests/faults/rowdec_read_clamp.patch: the clamp's enable on WN, the select,
+       instead of WEQN, so that a selected row reads with its clamp off and its line rises to VDD.
+     - upset_single_node fails in every run of the patched copy: 12 (ff_hot) to 30 (ss_cold) read
+       strikes unrecovered at each corner and temperature, no figure (signoff sim upset on a
+       patched copy at all five corners, -40 and 125 C, before the commit that adds the fault);
+       the CI's faults check reruns it.
+   * - R20
+     - The upset model cannot fail its row: each critical-charge entry starts from the upset
+       bench's own 100 fC run.
+     - medium
+     - The model is the struck node's charge balance with a floating line, from block runs that
+       use no strike (DC sweeps with the word line low and at a row driver's clamp level, C(V)
+       from .ac), judged against runs of the upset bench's cells and periphery at 40, 100 and
+       250 fC (72 cases a corner), on the row's test and on recovery time within 0.2 ns or 10%.
+       A planted model slip halves the struck node's capacitance.
+     - model_upset: 0 mismatches at ff_hot, 1 to 8 elsewhere (CI run of 886bbab), unmet and on
+       signoff/pending with the planted slip, which cannot be shown caught while the row is
+       missed; replayed, the slip moves 31 to 72 cases.
+   * - R21
+     - Hold recovery has 2.4% margin (4.88 ns against 5 at ss_cold, 125 C); a longer read word
+       line can pass the row.
+     - medium
+     - Recovery budget 4 ns; pull-downs 1.8 um (trials on the extracted netlist: 2.0 um 4.16 ns,
+       1.7 um 3.61 ns), the cell redrawn at the same pitch.
+     - upset 3.76 ns and upset_hold 3.58 ns worst (ss_cold, 125 C, CI run of 886bbab). Cost:
+       write margin 236 mV, hot leakage 19.1 uA, 7 to 8 of the 8 claimed pairs fail.
+   * - R22
+     - The cell is not read-stable in DC at fs_hot with the word line at VDD.
+     - medium
+     - The clamped read word line; own row static_read.
+     - static_read: no flip in 1 us of read held open, 16 cells, 40 samples at fs_hot and ff_hot
+       (CI run of 886bbab).
+   * - R23
+     - A word-line driver on a low rail has no drive at slow PMOS.
+     - high
+     - No low rail: each row's read source is a PMOS copy of wlbias's reference (15/0.13 um) with
+       a 12 um select switch, and a clamp of 50 access-device copies (0.15/0.13) enabled by WEQN;
+       the write pull-up is a 12 um pair to VDD (cells/wldrv.spice).
+     - wordline: WLEN to 90% of the clamp level 0.52 ns worst (ss_cold, -40 C; budget 1 ns).
+   * - R24
+     - SAE does not follow the clamped read: an inverter chain halves its delay from ss to ff.
+     - high
+     - A replica column (cells/saedelay.spice): twelve read paths of the cell's access device and
+       pull-down on a bitline's load, on a read word line of its own from a copy of the row
+       driver; SAE = CLK and CEQ and DLY and not WEQ, so the read-done latch can end the word
+       line after SAE while SAE holds the decision.
+     - read, every corner and temperature: split at SAE 234 to 311 mV, word line to SAE 1.2 to
+       3.4 ns, access 1.33 to 3.58 ns; bitline_split 207 mV minimum over 40 samples at ss_cold
+       (CI run of 886bbab).
+   * - R25
+     - A shared generator cannot feed back-to-back reads.
+     - high
+     - Each read's word-line charge comes from VDD through its row's own source; only VBP is
+       shared and carries no word-line current.
+     - wordline: 20 back-to-back reads, each within 0.6 mV of the clamp level (budget 20 mV).
+   * - R26
+     - A read right after a write on a switched rail keeps the line near VDD.
+     - high
+     - No switched rail: write pull-up and read clamp are separate devices of each row, chosen
+       by WEQN (latched before WLEN).
+     - wordline (a read after a write and a write after a read, WE and the address at the setup
+       time: written line 99.9% of VDD at WEN); the upset read follows a write.
+   * - R27
+     - Mismatch at the window's edges: a weak cell's split and a strong cell's strike edge.
+     - medium
+     - The clamp is 50 copies of the access device; the level's margins are taken with mismatch.
+     - bitline_split (40 samples, ss_cold); design run: the upset bench with 4 mismatch samples at
+       ss_cold and fs_hot, -40 C (576 strikes each): every case recovered, 3.07 and 3.01 ns worst
+       (`signoff sim signoff/voust.toml upset --corner C --at temp=-40 --samples 4`, commit
+       886bbab). Design run: the wordline bench with 40 mismatch samples at ss_cold, -40 C
+       (`signoff sim signoff/voust.toml wordline --corner ss_cold --samples 40`, commit 886bbab):
+       39 ran, one stopped at 133.5 ns on 'timestep too small' in the bench's CEQ buffer; clamp
+       level 652 to 676 mV, rise 0.468 to 0.534 ns (budget 1 ns), written line 99.998% of VDD,
+       standby 2.0 to 3.1 pA. The read level against the clamp, 0.07 to 19.8 mV, is there the
+       difference between two rows' own mismatch (the measured row against its reference copy),
+       not a settling error.
+   * - R28
+     - Cost of the strike-time sweep, and a strike on wlbias's output.
+     - medium
+     - Strike times 0.5 ns apart (eleven); the hold cases also on a short bench. VBP carries only
+       PMOS drains, so a strike raises it and weakens the read sources.
+     - design run: 100 fC into VBP 1 ns into each read of the read bench at tt, -40 C: VBP from
+       0.548 V to 0.623 V, both reads right, access 2.22 against 2.02 ns; the opposite polarity
+       (not collected by the node's junctions) 0.486 V, the word line's peak 678 against 633 mV,
+       both reads right (copies of the read deck, commit 886bbab).

@@ -403,11 +403,13 @@ def test_qcrit_missing_node_is_an_error(tmp_path):
 # the window in which a read's level is taken.
 
 def read_deck(access1=0.98, access0=1.2, far1=0.11, far0=0.15, levels=(0.56, 0.62), late1=0.0, sae_after=1.2,
-              q_rises=True, q_back=False, drop=None):
+              q_rises=True, q_back=False, drop=None, splits=(0.31, 0.28)):
     """access: word line 50% of its level to Q 50% (read of 1 at 5 ns, of 0 at 25 ns); far: WLEN 50%
     to the far end's 50% of its own level; levels: the driver end's read level of each read; late1
     moves the whole read of 1 later; sae_after: WLEN to SAE; q_back: Q returns to 1 after the read
-    of 0."""
+    of 0; splits: the bitline split at SAE 50% in V in the stored value's direction (BLN falls
+    reading a 1, BL reading a 0; a negative split moves the other line), which doubles 0.5 ns
+    later."""
     def start(c, late=0.0):
         return 5 + 10 * c + 0.3 + late
     wlen, wl, far, sae = [], [], [], []
@@ -425,13 +427,22 @@ def read_deck(access1=0.98, access0=1.2, far1=0.11, far0=0.15, levels=(0.56, 0.6
     wl = [(t, v) for t, v in wl if not t_sae0 + 0.1 < t < t_sae0 + 0.4]
     wl = sorted(wl + [(t_sae0 + 0.15, levels[1]), (t_sae0 + 0.2, VDD), (t_sae0 + 0.3, VDD),
                       (t_sae0 + 0.35, levels[1])])
+    lines = {"bl": [(0, VDD)], "bln": [(0, VDD)]}
+    for c, d in ((0, splits[0]), (2, splits[1])):
+        t = start(c, late1 if c == 0 else 0.0)
+        ts = t + sae_after
+        falls = ("bln" if c == 0 else "bl") if d >= 0 else ("bl" if c == 0 else "bln")
+        lines[falls] += [(t, VDD), (ts, VDD - abs(d)), (ts + 0.5, VDD - 2 * abs(d)), (ts + 1.0, VDD - 2 * abs(d)),
+                         (ts + 1.1, VDD)]
     q = [(start(0, late1) + 0.05 + access1, VDD, 0.1)] if q_rises else []
     q += [(start(2) + 0.05 + access0, 0, 0.1)] + ([(28.0, VDD, 0.1)] if q_back else [])
     clk = [(t, v, 0.1) for c in range(3) for t, v in ((5 + 10 * c, VDD), (10 + 10 * c, 0))]
     sources = {"clk": edges("clk", "clk", clk, 30), "wlen": pwl("wlen", "xcc.wlen", [(0, 0)] + wlen + [(30, 0)]),
                "wl": pwl("wl", "xcc.wl15", [(0, 0)] + wl + [(30, 0)]),
                "far": pwl("far", "xcc.wl15_c15", [(0, 0)] + far + [(30, 0)]),
-               "sae": pwl("sae", "xcc.sae", [(0, 0)] + sae + [(30, 0)]), "q": edges("q", "q", q, 30)}
+               "sae": pwl("sae", "xcc.sae", [(0, 0)] + sae + [(30, 0)]), "q": edges("q", "q", q, 30),
+               "bl": pwl("bl", "xcc.bl15", lines["bl"] + [(30, VDD)]),
+               "bln": pwl("bln", "xcc.bln15", lines["bln"] + [(30, VDD)])}
     L = ["* read measurement known-answer test", "vvdd vdd 0 1.2", ".tran 50p 30n"]
     L += [line for key, line in sources.items() if key != drop]
     return L + measure("read") + [".end"]
@@ -444,6 +455,28 @@ def test_read_figures_are_the_worse_read_in_either_order(tmp_path, access1, acce
     assert figs["access_ns"] == pytest.approx(max(access1, access0), abs=0.005)
     assert figs["wlen_to_wl_ns"] == pytest.approx(max(far1, far0), abs=0.005)
     assert figs["wl_level_mv"] == pytest.approx(1e3 * max(levels), abs=1)
+
+
+@pytest.mark.parametrize("splits", [(0.31, 0.28), (0.24, 0.33)])
+def test_read_split_is_the_smaller_read_at_its_own_sense_enable(tmp_path, splits):
+    figs, out = run_deck(read_deck(splits=splits), tmp_path)
+    assert figs["split_mv"] == pytest.approx(1e3 * min(splits), abs=0.5)
+    assert re.search(rf"split_read1 = {1e3 * splits[0]:g}(\.0*)? mV", out)
+    # SAE 0.6 ns later in both reads: the ramps are 0.1 ns further on
+    figs, _ = run_deck(read_deck(splits=splits, sae_after=1.7), tmp_path)
+    assert figs["split_mv"] == pytest.approx(1e3 * min(splits), abs=0.5)
+
+
+def test_read_split_of_the_wrong_sign_is_negative(tmp_path):
+    figs, _ = run_deck(read_deck(splits=(0.31, -0.05)), tmp_path)
+    assert figs["split_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_read_missing_bitline_gives_no_figure(tmp_path):
+    figs, out = run_deck(read_deck(drop="bln"), tmp_path)
+    assert "split_mv" not in figs and "access_ns" not in figs
+    assert re.search(r"^Error", out, re.M)
+    assert "a bitline of column 15 was not found at sense enable (read of 1)" in out
 
 
 def test_read_output_that_never_rises_gives_no_figure(tmp_path):

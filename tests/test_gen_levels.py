@@ -1,7 +1,13 @@
 """Tests of the level netlist generator (tools/gen_levels.py)."""
+import os
 import re
+from pathlib import Path
+
+import pytest
 
 import gen_levels as gl
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def test_committed_levels_are_the_generated_ones(tmp_path):
@@ -68,10 +74,18 @@ def test_column_macros_keep_their_columns_and_load_the_rest():
         # the left-out colios' gates on SAE: the tail NMOS once a column
         m = re.search(r"^xclsae\d+ VSS SAE VSS VSS sg13_lv_nmos w=6u l=0.13u m=(\d+)$", text, re.M)
         assert int(m.group(1)) == 16 - len(cols)
-        # every left-out DQ carries its write driver's three gates, a kept one none
-        for c in range(16):
-            n = len(re.findall(rf"^xdwdq{c}_\d ", text, re.M))
-            assert n == (0 if c in cols else 3)
+        if make is gl.marchcol:
+            # ctrl keeps the kept column's data latch only, and no DQ carries a load
+            sub = text.split(f".ends {make.__name__}_ctrl")[0]
+            assert sorted(int(x) for x in re.findall(r"^XDQ_(\d+)___DLATCH\S* ", sub, re.M)) == cols
+            assert not re.findall(r"^xdwdq", text, re.M)
+            assert re.search(rf"^xctrl .* {make.__name__}_ctrl$", text, re.M)
+        else:
+            # the whole ctrl: every left-out DQ carries its write driver's three gates
+            assert re.search(r"^xctrl .* ctrl$", text, re.M) and "_ctrl" not in text
+            for c in range(16):
+                n = len(re.findall(rf"^xdwdq{c}_\d ", text, re.M))
+                assert n == (0 if c in cols else 3)
 
 
 def test_load_device_size_is_the_cells_access_device():
@@ -84,3 +98,53 @@ def test_load_device_size_is_the_cells_access_device():
         w = re.search(r" w=\{?(\w[\w.]*)\}?", l).group(1)
         ln = re.search(r" l=\{?(\w[\w.]*)\}?", l).group(1)
         assert params.get(w, w) == gl.ACCESS_W and params.get(ln, ln) == gl.ACCESS_L, l
+
+
+def test_left_out_latch_gates_are_the_kit_latchs():
+    text = KIT_CELLS.read_text()
+    body = text.split(f".subckt {gl.LATCH} ")[1].split(".ends")[0]
+    assert body.split("\n")[0].split() == gl.LATCH_PINS
+    for pin, gates in gl.LATCH_GATES.items():
+        kit = []
+        for line in body.splitlines()[1:]:
+            tok = line.split()
+            if len(tok) > 5 and tok[2] == pin:
+                value, unit = re.search(r" w=([\d.]+)([nu])", line).groups()
+                kit.append((tok[5], round(float(value) * (1e-3 if unit == "n" else 1), 3)))
+        ours = [(dev, round(float(w[:-1]), 3)) for dev, w in gates]
+        assert sorted(kit) == sorted(ours), pin
+
+
+def test_ctrl_subset_moves_each_left_out_latch_to_its_gate_loads():
+    for name, bits in (("critcol_ctrl", [15]), ("x_ctrl", [12, 13, 14, 15])):
+        text = gl.ctrl_subset(name, bits)
+        full = gl.CTRL.read_text()
+        gone = [l for l in full.splitlines() if l.startswith("XDQ_") and int(l.split()[1][2:]) not in bits]
+        assert len(gone) == 16 - len(bits)
+        # each left-out latch's clock net and clear net gain one NMOS and one PMOS gate
+        for pin_index, pin in ((3, "GATE_N"), (4, "RESET_B")):
+            for dev, w in gl.LATCH_GATES[pin]:
+                want = {}
+                for l in gone:
+                    net = l.split()[pin_index]
+                    want[net] = want.get(net, 0) + 1
+                for net, n in want.items():
+                    rail = "VSS" if dev.endswith("nmos") else "VDD"
+                    assert re.search(rf"^xlg\d+ {rail} {net} {rail} {rail} {dev} w={w} l=0.13u m={n}$", text, re.M), (net, dev)
+        # every other line of ctrl is kept as it is
+        kept = [l for l in full.splitlines() if l.startswith("X") and l not in gone]
+        assert all(l in text.splitlines() for l in kept)
+        assert text.count(".subckt ") == 1 and f".ends {name}" in text
+
+
+def test_ctrl_subset_refuses_a_garbled_netlist(tmp_path, monkeypatch):
+    bad = tmp_path / "ctrl.spice"
+    good = gl.CTRL.read_text()
+    bad.write_text(re.sub(r"^(XDQ_0___\S+ DQ0 D0 \S+) \S+ ", r"\1 ", good, flags=re.M))
+    assert bad.read_text() != good
+    monkeypatch.setattr(gl, "CTRL", bad)
+    with pytest.raises(ValueError):
+        gl.ctrl_subset("x_ctrl", [15])
+    bad.write_text(good.replace(".subckt ctrl ", ".subckt other "))
+    with pytest.raises(ValueError):
+        gl.ctrl_subset("x_ctrl", [15])

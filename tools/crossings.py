@@ -135,9 +135,9 @@ def main(argv):
               "capacitor with their fast sections at ss, -40 C and their slow ones at ff, 125 C (the two",
               "last crossings). Every other load and delay element is a MOS device.", "",
               "signoff sim exits 1 where a row of the specification that the bench prints is unmet or",
-              "set elsewhere: leak is judged",
-              "against hold_leakage, which the specification sets at tt, 27 C. The checks below are",
-              "the crossings' own: the limits and budgets that hold at every corner.", ""]
+              "set elsewhere: leak is judged against hold_leakage, which the specification sets at tt,",
+              "27 C. The checks below are the crossings' own: the limits and budgets that hold at every",
+              "corner.", ""]
     (ROOT / "build/crossings").mkdir(parents=True, exist_ok=True)
     (ROOT / CONFIG).write_text(PASSIVE_CORNERS)
     jobs = [(bench, crossing) for crossing in CROSSINGS for bench in benches]

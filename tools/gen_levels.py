@@ -59,9 +59,62 @@ def array():
     return "\n".join(out) + "\n"
 
 
-def ctrl_line(d_nets, dq_nets):
+def ctrl_line(d_nets, dq_nets, name="ctrl"):
     return ("xctrl CLK PCH_N RST_N CE WE A0 A1 A2 A3 " + " ".join(d_nets) +
-            " CEQ WEQ AQ0 AQ1 AQ2 AQ3 " + " ".join(dq_nets) + " VDD VSS ctrl")
+            " CEQ WEQ AQ0 AQ1 AQ2 AQ3 " + " ".join(dq_nets) + f" VDD VSS {name}")
+
+
+# A reduced level that simulates some columns keeps only their data latches in ctrl: a data
+# latch costs as much CPU as a column's colio and more than its cells (the column march at tt:
+# 153 against 251 s with fifteen of them gone), and its DQ reaches only a left-out column.
+# The routed netlist (cells/ctrl.spice, from tools/gen_ctrl.py) with each other data latch left
+# out and its gates on GATE_N and RESET_B in its place, channel at the rail, so that the clock tree
+# and the clear buffers carry the load that they carry in the macro (its D is a macro input that
+# only the bench's source sees). The kit latch sg13g2_dllrq_1 (pins Q D GATE_N RESET_B VDD VSS);
+# its gates on those pins, tests/test_gen_levels.py holds them equal to the kit's netlist.
+CTRL = Path(__file__).resolve().parent.parent / "cells" / "ctrl.spice"
+LATCH = "sg13g2_dllrq_1"
+LATCH_PINS = ["Q", "D", "GATE_N", "RESET_B", "VDD", "VSS"]
+LATCH_GATES = {"GATE_N": [("sg13_lv_nmos", "0.74u"), ("sg13_lv_pmos", "0.84u")],
+               "RESET_B": [("sg13_lv_nmos", "0.74u"), ("sg13_lv_pmos", "1u")]}
+
+
+def ctrl_subset(name, bits):
+    """.subckt `name`: ctrl with the data latches of DQ`bits` only; each other data latch's DQ is
+    left undriven, so the level leaves out that DQ's loads."""
+    loads, out = {}, []
+    for line in CTRL.read_text().splitlines():
+        tok = line.split()
+        if not tok or line.startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            if tok[1] != "ctrl":
+                raise ValueError(f"{CTRL}: .subckt {tok[1]}, not ctrl")
+            out.append(" ".join([".subckt", name] + tok[2:]))
+            continue
+        if tok[0].lower() == ".ends":
+            continue
+        if tok[-1] == LATCH and tok[1].startswith("DQ") and int(tok[1][2:]) not in bits:
+            if len(tok) != len(LATCH_PINS) + 2:
+                raise ValueError(f"{CTRL}: {tok[0]} has {len(tok) - 2} pins, {LATCH} {len(LATCH_PINS)}")
+            pins = dict(zip(LATCH_PINS, tok[1:-1]))
+            for pin, gates in LATCH_GATES.items():
+                for dev, w in gates:
+                    key = (pins[pin], dev, w)
+                    loads[key] = loads.get(key, 0) + 1
+            continue
+        out.append(line)
+    kept = [l for l in out if l.split()[-1] == LATCH and l.split()[1].startswith("DQ")]
+    if len(kept) != len(bits):
+        raise ValueError(f"{CTRL}: {len(kept)} data latches kept, {len(bits)} asked")
+    for k, ((net, dev, w), n) in enumerate(sorted(loads.items())):
+        rail = "VSS" if dev.endswith("nmos") else "VDD"
+        out.append(f"xlg{k} {rail} {net} {rail} {rail} {dev} w={w} l=0.13u m={n}")
+    out.append(f".ends {name}")
+    left = sorted(set(BITS) - set(bits))
+    head = (f"* ctrl with the data latch of DQ{', DQ'.join(str(b) for b in sorted(bits))} only; the "
+            f"latches of the {len(left)} other bits as their clock and clear gates")
+    return "\n".join([head] + out) + "\n"
 
 
 def periphery_lines():
@@ -100,13 +153,14 @@ def critical_row():
 def critcol():
     out = [HEAD + """* read and split: column 15 whole with its colio; row 15 whole, each of its other cells on
 * precharged bitlines; the other columns' write drivers and sense amplifiers as their gate loads
-* on the controls and DQ; the other word lines reach only column 15"""]
+* on the controls; the other word lines reach only column 15; ctrl keeps DQ15's data latch"""]
+    out.append(ctrl_subset("critcol_ctrl", [15]))
     out.append(".subckt critcol CLK RST_N CE WE A0 A1 A2 A3 D Q VDD VDDA VSS")
     d_nets = ["VSS"] * 15 + ["D"]
-    out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS]))
+    out.append(ctrl_line(d_nets, [f"DQ{b}" for b in BITS], "critcol_ctrl"))
     out += periphery_lines()
     out += critical_row()
-    out += colio_loads(15, [f"DQ{c}" for c in range(15)], precharge=False)
+    out += colio_loads(15, [], precharge=False)
     for r in range(15):
         out.append(f"rwl{r}_15 WL{r} wl{r}_c15 {15 * int(R_WL_COL) + int(R_WL_COL)}")
         out.append(f"cwwl{r} WL{r} VSS {15 * 1.15:.2f}f")
@@ -206,23 +260,29 @@ def colio_loads(n, dq_nets, precharge=True):
     return out
 
 
-def colmacro(name, cols, purpose):
+def colmacro(name, cols, purpose, whole_ctrl=False):
     """The macro cut down to the columns `cols`: their cells and colios, and for every other
-    column only the loads it puts on the word lines and on the shared controls."""
+    column only the loads it puts on the word lines and on the shared controls. ctrl keeps the
+    data latches of `cols` only, or all of them with whole_ctrl (each left-out DQ then carries
+    its write driver's gates)."""
     cols = sorted(cols)
     other = [c for c in COLS if c not in cols]
     out = [HEAD + f"""* column(s) {", ".join(str(c) for c in cols)} with their colios, {purpose}
-* left-out columns as loads: access gates on the word lines, colio gates on the controls and DQ"""]
+* left-out columns as loads: access gates on the word lines, colio gates on the controls"""
+           + (" and DQ" if whole_ctrl else "; ctrl\n* keeps the data latches of the kept columns only")]
+    if not whole_ctrl:
+        out.append(ctrl_subset(f"{name}_ctrl", cols))
     out.append(f".subckt {name} CLK RST_N CE WE A0 A1 A2 A3 " + words("D", BITS) + " "
                + " ".join(f"Q{c}" for c in cols) + " VDD VDDA VSS")
-    out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS]))
+    out.append(ctrl_line([f"D{b}" for b in BITS], [f"DQ{b}" for b in BITS],
+                         "ctrl" if whole_ctrl else f"{name}_ctrl"))
     out += periphery_lines()
     for r in ROWS:
         out += word_line_load(r, cols)
     for c in cols:
         out.append(f"xcol{c} BL{c} BLN{c} " + " ".join(f"wl{r}_c{c}" for r in ROWS) + " VDDA VSS column")
         out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
-    out += colio_loads(len(other), [f"DQ{c}" for c in other])
+    out += colio_loads(len(other), [f"DQ{c}" for c in other] if whole_ctrl else [])
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -236,7 +296,9 @@ def marchcol():
 
 
 def distcol():
-    return colmacro("distcol", [12, 13, 14, 15], "the columns of the distinct words")
+    # whole ctrl: with twelve data latches left out the deck stopped on 'timestep too small' at
+    # tt (222 ns, an address latch), and at a 0.2 ns step ceiling it took about as long as before
+    return colmacro("distcol", [12, 13, 14, 15], "the columns of the distinct words", whole_ctrl=True)
 
 
 FILES = {"column.spice": column, "array.spice": array, "voust.spice": voust, "critcol.spice": critcol,

@@ -49,73 +49,82 @@ RST_N low: no access, every latch output known, Q = 0; held low at power-up. VDD
 
 Every figure names its netlist. **Extracted**: the drawn bitcell, precharge, write driver and
 sense amplifier enter every bench as their extracted netlists (capacitance only; the word line
-keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while the row decoder,
-timing and sense-enable delay stay hand-written SPICE and the input latches are the routed
-netlist of their RTL in kit cells, so signoff prints such rows as "met on the schematic".
-**Schematic**: no drawn cell takes part. **Model**: model/voust_model.py. Unless a row says
-otherwise, the figures come from one run: the CI run of commit 92ea081 on a clean clone,
-2026-12-24 (`.ci/run`: SIGNOFF OPEN for voust with only the rows of signoff/pending, SIGNOFF
-PASS for tile, 1786 s wall and 153 CPU-minutes). The last column gives the figure of the CI run of e604ca2, before the
-model, the RTL and the routed netlist.
+keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while the row decoder
+and row drivers, the read bias, timing and the replica column stay hand-written SPICE and the
+input latches are the routed netlist of their RTL in kit cells, so signoff prints such rows as
+"met on the schematic". **Schematic**: no drawn cell takes part. **Model**: model/voust_model.py.
+Unless a row says otherwise, the figures come from one run: the CI run of commit 886bbab on a
+clean clone, 2026-12-24 (`.ci/run`: SIGNOFF OPEN for voust with only the rows of signoff/pending,
+SIGNOFF PASS for tile, 1739 s wall and 163 CPU-minutes). The last column gives the figure of the
+CI run of 92ea081, before the read assist (read word line at VDD, 2.5 um pull-downs).
 
-| row (specification) | limit | figure | where | netlist | status | e604ca2 |
+| row (specification) | limit | figure | where | netlist | status | 92ea081 |
 |---|---|---|---|---|---|---|
 | function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 136 |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.04 (ff_hot) to 1.78 ns (ss_cold) | all five | extracted | met | 0; 1.04 to 1.75 ns |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.85 (ff_hot) to 4.14 ns (ss_cold) | all five | extracted | met | 0; 1.04 to 1.78 ns |
 | function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 148 |
-| function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits, twice: hand ctrl netlist, and the first routed one (79 cells) | tt | extracted | met | schematic |
-| upset_single_node: 100 fC on every node | <= 5 ns | hold recovers (upset_hold); 6 of the 12 read strikes flip the cell at every corner (nodes at 1 on the high bitline) | all five, -40 and 125 C | extracted | **unmet**, pending | the same |
-| upset_hold (own row): the 12 hold strikes | <= 5 ns | 4.88 ns worst; 3.89 ns at tt | ss_cold, 125 C | extracted | met | 4.88 ns |
-| upset_claimed_pairs (stretch) | 0 failed pairs | 1 to 7 of 8 fail (7 at fs_hot, -40 C) | all five, -40 and 125 C | extracted | unmet (stretch) | 1 to 7 |
-| qcrit_6t (stretch) | reported | 9.0 to 11.1 fC (10.1 fC tt) | all five | schematic (the 6T is not drawn) | reported | the same |
-| qcrit_double_node (stretch) | reported | 42.3 to 91.6 fC (61.5 fC tt) | all five | extracted | reported | the same |
-| read_access: word line 50% to DOUT 50% | <= 5 ns | 1.52 ns worst (0.66 ns best, ff_hot -40 C) | ss_cold, 125 C | extracted | met | 1.55 ns |
-| bitline_split, 40 mismatch runs | >= 150 mV | 459 mV minimum | ss_cold | extracted | met | 467 mV |
+| function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits, before the read assist; not rerun | tt | extracted | met, not rerun | 0 of 624 |
+| upset_single_node: 100 fC on every node, hold and eleven strike times across a read after a write | <= 5 ns | 3.76 ns worst, all 144 cases recovered in every run; 3.07 ns at tt | ss_cold, 125 C | extracted | met | 6 of 12 read strikes flip |
+| upset_hold (own row): the 12 hold strikes, short bench | <= 5 ns | 3.58 ns worst; 2.84 ns at tt | ss_cold, 125 C | extracted | met | 4.88 ns |
+| upset_claimed_pairs (stretch) | 0 failed pairs | 7 to 8 of 8 fail | all five, -40 and 125 C | extracted | unmet (stretch) | 1 to 7 |
+| qcrit_6t (stretch) | reported | 7.7 to 9.9 fC (9.2 fC tt) | all five | schematic (the 6T is not drawn) | reported | 9.0 to 11.1 |
+| qcrit_double_node (stretch) | reported | 32.7 to 57.3 fC (44.3 fC tt) | all five | extracted | reported | 42.3 to 91.6 |
+| read_access: word line 50% (of its own level) to DOUT 50% | <= 5 ns | 3.58 ns worst (1.33 ns best, ff_hot -40 C) | ss_cold, -40 C | extracted | met | 1.52 ns |
+| bitline_split, 40 mismatch runs | >= 150 mV | 207 mV minimum | ss_cold | extracted | met | 459 mV |
 | sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.7 mV tt, 8.4 mV ss_cold | ff_hot | extracted | met | 11.7 mV |
-| write_margin, 40 runs each | >= 200 mV | 268 mV minimum | sf_cold | extracted | met | 268 mV |
-| hold_leakage | <= 1 uA | 0.317 uA | tt, 27 C, 1.2 V | extracted | met | 0.317 uA |
-| hold_leakage_hot (stretch) | <= 20 uA | 18.1 uA | ff_hot | extracted | met (stretch) | 18.1 uA |
-| model_access: model against the extracted column | <= 15 % | 0.4% worst (sf_cold); model 0.835 to 1.320 ns against the column's 0.835 to 1.323 ns | all five | model | met | |
-| model_split, model_decision (own rows) | <= 10 % | split 7.4% worst (fs_hot, the model 40 mV low), decision 2.3% worst (ss_cold) | all five | model | met | |
-| model_split_sees_cbl (own row): the model with C_BL doubled | >= 10 % | 48 to 52% | all five | model | met | |
-| model_upset (own row): failed cases at 100 fC, model against the upset bench | 0 differences | 0 of 24 at every corner | all five | model, extracted cell | met | |
-| input_hold (own row): inputs moved 0.5 ns after CLK | 0 errors | 0 | ss_cold, ff_hot | extracted | met | |
-| logic_bench, logic_reset | 0 | 0 failures in 3435 cycles; 0 unknown outputs | Icarus | RTL | met | |
-| flow_setup_slack, flow_hold_slack, flow_route | >= 0, >= 0, 0 | 0.389 ns, 0.183 ns, 0 violations (slow and fast corners, 5% derate; 24 cells synthesised, 34 routed) | OpenROAD | routed | met | |
+| write_margin, 40 runs each | >= 200 mV | 236 mV minimum | sf_cold | extracted | met | 268 mV |
+| hold_leakage | <= 1 uA | 0.245 uA | tt, 27 C, 1.2 V | extracted | met | 0.317 uA |
+| hold_leakage_hot (stretch) | <= 20 uA | 19.1 uA | ff_hot | extracted | met (stretch) | 18.1 uA |
+| model_access: model against the extracted column | <= 15 % | 0.51% worst (ff_hot); model 1.579 to 3.583 ns against the column's 1.573 to 3.584 ns | all five | model | met | 0.4% |
+| model_split, model_decision (own rows) | <= 10 % | split 4.5% worst (ff_hot), decision 1.1% worst (ss_cold) | all five | model | met | 7.4%, 2.3% |
+| model_split_sees_cbl (own row): the model with C_BL doubled | >= 10 % | 47.0 to 47.3% | all five | model | met | 48 to 52% |
+| model_upset (own row): the model's recovery against the upset bench's cells at 40, 100 and 250 fC, 72 cases | 0 differences | 0 at ff_hot; 1 (tt, fs_hot), 6 (sf_cold), 8 (ss_cold) | all five | model, extracted cell | **unmet**, pending | 0 of 24 (a test it could not fail) |
+| wordline_rise, wordline_read_level, wordline_write_level, wordline_standby (own rows) | <= 1 ns, <= 20 mV, >= 95%, <= 2 uA | 0.49 ns; 0.29 mV; 99.995%; 0.16 uA | all five, -40 and 125 C | extracted cell | met | |
+| static_read (own row): read held open 1 us, 40 samples | 0 flips | 0 of 16 cells in 80 runs | fs_hot, ff_hot | extracted | met | |
+| input_hold (own row): inputs moved 0.5 ns after CLK | 0 errors | 0 | ss_cold, ff_hot | extracted | met | 0 |
+| logic_bench, logic_reset | 0 | 0 failures in 3435 cycles; 0 unknown outputs | Icarus | RTL | met | the same |
+| flow_setup_slack, flow_hold_slack, flow_route | >= 0, >= 0, 0 | 0.389 ns, 0.183 ns, 0 violations (slow and fast corners, 5% derate; 24 cells synthesised, 34 routed) | OpenROAD | routed | met | the same |
 | tile_function (tile.toml): write and read of each tile cell, both values | 0 bit errors | 0 of 9 | all five | extracted tile | met | 0 of 9 |
 
-The critical column of the read, split and model benches carries the other fifteen columns as
-their cells on precharged lines, with the write drivers and sense amplifiers as gate loads on
-the controls (as the column march does), which moved read access by under 2% (1.52 against
-1.55 ns worst) and the split by under 2% (459 against 467 mV).
+The read word line sits at 506 (fs_hot, 125 C) to 666 mV (ss_cold, -40 C) in a read (wordline
+bench), and SAE fires 1.42 to 3.27 ns after it (model periphery runs), when the bitlines have
+split by about 290 to 350 mV at every corner. At ss_cold the split's spread is wide (cell
+current sigma 16.7%, split sigma 54 mV in a read of a 1), so the model's read-error probability
+there is 10^-10.2 per read against 10^-21 at tt: the design budget of 4 sigma to spare is missed
+(signoff/pending).
 
-Planted faults, each caught in the CI run: the drawn cell's storage-node labels I2 and I3
-exchanged (upset_hold fails), saedelay one stage short, so that SAE fires before the bitlines
-split (model_access fails at every corner, 36% at tt, while the nominal read still decides
-right), the address latch cleared on RST_N alone (logic_bench fails), and in tile.toml a PMOS
-gate on the wrong node in the cell's schematic and a missing bitline via (LVS fails).
+Planted faults, caught in the CI run unless said: the drawn cell's storage-node labels I2 and I3
+exchanged (upset_hold fails), the read clamp's enable in the row driver on the row's select instead
+of WEQN, so that a read word line rises to VDD again (upset_single_node fails at every corner and
+both temperatures: 12 to 30 read strikes unrecovered a run), SAE's gate on the write replica word
+line instead of the replica column, so that SAE follows the word line's rise (read_split fails at
+every corner and both temperatures, 5 to 44 mV, while the nominal read still decides right), the
+address latch cleared on RST_N alone (logic_bench fails), and in tile.toml a PMOS gate on the wrong
+node in the cell's schematic and a missing bitline via (LVS fails). The upset model's struck-node
+capacitance halved is planted too, but cannot be shown caught while model_upset is unmet without
+it (signoff/pending).
 
 Layout (`make layout`, DRC and LVS clean in signoff/tile.toml): bitcell pitch 4.65 x 7.67 um =
 35.7 um2 against the 30 um2 estimate and the 36 um2 budget (signoff's bitcell.area_um2 is 43.4
-um2, the bounding box with the shapes shared with neighbours); precharge 3.64 x 1.98 um, write
-driver 3.64 x 5.61 um, sense amplifier 10.0 x 21.35 um, tile 494 um2. The sense amplifier's
-input pair, cross-coupled pairs and capacitors are mirrored about its centre line with dummies.
-The bitcell keeps the node pairs that fail apart by 1.54 to 3.10 um (nearest drains; the script
-prints them), limited by its shared pull-up band.
+um2, the bounding box with the shapes shared with neighbours), its pull-downs 1.8 um long;
+precharge 3.64 x 1.98 um, write driver 3.64 x 5.61 um, sense amplifier 10.0 x 21.35 um, tile
+494 um2. The sense amplifier's input pair, cross-coupled pairs and capacitors are mirrored about
+its centre line with dummies. The bitcell keeps the node pairs that fail apart by 1.54 to 3.10 um
+(nearest drains; the script prints them), limited by its shared pull-up band.
 
 ![tile](doc/img/tile.png)
 
-CI time: the CI run of 1fcf2eb on a clean clone took 1531 s wall and 131 CPU-minutes (SIGNOFF
-OPEN for voust with only the rows of signoff/pending, faults 3 of 3 caught, tile PASS), within
-the budget of 150 CPU-minutes and 30 minutes on 8 cores. Before the flow ran once instead of
-twice, e30b15b took 1834 s and 149 CPU-minutes and 92ea081 1786 s and 153. The march, the
-split's 40 runs, the model with its planted fault, the offset's 200 runs and read are the
-largest parts (doc/failures.md).
+CI time: the CI run of 886bbab on a clean clone took 1739 s wall and 163 CPU-minutes (SIGNOFF
+OPEN for voust, faults 3 of 4 caught, tile PASS): within 30 minutes on 8 cores, over the budget
+of 150 CPU-minutes (signoff/pending). The march, the split's 40 runs, the model with its planted
+fault, the upset bench and the offset's 200 runs are the largest parts.
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
--40 C) are recorded in runs/crossings.md: every block's shortest bench met its limits and budgets
-there, on the extracted cells. What is not met or not built is listed in `signoff/pending`,
-which CI prints.
+-40 C, and the read bias's resistor and the replica's capacitor fast at ss, -40 C and slow at
+ff, 125 C) are recorded in runs/crossings.md (`make crossings` on the circuits of commit
+886bbab): every block's shortest bench met its limits and budgets there but the sense decision at ss, -40 C (0.331 ns against its 0.3 ns budget, the
+same miss as at ss_cold, signoff/pending). What is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 ## Commands
 

@@ -5,11 +5,11 @@ bitcell. IHP SG13G2, sg13_lv MOS only; VDD = VDDA = 1.08 to 1.32 V; -40 to 125 C
 
 Every figure is marked by what produced it. **Extracted**: benches that simulate the drawn
 bitcell, precharge, write driver and sense amplifier as extracted netlists (capacitance only),
-with the row decoder, timing block and sense-enable delay as schematics and the input latches as
-the routed netlist of their RTL in kit cells. **Schematic**: no drawn cell takes part.
-**Model**: model/voust_model.py with its parameters from block simulations at the same corner.
-Unless a row names another run, the figures come from the CI run of commit 92ea081 on a clean
-clone, 2026-12-24 (`.ci/run`).
+with the row decoder and its row drivers, the read bias, the timing block and its replica column
+as schematics and the input latches as the routed netlist of their RTL in kit cells.
+**Schematic**: no drawn cell takes part. **Model**: model/voust_model.py with its parameters
+from block simulations at the same corner. Unless a row names another run, the figures come from
+the CI run of commit 886bbab on a clean clone, 2026-12-24 (`.ci/run`).
 
 ## Pins
 
@@ -29,21 +29,28 @@ clone, 2026-12-24 (`.ci/run`).
 ## Operation
 
 The input latches are open while CLK and PCH_N (internal) are both low, so the inputs may move
-from the hold time after CLK rises until the setup time before the next rise. A read: the word
-line rises about 0.3 ns after CLK, sense enable about 1 ns after the word line, and Q follows
-0.2 to 0.35 ns later; the word line ends about 1 ns after sense enable (read-done latch). A
-write: the word line and the write driver stay on until CLK falls. A reset in the middle of an
-access ends it at once; the address and data latches clear only once every word line is down.
+from the hold time after CLK rises until the setup time before the next rise. A write drives its
+word line to VDD until CLK falls. A read raises its word line only to a clamped level, the
+access device's own Vgs at about 4 uA (0.51 to 0.67 V over the corners): each row's driver
+feeds the line a current copied from the read bias (wlbias, on while CE is latched high) and 50
+copies of the access device hold it there. A replica column on a clamped line of its own times
+sense enable, 1.4 to 3.3 ns after the word line, when the bitlines have split by about 290 to
+350 mV at every corner; the read-done latch then ends the word line, 0.4 to 0.9 ns after SAE,
+and Q follows SAE by 0.17 to 0.35 ns. SAE ends with CLK. A reset in the middle of an access ends
+it at once; the address and data latches clear only once every word line is down.
 
 ## Timing
 
 | parameter | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
 | clock period (as simulated) | | 10 | | ns | benches, 50% duty |
+| CLK high time | 4.2 | 5 | | ns | benches run 5 ns; at ss_cold Q settles 4.14 ns after CLK rises and SAE ends with CLK, so CLK must stay high at least that long (not simulated shorter) |
 | input setup to CLK rise | 1.0 | | | ns | flow constraint; setup slack 0.389 ns at the worse corner |
 | input hold after CLK rise | 0.5 | | | ns | flow constraint; hold slack 0.183 ns; input_hold bench, 0 errors at ss_cold and ff_hot (extracted) |
-| CLK rise to Q (march, Q15) | 1.04 | 1.26 | 1.78 | ns | march, five corners (extracted) |
-| read access, word line 50% to DOUT 50% | 0.66 | 0.90 / 1.08 | 1.52 | ns | read, five corners, -40 and 125 C (extracted) |
+| CE setup before the first read after standby | 1.0 | | | ns | wordline bench: the first read's word line reaches its level as later ones do (extracted row) |
+| CLK rise to Q (march, Q15) | 1.85 | 2.47 | 4.14 | ns | march, five corners (extracted) |
+| read access, word line 50% of its level to DOUT 50% | 1.33 | 2.02 / 2.27 | 3.58 | ns | read, five corners, -40 and 125 C (extracted) |
+| read word line, WLEN 50% to 90% of its level | 0.17 | 0.27 | 0.49 | ns | wordline, five corners, -40 and 125 C (extracted cell) |
 
 The hold bench (benches/hold_check.sp) moves every input to the next cycle's value exactly 0.5 ns
 after CLK rises, through two writes and two reads on the critical column, and checks both reads
@@ -58,23 +65,31 @@ with port buffers, before commit 17aa95e), so the bench sees a hold violation.
 | supply VDD = VDDA | | 1.08 | 1.2 | 1.32 | V | |
 | temperature | | -40 | 27 | 125 | C | |
 | march bit errors (critical row and column) | five corners | | 0 of 136 | 0 | | extracted |
-| march bit errors, all 256 cells (runs/march_full_tt.txt) | tt | | 0 of 624 | 0 | | extracted, earlier ctrl netlists |
-| bitline split at sense enable | ss_cold, 40 mismatch runs | 459 | | | mV | extracted |
+| march bit errors, all 256 cells (runs/march_full_tt.txt) | tt, before the read assist | | 0 of 624 | 0 | | extracted, earlier ctrl netlists |
+| read word-line level | five corners, -40 and 125 C | 506 | 633 / 579 | 666 | mV | wordline, extracted cell |
+| bitline split at sense enable | ss_cold, 40 mismatch runs | 207 | | | mV | extracted |
 | sense amplifier offset sigma | 40 runs a corner | 8.4 | 9.7 | 11.7 | mV | extracted |
-| write margin (bitline at the flip) | 40 runs a corner | 268 | | | mV | extracted |
-| array hold leakage I(VDDA) | tt 27 C / ff_hot 125 C | | 0.317 | 18.1 | uA | extracted |
-| single-node upset recovery, hold, 100 fC | five corners, -40 and 125 C | 2.24 | 3.89 (125 C) | 4.88 | ns | extracted |
-| 6T critical charge (reference) | five corners | 9.0 | 10.1 | 11.1 | fC | schematic |
-| SCCS-18T-EV double-node critical charge | five corners, worst pair | 42.3 | 61.5 | 91.6 | fC | extracted |
+| write margin (bitline at the flip) | 40 runs a corner | 236 | | | mV | extracted |
+| array hold leakage I(VDDA) | tt 27 C / ff_hot 125 C | | 0.245 | 19.1 | uA | extracted |
+| read bias current from VDD, CE latched high | five corners, -40 and 125 C | 171 | 258 / 274 | 375 | uA | schematic (wlbias alone, design run) |
+| read bias current from VDD, CE low | five corners, -40 and 125 C | | 0.0001 / 0.1 | 0.16 | uA | wordline |
+| single-node upset recovery, hold and read, 100 fC | five corners, -40 and 125 C | 1.77 | 3.07 (125 C) | 3.76 | ns | extracted |
+| 6T critical charge (reference) | five corners | 7.7 | 9.2 | 9.9 | fC | schematic |
+| SCCS-18T-EV double-node critical charge | five corners, worst pair | 32.7 | 44.3 | 57.3 | fC | extracted |
 | bitcell pitch | drawn, logic rules | | 4.65 x 7.67 = 35.7 | 36 (budget) | um2 | drawn |
+
+While CE is latched high the read bias draws its reference current in every cycle, reads or
+not; with CE low it is off.
 
 ## Read of the critical cell
 
 ![read of the critical cell](img/read_column.png)
 
 Read of a 1 in word 15, bit 15 (the cell farthest from the decoder and from the sense
-amplifier), tt, 1.2 V, 125 C, extracted: the read bench's own waveforms in the CI run of 92ea081, drawn by
-`make plots` (tools/plot_datasheet.py).
+amplifier), tt, 1.2 V, 125 C, extracted: the read bench's own waveforms in the CI run of 886bbab,
+drawn by `make plots` (tools/plot_datasheet.py). The word line stops at its clamp level; after
+SAE the amplifier's kickback pulls the high bitline down on its floating line, which the
+decision no longer needs.
 
 ## The read model
 
@@ -95,19 +110,21 @@ noise. The model bench also reads the extracted critical column itself at the sa
 
 Per corner at its own temperature, the worse of reading a 1 and a 0 (model; the column is
 extracted). Split sigma is the model's spread of the smaller split from the cell's
-read-current sigma over 40 mismatched cells; offset sigma is over the model's 6 runs of the
-offset bench, a rough figure beside the 40-run row. With the bitline capacitance doubled
-the model's split misses the column's by 48 to 52% at every corner (model_split_sees_cbl).
-The error probabilities are far below anything a test can count; they say that the split,
-35 to 76 sigma above zero, is not what limits a read.
+read-current sigma over 40 mismatched cells, read on the periphery run's own clamped word line;
+offset sigma is over the model's 6 runs of the offset bench, a rough figure beside the 40-run
+row. With the bitline capacitance doubled the model's split misses the column's by 47% at every
+corner (model_split_sees_cbl). On the clamped word line the access device runs near threshold,
+so the cell current spreads by 6.5 to 16.7% and, at ss_cold, the read of a 1 (352 mV, 54 mV sigma)
+sits only 6.5 sigma above zero: a read-error probability of 10^-10.2 per read there (an estimate,
+Gaussian tails).
 
-| corner | access, model / column (ns) | error | split, model / column (mV) | error | decision error | split sigma (mV) | offset sigma (mV) | noise (mV) | log10 P(read error) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.969 / 0.971 | 0.4% | 569 / 594 | 4.2% | 1.1% | 7.9 | 7.7 | 0.99 | -576 |
-| ss_cold | 1.320 / 1.323 | 0.3% | 484 / 479 | 1.3% | 2.3% | 11.8 | 7.5 | 0.64 | -262 |
-| ff_hot | 0.835 / 0.835 | 0.2% | 642 / 684 | 6.1% | 1.9% | 2.3 | 8.0 | 1.47 | -1242 |
-| sf_cold | 1.115 / 1.118 | 0.4% | 489 / 484 | 1.2% | 2.0% | 10.9 | 7.3 | 0.69 | -302 |
-| fs_hot | 1.278 / 1.278 | 0.1% | 511 / 551 | 7.4% | 1.3% | 6.0 | 8.6 | 1.15 | -512 |
+| corner | word line (V) | word line to SAE (ns) | access, model / column (ns) | error | split, model / column (mV) | error | decision error | split sigma (mV) | offset sigma (mV) | noise (mV) | log10 P(read error) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.610 | 1.94 | 2.143 / 2.140 | 0.31% | 324 / 314 | 3.6% | 0.09% | 27.0 | 7.7 | 0.94 | -21.1 |
+| ss_cold | 0.666 | 3.27 | 3.583 / 3.584 | 0.14% | 337 / 328 | 3.2% | 1.1% | 40.6 | 7.5 | 0.60 | -10.2 |
+| ff_hot | 0.551 | 1.42 | 1.579 / 1.573 | 0.51% | 332 / 326 | 4.5% | 0.38% | 18.2 | 8.0 | 1.42 | -47.3 |
+| sf_cold | 0.654 | 2.13 | 2.388 / 2.386 | 0.23% | 296 / 287 | 3.4% | 0.97% | 30.9 | 7.3 | 0.66 | -13.5 |
+| fs_hot | 0.506 | 2.44 | 2.707 / 2.705 | 0.23% | 307 / 301 | 4.0% | 0.33% | 22.2 | 8.6 | 1.11 | -27.1 |
 
 ![model against the column](img/model_corners.png)
 
@@ -119,38 +136,48 @@ split's rise).
 
 ## Upset behaviour
 
-A 100 fC strike (I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps))) on any storage node with the
-word line low recovers at every corner and temperature: 4.88 ns at worst (ss_cold, 125 C)
-against 5 ns. Early in a read (word line high, bitlines floating), a strike on a node at 0
-recovers, and a strike on a node at 1 on the high bitline flips the cell at every corner
-(stored 1: I1, I3, I5; stored 0: I2, I4, I6). **The specification's row upset_single_node is
-therefore unmet** and stands in signoff/pending. The read-done latch limits a read's word line
-to about 1.9 ns (tt) to 2.5 ns (ss_cold).
+A 100 fC strike (I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps))) on any storage node, either
+stored value, recovers at every corner and temperature: in hold, and at eleven strike times 0.5
+ns apart across a read of word 15 that follows a write (from 0.5 ns before CLK rises to 0.5 ns
+before it falls), on rows driven by the macro's row driver, read bias and timing. Recovery takes
+3.76 ns at worst (ss_cold, 125 C) against the 5 ns limit and the 4 ns budget; hold alone 3.58 ns.
+A strike on a node at 0 recovers through that node's 1.8 um pull-down, and during a read the
+access device's few uA slow it by about 5%. With the read clamp disabled (a design run on a
+patched copy, the word line then at VDD) 18 read strikes on nodes at 1 flip the cell at tt, as
+in the first cut.
 
-Recovery at 100 fC from the upset bench at tt, 125 C (extracted cell), and the model's
-critical-charge bracket at tt, 27 C, bisected on the same test (recovery within 5 ns, all six
-nodes at their rails) between 12.5 and 800 fC. "flips" means the cell took the other value.
+Worst recovery of each case at 100 fC, hold and over the read's eleven strike times, from the
+upset bench (extracted cell, CI run of 886bbab):
 
-| node | stored | hold, 100 fC | read, 100 fC | hold qcrit (fC) | read qcrit (fC) |
+| node | stored | hold, tt 125 C (ns) | read, tt 125 C (ns) | hold, ss_cold 125 C (ns) | read, ss_cold 125 C (ns) |
 |---|---|---|---|---|---|
-| I1 | 1 | 0.90 ns | flips | > 702.5 | 45.9 to 52.2 |
-| I2 | 1 | 3.73 ns | 4.88 ns | > 702.5 | > 702.5 |
-| I3 | 1 | 0.91 ns | flips | > 702.5 | 45.9 to 52.2 |
-| I4 | 1 | 3.47 ns | 4.61 ns | > 702.5 | > 702.5 |
-| I5 | 1 | 0.98 ns | flips | > 702.5 | 45.9 to 52.2 |
-| I6 | 1 | 3.53 ns | 4.61 ns | > 702.5 | > 702.5 |
-| I1 | 0 | 3.35 ns | 4.52 ns | > 702.5 | > 702.5 |
-| I2 | 0 | 0.95 ns | flips | > 702.5 | 45.9 to 52.2 |
-| I3 | 0 | 3.55 ns | 4.65 ns | > 702.5 | > 702.5 |
-| I4 | 0 | 0.91 ns | flips | > 702.5 | 45.9 to 52.2 |
-| I5 | 0 | 3.89 ns | 5.02 ns (over 5 ns) | > 702.5 | > 702.5 |
-| I6 | 0 | 0.93 ns | flips | > 702.5 | 45.9 to 52.2 |
+| I1 | 1 | 0.87 | 0.93 | 1.08 | 1.12 |
+| I2 | 1 | 2.73 | 2.95 | 3.42 | 3.60 |
+| I3 | 1 | 0.89 | 0.94 | 1.10 | 1.14 |
+| I4 | 1 | 2.53 | 2.73 | 3.14 | 3.30 |
+| I5 | 1 | 0.96 | 1.01 | 1.23 | 1.26 |
+| I6 | 1 | 2.58 | 2.79 | 3.21 | 3.37 |
+| I1 | 0 | 2.44 | 2.61 | 3.01 | 3.15 |
+| I2 | 0 | 0.93 | 0.98 | 1.17 | 1.21 |
+| I3 | 0 | 2.60 | 2.81 | 3.24 | 3.40 |
+| I4 | 0 | 0.88 | 0.93 | 1.08 | 1.12 |
+| I5 | 0 | 2.84 | 3.07 | 3.58 | 3.76 |
+| I6 | 0 | 0.91 | 0.96 | 1.13 | 1.18 |
 
 ![strikes](img/upset_strikes.png)
 
-Double-node strikes on the eight claimed pairs at 100 fC: 1 to 7 pairs fail, depending on corner
-and temperature (most at -40 C); the cell's double-node critical charge is 42 to 92 fC against
-9 to 11 fC for a plain 6T cell of the same devices.
+With 4 mismatch samples at ss_cold and fs_hot, -40 C, every read and hold case recovered (3.07
+and 3.01 ns worst; design runs). A 100 fC strike on the read bias's output during a read slows
+that read by 10% (2.22 against 2.02 ns at tt, -40 C) and both values read right (design run).
+
+The upset model predicts each case's recovery from the struck node's charge balance. At 100 fC
+its recovery agrees with the bench within 0.2 ns or 10% everywhere but two read cases at ss_cold;
+at 250 fC it misses read strikes on nodes at 1 on the high bitline, which the bench finds
+unrecovered at ss_cold and sf_cold (model_upset, unmet).
+
+Double-node strikes on the eight claimed pairs at 100 fC: 7 or 8 pairs fail at every corner and
+temperature; the cell's double-node critical charge is 32.7 to 57.3 fC against 7.7 to 9.9 fC
+for a plain 6T cell of the same devices.
 
 ## Control logic
 
@@ -165,8 +192,8 @@ with 1818 checked reads, resets in the middle of writes and reads, and inputs mo
 
 ## Leakage
 
-Array hold leakage I(VDDA), every cell set to a checkerboard, CLK low: 0.317 uA at tt, 27 C,
-1.2 V (limit 1 uA) and 18.1 uA at ff_hot, 125 C (stretch limit 20 uA), extracted.
+Array hold leakage I(VDDA), every cell set to a checkerboard, CLK low: 0.245 uA at tt, 27 C,
+1.2 V (limit 1 uA) and 19.1 uA at ff_hot, 125 C (stretch limit 20 uA), extracted.
 
 ## Layout
 
@@ -187,6 +214,7 @@ signoff/tile.toml).
 
 The bitcell's BL and BLN run on metal2 at its left and right edges, the word line in poly with a
 strap on the left edge, VDDA across the middle on metal1, VSS on metal1 near the top and bottom
-edges and on a metal4 strap. The node pairs that fail double-node strikes sit 1.54 to 3.10 um
-apart (nearest drains). The row decoder, timing block, sense-enable delay and the control logic
-are not drawn.
+edges and on a metal4 strap. The six pull-downs are 0.15 x 1.8 um; rows 1 and 2 share one source
+column. The node pairs that fail double-node strikes sit 1.54 to 3.10 um apart (nearest drains).
+The row decoder and its row drivers, the read bias, the timing block with its replica column and
+the control logic are not drawn.

@@ -299,6 +299,19 @@ the rest. "signoff sim B C" is `signoff sim signoff/voust.toml B --corner C`.
 - Not fixed: the measurement loop takes about 25 s of each run (2 s for each strike time's twelve
   cases).
 
+### The upset bench without each case's precharge hid a read word line at VDD
+- Seen: with each case's precharge left out of the upset bench (to cut its cost; the cases' lines
+  then started at VDDA and floated), a copy with the read clamp's enable on the row's select,
+  which lets a read word line rise to VDD, recovered every strike at tt and ff_hot at both
+  temperatures (signoff sim upset on the patched copy).
+- Cause: the read follows a write on the same rows; without the precharge between them, the line
+  that the cell pulled down in the write was still low in the read, so the access device on the
+  struck cell's 0 node had no high line to charge it from. The macro's precharge restores both
+  lines before every access.
+- Fix: the change was not kept: each case keeps its precharge on PCH_N, as in the macro. On that
+  bench the patched copy leaves 12 (ff_hot) to 30 (ss_cold) read strikes unrecovered in every
+  run, at every corner and both temperatures; it is the planted fault rowdec_read_clamp.
+
 ### Start values of an ammeter's node stop a KLU run
 - Seen: with the upset bench's start values in place ngspice printed "The needed element doesn't
   exist in the matrix" and "out of memory", and the run stopped.
@@ -325,6 +338,10 @@ the rest. "signoff sim B C" is `signoff sim signoff/voust.toml B --corner C`.
   model_split misses at every corner (24 to 286%; fault trials with signoff sim model on a patched
   copy). The model's read window for the cell spread is at least the word line's first 0.3 ns,
   since at ss_cold a mismatched cell carries next to nothing in 0.1 ns.
+- Later: the read bench prints the split at SAE of its nominal reads and the own row read_split
+  holds it at 150 mV at every corner and temperature; the fault is aimed there (5 to 44 mV on the
+  patched copy, every corner and temperature, reads still right), a rerun of ten read runs of
+  about half a minute instead of five model runs of about three minutes.
 
 ### The upset model could not fail its row (design review R20)
 - Seen: every critical-charge entry started from the upset bench's own 100 fC run, so at 100 fC
@@ -527,6 +544,20 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   7 min of wall). The flow also ran twice in each of these runs, for the check of the generated
   files and again for the sign-off (about 1 min of wall); `make flow` now keeps a stamp so that
   both share one run: the CI run of 1fcf2eb took 1531 s and 131 CPU-minutes, within the budget.
+
+### CI over its budget with the read assist
+- Seen: the CI run of 886bbab on a clean clone took 163 CPU-minutes and 1739 s wall (SIGNOFF OPEN
+  for voust, tile PASS), against 131 and 1531 s before the read assist. By the run folders'
+  times: march 45 min, split 21, model 13 and its planted fault 13, upset 13, offset 10, wordline
+  8, distinct 7.5 (two decks at once), read 7.
+- Cause: the new benches and rows (upset on the real periphery at eleven strike times, wordline at
+  every corner and both temperatures, static_read, the upset model's judged runs and its planted
+  slip), and reads that last up to 3.3 ns from the word line to SAE instead of about 1 ns.
+- Cuts made: the upset bench's cost (note above), the wordline bench's other columns as their
+  gate loads (108 against 191 s of CPU at ss_cold for its two runs), the split's transient stopped
+  at sense enable.
+- Not fixed: 13 CPU-minutes over 150 (signoff/pending budget-ci). What is left: the model bench
+  runs twice a corner (its own row and the planted SAE fault), and the march.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
