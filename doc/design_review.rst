@@ -129,7 +129,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
        -40 and 125 C), now on a short bench of its own (upset_hold) so that its planted fault
        reruns 12 cells, not the 144 of the upset bench.
-     - upset_hold met at every corner: 3.58 ns worst (ss_cold, 125 C, CI run of 886bbab); the
+     - upset_hold met at every corner: 3.58 ns worst (ss_cold, 125 C, CI run of c2b6133); the
        planted fault bitcell_node_labels fails it.
    * - R13
      - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
@@ -161,7 +161,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        that follows a write of word 1 with WE and the address moved at the setup time, at eleven
        strike times 0.5 ns apart from 0.5 ns before CLK rises to 0.5 ns before it falls.
      - upset at every corner, -40 and 125 C: all 144 cases recover, 3.76 ns worst (ss_cold,
-       125 C, CI run of 886bbab). Planted fault rowdec_read_clamp (the clamp's enable on the
+       125 C, CI run of c2b6133). Planted fault rowdec_read_clamp (the clamp's enable on the
        row's select, a read word line at VDD as in the first cut): see N15.
    * - R17
      - The model's upset table, keyed by node and value from hold strikes, predicts that every
@@ -203,7 +203,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        ss_cold, 125 C, 2.4% inside the 5 ns row.
      - medium
      - Pull-downs shortened to 1.8 um and redrawn (R21).
-     - upset_hold 3.58 ns, upset 3.76 ns at ss_cold, 125 C (CI run of 886bbab).
+     - upset_hold 3.58 ns, upset 3.76 ns at ss_cold, 125 C (CI run of c2b6133).
    * - N4
      - With the cell drawn, a slip in cells/bitcell.spice no longer reaches any simulation:
        every bench simulates the extracted layout, so upset_hold cannot see a PMOS gate on the
@@ -240,8 +240,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        read_split holds it at 150 mV at every corner and temperature; the fault is aimed there,
        where its rerun costs the read bench's ten short runs rather than the model's five.
      - fault sae_replica_input: read_split misses at every corner and temperature, 5 to 44 mV
-       (signoff sim read on a patched copy); before, aimed at model_split, it missed by 24 to
-       286% (caught in the CI run of 886bbab).
+       (signoff sim read on a patched copy, and caught so in the CI run of c2b6133); before, aimed
+       at model_split, it missed by 24 to 286% (caught in the CI run of 886bbab).
    * - N8
      - RST_N falling 1 ns into a read still lets SAE rise fully (reset_r_sae_max_mv 1216 at tt).
      - low
@@ -287,7 +287,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - high
      - Step ceiling 0.2 ns on the critical-row decks (march and distinct): 0 bit errors at
        sf_cold in a copy of the failed run.
-     - function at every corner (CI run of 886bbab).
+     - function at every corner (CI run of c2b6133; the column decks at 0.2 ns too, after they
+       stopped at sf_cold with ctrl's other data latches left out).
    * - N15
      - R16's check that the bench sees a read word line at VDD.
      - medium
@@ -295,8 +296,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        instead of WEQN, so that a selected row reads with its clamp off and its line rises to VDD.
      - upset_single_node fails in every run of the patched copy: 12 (ff_hot) to 30 (ss_cold) read
        strikes unrecovered at each corner and temperature, no figure (signoff sim upset on a
-       patched copy at all five corners, -40 and 125 C, before the commit that adds the fault);
-       the CI's faults check reruns it.
+       patched copy at all five corners, -40 and 125 C); caught in the CI run of c2b6133, the same
+       counts.
    * - R20
      - The upset model cannot fail its row: each critical-charge entry starts from the upset
        bench's own 100 fC run.
@@ -306,7 +307,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        from .ac), judged against runs of the upset bench's cells and periphery at 40, 100 and
        250 fC (72 cases a corner), on the row's test and on recovery time within 0.2 ns or 10%.
        A planted model slip halves the struck node's capacitance.
-     - model_upset: 0 mismatches at ff_hot, 1 to 8 elsewhere (CI run of 886bbab), unmet and on
+     - model_upset: 0 mismatches at ff_hot, 1 to 8 elsewhere (CI run of c2b6133), unmet and on
        signoff/pending with the planted slip, which cannot be shown caught while the row is
        missed; replayed, the slip moves 31 to 72 cases.
    * - R21
@@ -315,21 +316,22 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - Recovery budget 4 ns; pull-downs 1.8 um (trials on the extracted netlist: 2.0 um 4.16 ns,
        1.7 um 3.61 ns), the cell redrawn at the same pitch.
-     - upset 3.76 ns and upset_hold 3.58 ns worst (ss_cold, 125 C, CI run of 886bbab). Cost:
+     - upset 3.76 ns and upset_hold 3.58 ns worst (ss_cold, 125 C, CI run of c2b6133). Cost:
        write margin 236 mV, hot leakage 19.1 uA, 7 to 8 of the 8 claimed pairs fail.
    * - R22
      - The cell is not read-stable in DC at fs_hot with the word line at VDD.
      - medium
      - The clamped read word line; own row static_read.
      - static_read: no flip in 1 us of read held open, 16 cells, 40 samples at fs_hot and ff_hot
-       (CI run of 886bbab).
+       (CI run of c2b6133).
    * - R23
      - A word-line driver on a low rail has no drive at slow PMOS.
      - high
      - No low rail: each row's read source is a PMOS copy of wlbias's reference (15/0.13 um) with
        a 12 um select switch, and a clamp of 50 access-device copies (0.15/0.13) enabled by WEQN;
        the write pull-up is a 12 um pair to VDD (cells/wldrv.spice).
-     - wordline: WLEN to 90% of the clamp level 0.52 ns worst (ss_cold, -40 C; budget 1 ns).
+     - wordline: WLEN to 90% of the clamp level 0.49 ns worst (ss_cold, -40 C; budget 1 ns; CI run
+       of c2b6133).
    * - R24
      - SAE does not follow the clamped read: an inverter chain halves its delay from ss to ff.
      - high
@@ -337,9 +339,9 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        pull-down on a bitline's load, on a read word line of its own from a copy of the row
        driver; SAE = CLK and CEQ and DLY and not WEQ, so the read-done latch can end the word
        line after SAE while SAE holds the decision.
-     - read, every corner and temperature: split at SAE 234 to 311 mV, word line to SAE 1.2 to
-       3.4 ns, access 1.33 to 3.58 ns; bitline_split 207 mV minimum over 40 samples at ss_cold
-       (CI run of 886bbab).
+     - read_split (own row, the read bench's nominal reads): split at SAE 277 to 336 mV at every
+       corner and temperature; access 1.33 to 3.58 ns; bitline_split 212 mV minimum over 40
+       samples at ss_cold (CI run of c2b6133).
    * - R25
      - A shared generator cannot feed back-to-back reads.
      - high

@@ -53,15 +53,15 @@ keeps a resistance of 15 ohm a cell from an RC extraction of the cell), while th
 and row drivers, the read bias, timing and the replica column stay hand-written SPICE and the
 input latches are the routed netlist of their RTL in kit cells, so signoff prints such rows as
 "met on the schematic". **Schematic**: no drawn cell takes part. **Model**: model/voust_model.py.
-Unless a row says otherwise, the figures come from one run: the CI run of commit 886bbab on a
+Unless a row says otherwise, the figures come from one run: the CI run of commit c2b6133 on a
 clean clone, 2026-12-24 (`.ci/run`: SIGNOFF OPEN for voust with only the rows of signoff/pending,
-SIGNOFF PASS for tile, 1739 s wall and 163 CPU-minutes). The last column gives the figure of the
+SIGNOFF PASS for tile, 1968 s wall and 155 CPU-minutes). The last column gives the figure of the
 CI run of 92ea081, before the read assist (read word line at VDD, 2.5 um pull-downs).
 
 | row (specification) | limit | figure | where | netlist | status | 92ea081 |
 |---|---|---|---|---|---|---|
 | function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 136 |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.85 (ff_hot) to 4.14 ns (ss_cold) | all five | extracted | met | 0; 1.04 to 1.78 ns |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.82 (ff_hot) to 4.14 ns (ss_cold) | all five | extracted | met | 0; 1.04 to 1.78 ns |
 | function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 148 |
 | function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits, before the read assist; not rerun | tt | extracted | met, not rerun | 0 of 624 |
 | upset_single_node: 100 fC on every node, hold and eleven strike times across a read after a write | <= 5 ns | 3.76 ns worst, all 144 cases recovered in every run; 3.07 ns at tt | ss_cold, 125 C | extracted | met | 6 of 12 read strikes flip |
@@ -70,14 +70,15 @@ CI run of 92ea081, before the read assist (read word line at VDD, 2.5 um pull-do
 | qcrit_6t (stretch) | reported | 7.7 to 9.9 fC (9.2 fC tt) | all five | schematic (the 6T is not drawn) | reported | 9.0 to 11.1 |
 | qcrit_double_node (stretch) | reported | 32.7 to 57.3 fC (44.3 fC tt) | all five | extracted | reported | 42.3 to 91.6 |
 | read_access: word line 50% (of its own level) to DOUT 50% | <= 5 ns | 3.58 ns worst (1.33 ns best, ff_hot -40 C) | ss_cold, -40 C | extracted | met | 1.52 ns |
-| bitline_split, 40 mismatch runs | >= 150 mV | 207 mV minimum | ss_cold | extracted | met | 459 mV |
+| read_split (own row): split at SAE 50% of the nominal read, smaller of a 1 and a 0 | >= 150 mV | 277 mV minimum (sf_cold, 125 C), 336 mV greatest | all five, -40 and 125 C | extracted | met | |
+| bitline_split, 40 mismatch runs | >= 150 mV | 212 mV minimum | ss_cold | extracted | met | 459 mV |
 | sa_offset, sigma of 40 runs | <= 15 mV | 11.7 mV worst; 9.7 mV tt, 8.4 mV ss_cold | ff_hot | extracted | met | 11.7 mV |
 | write_margin, 40 runs each | >= 200 mV | 236 mV minimum | sf_cold | extracted | met | 268 mV |
 | hold_leakage | <= 1 uA | 0.245 uA | tt, 27 C, 1.2 V | extracted | met | 0.317 uA |
 | hold_leakage_hot (stretch) | <= 20 uA | 19.1 uA | ff_hot | extracted | met (stretch) | 18.1 uA |
-| model_access: model against the extracted column | <= 15 % | 0.51% worst (ff_hot); model 1.579 to 3.583 ns against the column's 1.573 to 3.584 ns | all five | model | met | 0.4% |
-| model_split, model_decision (own rows) | <= 10 % | split 4.5% worst (ff_hot), decision 1.1% worst (ss_cold) | all five | model | met | 7.4%, 2.3% |
-| model_split_sees_cbl (own row): the model with C_BL doubled | >= 10 % | 47.0 to 47.3% | all five | model | met | 48 to 52% |
+| model_access: model against the extracted column | <= 15 % | 0.39% worst (ff_hot); model 1.570 to 3.583 ns against the column's 1.564 to 3.583 ns | all five | model | met | 0.4% |
+| model_split, model_decision (own rows) | <= 10 % | split 4.4% worst (ff_hot), decision 1.04% worst (ss_cold) | all five | model | met | 7.4%, 2.3% |
+| model_split_sees_cbl (own row): the model with C_BL doubled | >= 10 % | 47.1 to 47.3% | all five | model | met | 48 to 52% |
 | model_upset (own row): the model's recovery against the upset bench's cells at 40, 100 and 250 fC, 72 cases | 0 differences | 0 at ff_hot; 1 (tt, fs_hot), 6 (sf_cold), 8 (ss_cold) | all five | model, extracted cell | **unmet**, pending | 0 of 24 (a test it could not fail) |
 | wordline_rise, wordline_read_level, wordline_write_level, wordline_standby (own rows) | <= 1 ns, <= 20 mV, >= 95%, <= 2 uA | 0.49 ns; 0.29 mV; 99.995%; 0.16 uA | all five, -40 and 125 C | extracted cell | met | |
 | static_read (own row): read held open 1 us, 40 samples | 0 flips | 0 of 16 cells in 80 runs | fs_hot, ff_hot | extracted | met | |
@@ -114,10 +115,12 @@ its centre line with dummies. The bitcell keeps the node pairs that fail apart b
 
 ![tile](doc/img/tile.png)
 
-CI time: the CI run of 886bbab on a clean clone took 1739 s wall and 163 CPU-minutes (SIGNOFF
-OPEN for voust, faults 3 of 4 caught, tile PASS): within 30 minutes on 8 cores, over the budget
-of 150 CPU-minutes (signoff/pending). The march, the split's 40 runs, the model with its planted
-fault, the upset bench and the offset's 200 runs are the largest parts.
+CI time: the CI run of c2b6133 on a clean clone took 1968 s wall and 155 CPU-minutes (SIGNOFF
+OPEN for voust, faults 4 of 5 caught, tile PASS): over both budgets, 30 minutes on 8 cores and 150
+CPU-minutes (signoff/pending budget-ci). The spec phase took 1157 s; the faults phase 685 s, of
+which the planted read-clamp fault's ten upset runs, two at a time, took 682 s. The march, the
+upset bench and its fault, the split's 40 runs, the model and the offset's 200 runs are the
+largest parts.
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
 -40 C, and the read bias's resistor and the replica's capacitor fast at ss, -40 C and slow at
@@ -166,11 +169,11 @@ nothing is released while a row is open.
 
 - `signoff/voust.toml` (kind models) includes `signoff/voust.limits.toml`, an exact copy of the
   locked specification limits, and adds the cells, their layouts, the routed control logic,
-  the benches, the planted faults (the drawn cell's node labels, SAE's gate on the wrong replica,
-  the address latch's reset, the upset model's node capacitance halved) and the project's own
-  rows (function_distinct_words, upset_hold, model_split, model_decision, model_split_sees_cbl,
-  model_upset, input_hold, wordline_rise, wordline_read_level, wordline_write_level,
-  wordline_standby, static_read).
+  the benches, the planted faults (the drawn cell's node labels, the read clamp's enable on the
+  row's select, SAE's gate on the wrong replica, the address latch's reset, the upset model's
+  node capacitance halved) and the project's own rows (read_split, function_distinct_words,
+  upset_hold, model_split, model_decision, model_split_sees_cbl, model_upset, input_hold,
+  wordline_rise, wordline_read_level, wordline_write_level, wordline_standby, static_read).
 - `signoff/tile.toml` (kind analog) holds the DRC and LVS of the four drawn cells and the tile,
   the tile's own row (a write and a read of each of its cells, both values, every corner) and
   two planted faults. The lock has no limits file for it, so its limits are its own.
@@ -184,8 +187,9 @@ nothing is released while a row is open.
   colio and tile are hand-written levels above. Generated by `tools/gen_levels.py`: column,
   array, voust (the macro), critcol (read, split, the model's column), critper (the model's
   periphery block), critrow (the critical row with all sixteen colios), marchcol and distcol
-  (columns with their colio, the other columns as loads). Generated by `tools/gen_ctrl.py` from
-  the flow's routed netlist: ctrl.
+  (columns with their colio, the other columns as loads); critcol and marchcol carry a copy of
+  ctrl with only column 15's data latch, the other fifteen as their clock and clear gates.
+  Generated by `tools/gen_ctrl.py` from the flow's routed netlist: ctrl.
 - `layout/`: tile.tcl and one Magic Tcl script a drawn cell.
 - `benches/`: plain ngspice decks, one per row plus design benches (fight, timing_check,
   colio_check). `gen_march.py` writes the march, distinct, march_full and leak decks,

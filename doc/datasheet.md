@@ -9,7 +9,7 @@ with the row decoder and its row drivers, the read bias, the timing block and it
 as schematics and the input latches as the routed netlist of their RTL in kit cells.
 **Schematic**: no drawn cell takes part. **Model**: model/voust_model.py with its parameters
 from block simulations at the same corner. Unless a row names another run, the figures come from
-the CI run of commit 886bbab on a clean clone, 2026-12-24 (`.ci/run`).
+the CI run of commit c2b6133 on a clean clone, 2026-12-24 (`.ci/run`).
 
 ## Pins
 
@@ -28,16 +28,16 @@ the CI run of commit 886bbab on a clean clone, 2026-12-24 (`.ci/run`).
 
 ## Operation
 
-The input latches are open while CLK and PCH_N (internal) are both low, so the inputs may move
-from the hold time after CLK rises until the setup time before the next rise. A write drives its
-word line to VDD until CLK falls. A read raises its word line only to a clamped level, the
-access device's own Vgs at about 4 uA (0.51 to 0.67 V over the corners): each row's driver
-feeds the line a current copied from the read bias (wlbias, on while CE is latched high) and 50
-copies of the access device hold it there. A replica column on a clamped line of its own times
-sense enable, 1.4 to 3.3 ns after the word line, when the bitlines have split by about 290 to
-350 mV at every corner; the read-done latch then ends the word line, 0.4 to 0.9 ns after SAE,
-and Q follows SAE by 0.17 to 0.35 ns. SAE ends with CLK. A reset in the middle of an access ends
-it at once; the address and data latches clear only once every word line is down.
+The input latches are open while CLK and PCH_N (internal) are both low, so the inputs may move from
+the hold time after CLK rises until the setup time before the next rise. A write drives its word
+line to VDD until CLK falls. A read raises its word line only to a clamped level, the access
+device's own Vgs at about 4 uA (0.51 to 0.67 V over the corners): each row's driver feeds the line
+a current copied from the read bias (wlbias, on while CE is latched high) and 50 copies of the
+access device hold it there. A replica column on a clamped line of its own times sense enable, 1.4
+to 3.3 ns after the word line, when the bitlines have split by 277 to 336 mV on nominal devices
+(read bench, every corner and temperature); the read-done latch then ends the word line, 0.4 to 0.9
+ns after SAE, and Q follows SAE by 0.17 to 0.35 ns. SAE ends with CLK. A reset in the middle of an
+access ends it at once; the address and data latches clear only once every word line is down.
 
 ## Timing
 
@@ -48,7 +48,7 @@ it at once; the address and data latches clear only once every word line is down
 | input setup to CLK rise | 1.0 | | | ns | flow constraint; setup slack 0.389 ns at the worse corner |
 | input hold after CLK rise | 0.5 | | | ns | flow constraint; hold slack 0.183 ns; input_hold bench, 0 errors at ss_cold and ff_hot (extracted) |
 | CE setup before the first read after standby | 1.0 | | | ns | wordline bench: the first read's word line reaches its level as later ones do (extracted row) |
-| CLK rise to Q (march, Q15) | 1.85 | 2.47 | 4.14 | ns | march, five corners (extracted) |
+| CLK rise to Q (march, Q15) | 1.82 | 2.46 | 4.14 | ns | march, five corners (extracted) |
 | read access, word line 50% of its level to DOUT 50% | 1.33 | 2.02 / 2.27 | 3.58 | ns | read, five corners, -40 and 125 C (extracted) |
 | read word line, WLEN 50% to 90% of its level | 0.17 | 0.27 | 0.49 | ns | wordline, five corners, -40 and 125 C (extracted cell) |
 
@@ -67,7 +67,8 @@ with port buffers, before commit 17aa95e), so the bench sees a hold violation.
 | march bit errors (critical row and column) | five corners | | 0 of 136 | 0 | | extracted |
 | march bit errors, all 256 cells (runs/march_full_tt.txt) | tt, before the read assist | | 0 of 624 | 0 | | extracted, earlier ctrl netlists |
 | read word-line level | five corners, -40 and 125 C | 506 | 633 / 579 | 666 | mV | wordline, extracted cell |
-| bitline split at sense enable | ss_cold, 40 mismatch runs | 207 | | | mV | extracted |
+| bitline split at sense enable | ss_cold, 40 mismatch runs | 212 | | | mV | extracted |
+| bitline split at sense enable, nominal read (read_split) | five corners, -40 and 125 C | 277 | 327 / 315 | 336 | mV | extracted |
 | sense amplifier offset sigma | 40 runs a corner | 8.4 | 9.7 | 11.7 | mV | extracted |
 | write margin (bitline at the flip) | 40 runs a corner | 236 | | | mV | extracted |
 | array hold leakage I(VDDA) | tt 27 C / ff_hot 125 C | | 0.245 | 19.1 | uA | extracted |
@@ -86,7 +87,7 @@ not; with CE low it is off.
 ![read of the critical cell](img/read_column.png)
 
 Read of a 1 in word 15, bit 15 (the cell farthest from the decoder and from the sense
-amplifier), tt, 1.2 V, 125 C, extracted: the read bench's own waveforms in the CI run of 886bbab,
+amplifier), tt, 1.2 V, 125 C, extracted: the read bench's own waveforms in the CI run of c2b6133,
 drawn by `make plots` (tools/plot_datasheet.py). The word line stops at its clamp level; after
 SAE the amplifier's kickback pulls the high bitline down on its floating line, which the
 decision no longer needs.
@@ -120,11 +121,11 @@ Gaussian tails).
 
 | corner | word line (V) | word line to SAE (ns) | access, model / column (ns) | error | split, model / column (mV) | error | decision error | split sigma (mV) | offset sigma (mV) | noise (mV) | log10 P(read error) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.610 | 1.94 | 2.143 / 2.140 | 0.31% | 324 / 314 | 3.6% | 0.09% | 27.0 | 7.7 | 0.94 | -21.1 |
-| ss_cold | 0.666 | 3.27 | 3.583 / 3.584 | 0.14% | 337 / 328 | 3.2% | 1.1% | 40.6 | 7.5 | 0.60 | -10.2 |
-| ff_hot | 0.551 | 1.42 | 1.579 / 1.573 | 0.51% | 332 / 326 | 4.5% | 0.38% | 18.2 | 8.0 | 1.42 | -47.3 |
-| sf_cold | 0.654 | 2.13 | 2.388 / 2.386 | 0.23% | 296 / 287 | 3.4% | 0.97% | 30.9 | 7.3 | 0.66 | -13.5 |
-| fs_hot | 0.506 | 2.44 | 2.707 / 2.705 | 0.23% | 307 / 301 | 4.0% | 0.33% | 22.2 | 8.6 | 1.11 | -27.1 |
+| tt | 0.610 | 1.94 | 2.143 / 2.138 | 0.25% | 324 / 314 | 3.7% | 0.05% | 27.0 | 7.7 | 0.94 | -21.1 |
+| ss_cold | 0.666 | 3.27 | 3.583 / 3.583 | 0.15% | 337 / 328 | 3.2% | 1.0% | 40.6 | 7.5 | 0.60 | -10.2 |
+| ff_hot | 0.550 | 1.42 | 1.579 / 1.575 | 0.39% | 332 / 326 | 4.4% | 0.29% | 18.2 | 8.0 | 1.42 | -47.3 |
+| sf_cold | 0.654 | 2.13 | 2.388 / 2.385 | 0.26% | 296 / 287 | 3.5% | 0.99% | 30.9 | 7.3 | 0.66 | -13.5 |
+| fs_hot | 0.506 | 2.44 | 2.707 / 2.705 | 0.21% | 307 / 301 | 4.0% | 0.34% | 22.2 | 8.6 | 1.11 | -27.1 |
 
 ![model against the column](img/model_corners.png)
 
@@ -142,12 +143,13 @@ ns apart across a read of word 15 that follows a write (from 0.5 ns before CLK r
 before it falls), on rows driven by the macro's row driver, read bias and timing. Recovery takes
 3.76 ns at worst (ss_cold, 125 C) against the 5 ns limit and the 4 ns budget; hold alone 3.58 ns.
 A strike on a node at 0 recovers through that node's 1.8 um pull-down, and during a read the
-access device's few uA slow it by about 5%. With the read clamp disabled (a design run on a
-patched copy, the word line then at VDD) 18 read strikes on nodes at 1 flip the cell at tt, as
-in the first cut.
+access device's few uA slow it by about 5%. With the read clamp disabled (the planted fault
+rowdec_read_clamp, the word line then at VDD) 12 (ff_hot) to 30 (ss_cold) read strikes flip the
+cell in every run, at every corner and both temperatures, as in the first cut (faults check of
+the CI run of c2b6133).
 
 Worst recovery of each case at 100 fC, hold and over the read's eleven strike times, from the
-upset bench (extracted cell, CI run of 886bbab):
+upset bench (extracted cell, CI run of c2b6133):
 
 | node | stored | hold, tt 125 C (ns) | read, tt 125 C (ns) | hold, ss_cold 125 C (ns) | read, ss_cold 125 C (ns) |
 |---|---|---|---|---|---|

@@ -296,8 +296,9 @@ the rest. "signoff sim B C" is `signoff sim signoff/voust.toml B --corner C`.
   of 3e-4 at tt, 125 C, 30% less CPU), and the hold cases on a short bench of their own
   (upset_hold) for the row and the planted fault that reruns it at every corner: about 1.5 min
   a run.
-- Not fixed: the measurement loop takes about 25 s of each run (2 s for each strike time's twelve
-  cases).
+- Not fixed: the measurement loop was put at about 25 s of each run (2 s for each strike time's
+  twelve cases); replayed on a saved waveform file it took 8.3 s with the deck's parse (see the
+  CI note below).
 
 ### The upset bench without each case's precharge hid a read word line at VDD
 - Seen: with each case's precharge left out of the upset bench (to cut its cost; the cases' lines
@@ -556,8 +557,25 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
 - Cuts made: the upset bench's cost (note above), the wordline bench's other columns as their
   gate loads (108 against 191 s of CPU at ss_cold for its two runs), the split's transient stopped
   at sense enable.
-- Not fixed: 13 CPU-minutes over 150 (signoff/pending budget-ci). What is left: the model bench
-  runs twice a corner (its own row and the planted SAE fault), and the march.
+- Then the planted read-clamp fault, which reruns the upset bench at five corners and two
+  temperatures, added 21.6 CPU-minutes (its faulted runs take 2 to 2.5 min, against about 1.4
+  for the bench's own). Further cuts, each measured on single runs before the next CI:
+  - the critical column's levels (critcol for read, split, hold_check and the model's column;
+    marchcol for the column march) keep only column 15's data latch in ctrl, the fifteen others
+    as their gates on the clock and clear nets (tools/gen_levels.py): a column march deck at tt
+    153 against 251 s, read 30 to 35% less, read access within 0.4 ps. At a 0.5 ns step ceiling
+    the column deck then stopped on 'timestep too small' in an address latch at sf_cold (and
+    distcol at tt), so the column decks take the 0.2 ns ceiling of the row decks (every corner
+    right, CLK to Q within 36 ps of before) and distcol keeps the whole ctrl;
+  - the planted SAE fault aimed at the own row read_split on the read bench (ten runs of about
+    half a minute) instead of model_split (five model runs of about 3 minutes);
+  - the split deck at reltol 1e-3: 18% less CPU, the split within 0.24 mV.
+  - Tried and dropped: a 0.1 ns step ceiling in the upset bench (73 against 76 s, no gain); the
+    upset measurement loop, which took 8.3 s of CPU replayed on a saved waveform file (the
+    deck's parse included), not the 25 s noted above.
+- Result: the CI run of c2b6133 took 155 CPU-minutes and 1968 s wall. Not fixed (signoff/pending
+  budget-ci): the faults phase runs each fault's reruns two at a time, so the read-clamp fault's
+  ten upset runs take 682 s of wall after the spec phase's 1157 s.
 
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
