@@ -64,9 +64,9 @@ def ctrl_line(d_nets, dq_nets, name="ctrl"):
             " CEQ WEQ AQ0 AQ1 AQ2 AQ3 " + " ".join(dq_nets) + f" VDD VSS {name}")
 
 
-# A reduced level that simulates some columns keeps only their data latches in ctrl: a data
-# latch costs as much CPU as a column's colio and more than its cells (the column march at tt:
-# 153 against 251 s with fifteen of them gone), and its DQ reaches only a left-out column.
+# A reduced level that simulates some columns keeps only their data latches in ctrl: the other
+# latches' DQ reach only left-out columns, and they cost CPU (the first column march deck at tt,
+# 0.5 ns step ceiling: 152 against 251 s with fifteen of them left out).
 # The routed netlist (cells/ctrl.spice, from tools/gen_ctrl.py) with each other data latch left
 # out and its gates on GATE_N and RESET_B in its place, channel at the rail, so that the clock tree
 # and the clear buffers carry the load that they carry in the macro (its D is a macro input that
