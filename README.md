@@ -120,7 +120,8 @@ OPEN for voust, faults 4 of 5 caught, tile PASS): over both budgets, 30 minutes 
 CPU-minutes (signoff/pending budget-ci). The spec phase took 1157 s; the faults phase 685 s, of
 which the planted read-clamp fault's ten upset runs, two at a time, took 682 s. The march, the
 upset bench and its fault, the split's 40 runs, the model and the offset's 200 runs are the
-largest parts.
+largest parts. The CI run of 75968b7 (documents only after c2b6133) printed every figure the
+same in 2073 s wall and 157 CPU-minutes.
 
 The crossings of the ranges (ss 1.32 V -40 C, ff 1.08 V 125 C, sf 1.08 V 125 C, fs 1.08 V
 -40 C, and the read bias's resistor and the replica's capacitor fast at ss, -40 C and slow at
