@@ -36,18 +36,70 @@ def step(name, node, changes, start):
 
 
 def cell(c, wl, stored, node, ts):
-    """One case: the cell on its precharge and 60 fF bitlines, its source through an ammeter
-    at the polarity of the struck node's off device, and its start values."""
+    """One case: the cell on its precharge, its bitlines loaded with the rest of its column as the
+    probe measures it, its source through an ammeter at the polarity of the struck node's off
+    device, and its start values."""
     out = [f"x{c} bl_{c} bln_{c} {wl} vdda 0 bitcell",
            f"xp{c} bl_{c} bln_{c} pchc vdda precharge",
-           f"cbl_{c} bl_{c} 0 60f",
-           f"cbln_{c} bln_{c} 0 60f"]
+           f"cbl_{c} bl_{c} 0 {{cload_bl}}",
+           f"cbln_{c} bln_{c} 0 {{cload_bln}}"]
     if high(stored, node):
         out += [f"vm_{c} x{c}.I{node} q_{c} 0", f"ii_{c} q_{c} 0 EXP(0 {{ipk}} {ts:g}n 50p {ts:g}n 200p)"]
     else:
         out += [f"vm_{c} q_{c} x{c}.I{node} 0", f"ii_{c} 0 q_{c} EXP(0 {{ipk}} {ts:g}n 50p {ts:g}n 200p)"]
     levels = " ".join(f"v(x{c}.I{j})={{{int(high(stored, j))}*vdda}}" for j in range(1, 7))
     out.append(f".ic {levels} v(bl_{c})={{vdda}} v(bln_{c})={{vdda}}")
+    return out
+
+
+# Column probe: a case's lines carry what its column adds to its own cell and precharge, the other
+# fifteen cells, the write driver and the sense amplifier, as a capacitance at the corner. Lines
+# ramped 1 V/ns from VDDA before the first clock give the charge between VDDA - 0.1 and VDDA -
+# 0.5 V: two cells (one of each value) counted 7.5 times, and one write driver and amplifier.
+PROBE_CELLS = 7.5
+PROBE_FROM, PROBE_TO = 0.1, 0.5            # V below VDDA
+PROBE_DOWN = {"bl": 0.2, "bln": 1.0}       # ns: start of each line's ramp
+PROBE_STOP = 1.8                           # ns: both lines back at VDDA, before CLK_WRITE
+
+
+def probe_lines():
+    out = ["* column probe: two cells, word line low; a write driver and amplifier, idle"]
+    for side in ("bl", "bln"):
+        t = PROBE_DOWN[side]
+        for part in ("c", "p"):
+            out.append(f"vprobe{part}_{side} probe{part}_{side} 0 pwl(0 {{vdda}} {t:g}n {{vdda}} "
+                       f"{t + 0.6:g}n {{vdda-0.6}} {t + 0.8:g}n {{vdda}})")
+    out += ["xprobe1 probec_bl probec_bln 0 vdda 0 bitcell",
+            "xprobe0 probec_bl probec_bln 0 vdda 0 bitcell",
+            "xprobewd probep_bl probep_bln 0 0 vdd 0 wdriver",
+            "xprobesa probep_bl probep_bln 0 vdd probe_dout vdd 0 senseamp",
+            ".ic v(xprobe1.I1)={vdda} v(xprobe1.I2)=0 v(xprobe1.I3)={vdda} v(xprobe1.I4)=0 "
+            "v(xprobe1.I5)={vdda} v(xprobe1.I6)=0",
+            ".ic v(xprobe0.I1)=0 v(xprobe0.I2)={vdda} v(xprobe0.I3)=0 v(xprobe0.I4)={vdda} "
+            "v(xprobe0.I5)=0 v(xprobe0.I6)={vdda}",
+            ".param cload_bl = 0 cload_bln = 0"]
+    return out
+
+
+def probe_control():
+    """The probe run, then the cases' loads set from it; a load out of range stops the run."""
+    out = [".control", f"tran 10p {PROBE_STOP:g}n"]
+    for side in ("bl", "bln"):
+        t1 = PROBE_DOWN[side] + PROBE_FROM
+        t2 = PROBE_DOWN[side] + PROBE_TO
+        for part in ("c", "p"):
+            # a failed measure leaves the charge at -1, which stops the run below
+            out += [f"let q{part}_{side} = -1",
+                    f"meas tran q{part}_{side} integ i(vprobe{part}_{side}) from={t1:g}n to={t2:g}n"]
+        out += [f"let load_{side} = ({PROBE_CELLS:g}*qc_{side} + qp_{side})/{PROBE_TO - PROBE_FROM:g}",
+                f"let load_{side}_ff = load_{side}*1e15",
+                f'echo "column_load_{side}_ff = $&load_{side}_ff"',
+                f"if (qc_{side} le 0) or (qp_{side} le 0) or (load_{side}_ff lt 10) or (load_{side}_ff gt 100)",
+                f'  echo "upset: column load on {side} of $&load_{side}_ff fF is out of range"',
+                "  quit",
+                "end",
+                f"alterparam cload_{side} = $&load_{side}"]
+    out += ["reset", ".endc"]
     return out
 
 
@@ -75,7 +127,9 @@ def deck():
 * WEQ and the address move {SETUP:g} ns before the read's CLK rise (setup time less the latch).
 * timing, rowdec and wlbias are the macro's; their outputs carry the macro's sixteen colios as
 * gate loads. Each case's bitlines float as timing releases PCH_N: its precharge follows PCH_N
-* through a buffer, so it is released tens of ps late, the harder case for a 0 node.
+* through a buffer, so it is released tens of ps late, the harder case for a 0 node. They carry
+* the rest of their column (other cells, write driver, sense amplifier) as the capacitance that a
+* probe run at the corner measures, before the main run.
 * I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)), 100 fC, through a 0 V ammeter whose charge is
 * printed; the struck node must move by more than half the supply, else the source is off its
 * node and the case fails by name.
@@ -98,6 +152,8 @@ vvdda vdda 0 {{vdda}}
     for b in (1, 2, 3):
         L += step(f"aq{b}", f"aq{b}", [(CLK_READ - SETUP, 1)], 0)
     L += step("clk", "clk", [(CLK_WRITE, 1), (CLK_WRITE + HIGH, 0), (CLK_READ, 1), (CLK_READ + HIGH, 0)], 0)
+    L.append("")
+    L += probe_lines()
     L.append("")
     L.append("* periphery")
     L.append("xwlbias ceq vbp vdd 0 wlbias")
@@ -125,7 +181,8 @@ vvdda vdda 0 {{vdda}}
     L.append(".include benches/upset_nodeset.inc")
     L.append("* relative tolerance 1e-3: recovery times within 1 ps of 3e-4 (tt, 125 C), 30% less CPU")
     L.append(".option klu reltol=1e-3")
-    L.append(f"* measurement: cases, strike times and stop time as this deck has them")
+    L += probe_control()
+    L.append("* measurement: cases, strike times and stop time as this deck has them")
     L.append(".control")
     L.append(f"set upset_hold_ts = {HOLD_TS:g}n")
     L.append("set upset_read_ts = ( " + " ".join(f"{t:g}n" for t in READ_TS) + " )")
@@ -162,8 +219,10 @@ vvdda vdda 0 {{vdda}}
 xnwl wl0 vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xnpch pchc vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 """)
+    L += probe_lines()
     L += row("wl0", [(f"hold_s{s}_{k}", s, k) for s, k in CASES], ts)
     L.append("")
+    L += probe_control()
     L.append(".control")
     L.append(f"set upset_hold_ts = {ts:g}n")
     L.append("set upset_read_ts = ( )")

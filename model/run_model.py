@@ -314,8 +314,8 @@ def gated_nodes():
 
 
 def upset_block_deck():
-    """The bench's cell on its precharge and lines (gen_upset), one a case: the struck node forced by
-    vx, its line by vline, the other line at VDDA; the two nodes that the struck one gates follow it
+    """The bench's cell on its precharge and lines (gen_upset, with its column probe), one a case:
+    the struck node forced by vx, its line by vline, the other line at VDDA; the two nodes that the struck one gates follow it
     through 10 Mohm to their stored levels, the other three are held there. Swept with the word
     line low (hold) and at the clamp level of a row driver (read)."""
     gen = upset_generator()
@@ -325,6 +325,7 @@ def upset_block_deck():
          "* the read level: a row driver reading, on its own bias",
          "xbias vdd vbp vdd 0 wlbias", "xclamp vdd vdd vdd vdd vbp wlread vdd 0 wldrv",
          "vwl wl 0 dc 0", "vx vx 0 dc 0 ac 1", "vline vline 0 dc {vdda} ac 0"]
+    L += gen.probe_lines()
     names = []
     for stored, node in gen.CASES:
         c = f"s{stored}_{node}"
@@ -339,6 +340,7 @@ def upset_block_deck():
             elif j != node:
                 L.append(f"vt_{c}_{j} x{c}.I{j} {level} 0")
     levels = " ".join(f"{v:g}" for v in UPSET_CAP_LEVELS)
+    L += gen.probe_control()
     L += [".control", "op", "let vv = v(vdda)", "let wr = v(wlread)", "set vsup = $&vv",
           "let vh = vv + 1.6", "set vhi = $&vh", "let vl = vv - 1.8", "set vlo = $&vl", "set wlr = $&wr",
           'echo "upset_wl_read_v = $&wr"', "set wr_singlescale", "set wr_vecnames",

@@ -1079,3 +1079,55 @@ def test_colio_missing_output_gives_no_decision_figures(tmp_path):
     figs, out = run_deck(colio_deck(drop="dout"), tmp_path)
     assert re.search(r"^Error", out, re.M)      # signoff voids a run on any ngspice error
     assert "sa_decision_ns" not in figs
+
+
+# upset: the column probe that sets each case's bitline load
+def probe_deck(caps, case_check=True):
+    """The probe's sources and control (benches/gen_upset.py) on ideal capacitors: caps[(part,
+    side)] in fF on each probe line, then a case line on {cload_bl} and {cload_bln} whose charge
+    over the same ramp is printed after the probe has set them."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_upset_t", ROOT / "benches/gen_upset.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    L = ["* upset column probe known-answer test", ".param vdda = 1.2 vdd = 1.2"]
+    L += [l for l in gen.probe_lines() if l.startswith(("vprobe", ".param", "*"))]
+    for (part, side), c in caps.items():
+        L.append(f"cprobe{part}_{side} probe{part}_{side} 0 {c}f")
+    L += ["vcase_bl case_bl 0 pwl(0 1.2 0.2n 1.2 0.8n 0.6 1n 1.2)", "ccase_bl case_bl 0 {cload_bl}",
+          "vcase_bln case_bln 0 pwl(0 1.2 0.2n 1.2 0.8n 0.6 1n 1.2)", "ccase_bln case_bln 0 {cload_bln}"]
+    L += gen.probe_control()
+    if case_check:
+        L += [".control", "tran 10p 1n",
+              "meas tran qb integ i(vcase_bl) from=0.3n to=0.7n",
+              "meas tran qn integ i(vcase_bln) from=0.3n to=0.7n",
+              "let cb = qb/0.4*1e15", "let cn = qn/0.4*1e15",
+              'echo "case_bl_ff = $&cb"', 'echo "case_bln_ff = $&cn"', ".endc"]
+    return L + [".end"]
+
+
+def test_probe_counts_the_cells_and_the_periphery_on_each_side(tmp_path):
+    caps = {("c", "bl"): 4.0, ("p", "bl"): 8.0, ("c", "bln"): 3.0, ("p", "bln"): 6.0}
+    figs, log = run_deck(probe_deck(caps), tmp_path)
+    assert figs["column_load_bl_ff"] == pytest.approx(7.5 * 4 + 8, rel=0.01), log
+    assert figs["column_load_bln_ff"] == pytest.approx(7.5 * 3 + 6, rel=0.01), log
+    # the cases' capacitors carry the load that the probe set
+    assert figs["case_bl_ff"] == pytest.approx(38, rel=0.01) and figs["case_bln_ff"] == pytest.approx(28.5, rel=0.01)
+
+
+def test_probe_stops_the_run_on_a_load_out_of_range(tmp_path):
+    caps = {("c", "bl"): 0.1, ("p", "bl"): 0.2, ("c", "bln"): 3.0, ("p", "bln"): 6.0}
+    figs, log = run_deck(probe_deck(caps), tmp_path)
+    assert "out of range" in log and "case_bl_ff" not in figs
+
+
+def test_probe_stops_the_run_on_an_empty_probe_line(tmp_path):
+    figs, log = run_deck(probe_deck({("c", "bl"): 4.0, ("p", "bl"): 8.0}), tmp_path)
+    assert figs["column_load_bln_ff"] == 0 and "out of range" in log and "case_bl_ff" not in figs
+
+
+def test_probe_stops_the_run_without_a_probe_source(tmp_path):
+    caps = {("c", "bl"): 4.0, ("p", "bl"): 8.0, ("c", "bln"): 3.0, ("p", "bln"): 6.0}
+    lines = [l for l in probe_deck(caps) if not l.startswith("vprobep_bln ")]
+    figs, log = run_deck(lines, tmp_path)
+    assert "out of range" in log and "case_bl_ff" not in figs and "case_bln_ff" not in figs, log

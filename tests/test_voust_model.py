@@ -259,7 +259,9 @@ def test_gated_nodes_follow_the_cell():
 def test_judged_deck_sets_every_case_and_charge():
     deck, read_ts = run_model.upset_judged_deck((100e-15, 40e-15, 250e-15))
     assert read_ts == pytest.approx(13e-9)
-    assert deck.count(" bitcell\n") == 72
+    # 72 judged cells and the column probe's two
+    assert deck.count(" bitcell\n") == 74
+    assert deck.count("{cload_bl}") == 72 and "alterparam cload_bln" in deck
     assert "ii_hold_s1_1 q_hold_s1_1 0 EXP(0 6.666667e-04 " in deck
     assert "ii_r2_s0_3 0 q_r2_s0_3 EXP(0 2.666667e-04 13n" in deck
     assert "ii_r5_s1_2 0 q_r5_s1_2 EXP(0 1.666667e-03 12.6n" in deck
@@ -311,7 +313,9 @@ def test_block_deck_holds_what_the_struck_node_does_not_gate():
     assert "rt_s1_1_4 xs1_1.I4 0 10meg" in deck and "rt_s1_1_6 xs1_1.I6 0 10meg" in deck
     assert "vt_s1_1_2 xs1_1.I2 0 0" in deck and "vt_s1_1_3 xs1_1.I3 vdda 0" in deck
     assert "vml_s1_1 bl_s1_1 vline 0" in deck and "vml_s0_2 bln_s0_2 vline 0" in deck
-    assert "ii_" not in deck and ".ic" not in deck
+    assert "ii_" not in deck and ".ic v(xs" not in deck
+    # the cases' lines carry the column load that the probe run sets
+    assert deck.count("{cload_bln}") == 12 and deck.index("alterparam cload_bl ") < deck.index("\nop\n")
 
 
 # parsing of the simulators' output

@@ -313,6 +313,23 @@ the rest. "signoff sim B C" is `signoff sim signoff/voust.toml B --corner C`.
   bench the patched copy leaves 12 (ff_hot) to 30 (ss_cold) read strikes unrecovered in every
   run, at every corner and both temperatures; it is the planted fault rowdec_read_clamp.
 
+### Read strikes flipped the cell on the column's own bitline load
+- Seen: the upset bench gave each case 60 fF bitlines, the estimate made before the cell was
+  drawn, and every read strike recovered. The drawn cell carries about 1.76 fF of bitline, so
+  the macro's column, sixteen extracted cells and its colio, holds about 37.7 fF a line, 34 fF
+  of it outside the case's own cell and precharge. On that load (the bench's column probe, run
+  at each corner before the main run) 100 fC read strikes on nodes at 1 (I1, I3, I5 of a stored
+  1, I2, I4, I6 of a stored 0) flip the cell at 1.08 V, -40 C: 42 of the 132 read cases at
+  ss_cold, 36 at fs_hot's process at -40 C and 14 at sf_cold, from 0.5 ns after CLK rises to
+  its fall. Every case recovers at 125 C and at tt and ff_hot at -40 C (3.75 ns worst, ss_cold,
+  125 C), and every hold case recovers (signoff sim upset, every corner at -40 and 125 C, on
+  the circuits of 9a2057b with the probe).
+- Cause: the struck node is pulled below ground, its access device on the clamped word line
+  conducts hard and drains the floating high bitline, to -0.13 V at ss_cold within about
+  0.5 ns. The word line stays up until the read-done latch ends it after SAE, and the drained
+  line writes I3 and I5 (stored 1) through the other two access devices on that side. On 60 fF
+  the line stopped at 0.25 V and the cell recovered.
+
 ### Start values of an ammeter's node stop a KLU run
 - Seen: with the upset bench's start values in place ngspice printed "The needed element doesn't
   exist in the matrix" and "out of memory", and the run stopped.
