@@ -1,4 +1,4 @@
-colio_check: one Voust column's periphery (precharge, write driver, sense amplifier) on its real column
+colio_check: one Voust column's periphery (precharge, write driver, bitline clamp, sense amplifier) on its real column
 * Design bench (no row). One colio on a real column: 16 SCCS-18T-EV cells (cells/column.spice, with
 * its estimated bitline wire, 1.25 fF a cell and line), so each bitline carries 48 access drains,
 * 20 fF of wire and the colio itself. Row 15 (top, farthest from the periphery) is the cell
@@ -21,7 +21,7 @@ colio_check: one Voust column's periphery (precharge, write driver, sense amplif
 *   A3 18.0 ns  write 0 (DW = 0: BL pulled to 0 V), PCH_N falls again at 20.5 ns
 *   A4 26.0 ns  read 0 (BLN stays high, BL falls)
 * WEQN changes while WLEN is low: low (write) from the start, high at 7 ns, low at 16 ns, high at
-* 24 ns.
+* 24 ns; WEQ, for the colio's bitline clamp, is its complement.
 * Figures:
 *   wdrive_ns             WEN 50% (rising) to the driven bitline below 10% of VDDA, worse of A1, A3
 *   precharge_restore_ns  PCH_N 50% (falling) after A1 and A3, each with one line at 0 V, to the time
@@ -54,7 +54,7 @@ vvss  vss  0 0
 
 * --- the device under test on its column (word lines 0 to 14 held low)
 xcol bl bln vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wl15 vdda vss column
-xio  bl bln pch_n dw wen sae rst_n dout vdd vdda vss colio
+xio  bl bln pch_n dw wen weq sae rst_n dout vdd vdda vss colio
 * DOUT load: a kit sg13g2_buf_1 input plus 20 fF of wire to the Q pin
 xbq q dout vdd vss sg13g2_buf_1
 cwq dout vss 20f
@@ -65,6 +65,7 @@ vpchs pchs 0 pwl(0 0 2.0n 0 2.05n {vdd} 4.5n {vdd} 4.55n 0 10.0n 0 10.05n {vdd} 
 vwlens wlens 0 pwl(0 0 2.3n 0 2.35n {vdd} 4.1n {vdd} 4.15n 0 10.3n 0 10.35n {vdd} 14.6n {vdd} 14.65n 0
 + 18.3n 0 18.35n {vdd} 20.1n {vdd} 20.15n 0 26.3n 0 26.35n {vdd} 30.6n {vdd} 30.65n 0)
 vweqns weqns 0 pwl(0 0 7.0n 0 7.05n {vdd} 16.0n {vdd} 16.05n 0 24.0n 0 24.05n {vdd})
+vweqs weqs 0 pwl(0 {vdd} 7.0n {vdd} 7.05n 0 16.0n 0 16.05n {vdd} 24.0n {vdd} 24.05n 0)
 vwens wens 0 pwl(0 0 2.3n 0 2.35n {vdd} 3.9n {vdd} 3.95n 0 18.3n 0 18.35n {vdd} 19.9n {vdd} 19.95n 0)
 vsaes saes 0 pwl(0 0 {tsae1} 0 {tsae1+50p} {vdd} 14.5n {vdd} 14.55n 0
 + {tsae2} 0 {tsae2+50p} {vdd} 30.5n {vdd} 30.55n 0)
@@ -73,6 +74,7 @@ vrsts rsts 0 pwl(0 0 1.0n 0 1.05n {vdd})
 xbpch pch_n pchs vdd vss sg13g2_buf_16
 xbwlen wlen wlens vdd vss sg13g2_buf_4
 xbweqn weqn weqns vdd vss sg13g2_buf_4
+xbweq weq   weqs  vdd vss sg13g2_buf_4
 xbwen wen   wens vdd vss sg13g2_buf_16
 xbsae sae   saes vdd vss sg13g2_buf_16
 xbdw  dw    dws  vdd vss sg13g2_buf_2
@@ -83,6 +85,8 @@ xwd vdd vdd wlen weqn vbp wl15 vdd vss wldrv
 * the other 15 columns on each control (their colio devices' gates) and wire
 xlpch vdd  pch_n vdd  vdd  sg13_lv_pmos w=2.5u  l=0.13u m=15
 xlwen vss  wen   vss  vss  sg13_lv_nmos w=4u   l=0.13u m=15
+xlweqn vss weq   vss  vss  sg13_lv_nmos w=0.3u l=0.13u m=15
+xlweqp vdd weq   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u m=15
 xlsan vss  sae   vss  vss  sg13_lv_nmos w=6u   l=0.13u m=15
 xlsap vdd  sae   vdd  vdd  sg13_lv_pmos w=2u   l=0.13u m=15
 xlrst vss  rst_n vss  vss  sg13_lv_nmos w=0.6u l=0.13u m=15

@@ -364,6 +364,10 @@ def march_deck(bench):
         L.append("* step ceiling 0.2 ns: at 0.5 ns, with ctrl's other data latches left out, the column stopped on")
         L.append("* 'timestep too small' in an address latch during a read at sf_cold")
         L.append(f".tran 0.5n {t_stop(bench):.1f}n 0 0.2n")
+    elif bench.macro == "distcol":
+        L.append("* step ceiling 0.2 ns: at 0.5 ns the columns stopped on 'timestep too small' in an address")
+        L.append("* latch at tt, once the bitline clamps joined the colios")
+        L.append(f".tran 0.5n {t_stop(bench):.1f}n 0 0.2n")
     else:
         L.append("* step ceiling 0.5 ns: the simulator steps finer wherever a node moves, and the deck samples")
         L.append("* levels 9.8 ns into a cycle; 15% less CPU than 0.1 ns")

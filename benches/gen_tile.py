@@ -35,10 +35,12 @@ def pwl(levels):
 
 
 def waves():
-    w = {k: [] for k in ("pch", "wl0", "wl1", "wen", "sae", "dw0", "dw1")}
+    w = {k: [] for k in ("pch", "wl0", "wl1", "wen", "weq", "sae", "dw0", "dw1")}
     for n, (wl, d0, d1) in enumerate(CYCLES):
         t = T0 + n * PERIOD
         write = d0 is not None
+        # WEQ moves with the data, as the macro's latch passes it while CLK is low
+        w["weq"].append((t - 2, int(write)))
         if write:
             w["dw0"].append((t - 2, d0))
             w["dw1"].append((t - 2, d1))
@@ -73,14 +75,14 @@ def deck():
          "* reset, then the controls through kit buffers (real source impedance and edges)",
          "vrst rsts 0 pwl(0 0 2n 0 2.1n {vdd})", "xbrst rst_n rsts vdd 0 sg13g2_buf_2"]
     drivers = {"pch": ("pch_n", "sg13g2_buf_4"), "wl0": ("wl0", "sg13g2_buf_4"), "wl1": ("wl1", "sg13g2_buf_4"),
-               "wen": ("wen", "sg13g2_buf_4"), "sae": ("sae", "sg13g2_buf_4"),
+               "wen": ("wen", "sg13g2_buf_4"), "sae": ("sae", "sg13g2_buf_4"), "weq": ("weq", "sg13g2_buf_1"),
                "dw0": ("dw0", "sg13g2_buf_1"), "dw1": ("dw1", "sg13g2_buf_1")}
     for k, (net, buf) in drivers.items():
         L.append(f"v{k} {k}s 0 {pwl(w[k])}")
         L.append(f"xb{k} {net} {k}s vdd 0 {buf}")
     L += ["* the tile, and column 1's periphery",
-          "xtile bl1 bln1 wl0 wl1 pch_n dw0 wen sae rst_n dout0 vdd vdda 0 tile",
-          "xcolio1 bl1 bln1 pch_n dw1 wen sae rst_n dout1 vdd vdda 0 colio",
+          "xtile bl1 bln1 wl0 wl1 pch_n dw0 wen weq sae rst_n dout0 vdd vdda 0 tile",
+          "xcolio1 bl1 bln1 pch_n dw1 wen weq sae rst_n dout1 vdd vdda 0 colio",
           "* each DOUT drives a kit buffer",
           "xq0 q0 dout0 vdd 0 sg13g2_buf_1", "xq1 q1 dout1 vdd 0 sg13g2_buf_1"]
     return "\n".join(L + measure() + [".end"]) + "\n"

@@ -36,11 +36,12 @@ def step(name, node, changes, start):
 
 
 def cell(c, wl, stored, node, ts):
-    """One case: the cell on its precharge, its bitlines loaded with the rest of its column as the
-    probe measures it, its source through an ammeter at the polarity of the struck node's off
-    device, and its start values."""
+    """One case: the cell on its precharge and bitline clamp, its bitlines loaded with the rest of
+    its column as the probe measures it, its source through an ammeter at the polarity of the
+    struck node's off device, and its start values."""
     out = [f"x{c} bl_{c} bln_{c} {wl} vdda 0 bitcell",
            f"xp{c} bl_{c} bln_{c} pchc vdda precharge",
+           f"xk{c} bl_{c} bln_{c} weq vdd 0 blclamp",
            f"cbl_{c} bl_{c} 0 {{cload_bl}}",
            f"cbln_{c} bln_{c} 0 {{cload_bln}}"]
     if high(stored, node):
@@ -127,7 +128,8 @@ def deck():
 * WEQ and the address move {SETUP:g} ns before the read's CLK rise (setup time less the latch).
 * timing, rowdec and wlbias are the macro's; their outputs carry the macro's sixteen colios as
 * gate loads. Each case's bitlines float as timing releases PCH_N: its precharge follows PCH_N
-* through a buffer, so it is released tens of ps late, the harder case for a 0 node. They carry
+* through a buffer, so it is released tens of ps late, the harder case for a 0 node, and its
+* bitline clamp is armed by WEQ as in the macro. They carry
 * the rest of their column (other cells, write driver, sense amplifier) as the capacitance that a
 * probe run at the corner measures, before the main run.
 * I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)), 100 fC, through a 0 V ammeter whose charge is
@@ -210,7 +212,8 @@ def hold_deck():
     ts = 0.6
     L = ["Voust upset_hold: 100 fC single-node strikes in hold", HEAD]
     L.append(f"""* The upset bench's hold cases and measurement, strikes at {ts:g} ns, {WINDOW:g} ns window: word line and PCH_N
-* held low by an NMOS the size of rowdec's word-line pull-down and of timing's PCH_N stack.
+* held low by an NMOS the size of rowdec's word-line pull-down and of timing's PCH_N stack, and
+* WEQ low as after a read, so the bitline clamps are armed.
 * No uic: with uic these MOS models start from uncharged capacitances and the cells jump.
 .param ipk = {{100f/150p}}
 
@@ -218,6 +221,7 @@ vvdd vdd 0 {{vdd}}
 vvdda vdda 0 {{vdda}}
 xnwl wl0 vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xnpch pchc vdd 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xnweq weq vdd 0 0 sg13_lv_nmos w=1u l=0.13u
 """)
     L += probe_lines()
     L += row("wl0", [(f"hold_s{s}_{k}", s, k) for s, k in CASES], ts)

@@ -127,7 +127,7 @@ def deck():
     L += ["xr15c15 BL15 BLN15 wl15_c15 VDDA VSS bitcell",
           "cbl15 BL15 VSS 40f",
           "cbln15 BLN15 VSS 40f",
-          "xcolio15 BL15 BLN15 pch_n dq WEN SAE rst_n DOUT VDD VDDA VSS colio"]
+          "xcolio15 BL15 BLN15 pch_n dq WEN weq SAE rst_n DOUT VDD VDDA VSS colio"]
     L += colio_loads(15, [])
     L.append("")
     L.append("* steps capped at 0.2 ns: a 0.5 ns step into the replica column's trip ended in 'timestep too")

@@ -37,9 +37,11 @@ cwpch pch_n vss 20f
 * write driver idle: WEN and DW held low by a kit tie-low path (a buffer from VSS)
 xbwen wen vss vdd vss sg13g2_buf_1
 xbdw  dw  vss vdd vss sg13g2_buf_1
+* read cycle: the bitline clamp armed (WEQ low)
+xbweq weq vss vdd vss sg13g2_buf_1
 
 * the device under test
-xcol bl bln pch_n dw wen sae rst_n dout vdd vdda vss colio
+xcol bl bln pch_n dw wen weq sae rst_n dout vdd vdda vss colio
 * DOUT load: a kit sg13g2_buf_1 input plus 20 fF of wire to the Q pin
 xbq q dout vdd vss sg13g2_buf_1
 cwq dout vss 20f

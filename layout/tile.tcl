@@ -19,7 +19,7 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
 }
 
 # leaf cells, each saved to build/layout
-foreach cell {bitcell precharge wdriver senseamp} {
+foreach cell {bitcell precharge wdriver blclamp senseamp} {
     source layout/$cell.tcl
 }
 
@@ -30,16 +30,18 @@ select top cell
 erase *
 erase labels
 
-# floorplan, bottom up: sense amplifier, write driver, precharge, bitline jogs, 2 x 2 array
+# floorplan, bottom up: sense amplifier, clamp, write driver, precharge, bitline jogs, 2 x 2 array
 set W $::bitcell_layout::W
 set H $::bitcell_layout::H
 set xp 3.18
-set ywd 22.35
+set ycl $::senseamp::height
+set ywd [expr {$ycl + $::blclamp::height}]
 set ypre [expr {$ywd + 5.61}]
 set ytop [expr {$ypre + 1.98}]
-set yarr 33.0
+set yarr [expr {$ytop + 3.06}]
 
 place senseamp "" 0 0
+place blclamp "" $xp $ycl
 place wdriver "" $xp $ywd
 place precharge "" $xp $ypre
 
@@ -49,16 +51,14 @@ place bitcell h [expr {2 * $W}] $yarr
 place bitcell v 0 [expr {$yarr + 2 * $H}]
 place bitcell 180 [expr {2 * $W}] [expr {$yarr + 2 * $H}]
 
-# column 0 bitlines: periphery at x 4.0 / 6.0 (sense amplifier to write driver across the gap),
+# column 0 bitlines: periphery at x 4.0 / 6.0 (sense amplifier, clamp and write driver abut),
 # cells at 0.215 / W - 0.215; jogs on metal3
 set bl [expr {$xp + 0.82}]
 set bln [expr {$xp + 2.82}]
 set cbl 0.215
 set cbln [expr {$W - 0.215}]
-set yj1 30.6
-set yj2 31.6
-rect metal2 [expr {$bl - 0.1}] 21.2 [expr {$bl + 0.1}] [expr {$ywd + 0.2}]
-rect metal2 [expr {$bln - 0.1}] 21.2 [expr {$bln + 0.1}] [expr {$ywd + 0.2}]
+set yj1 [expr {$ytop + 0.66}]
+set yj2 [expr {$ytop + 1.66}]
 rect metal2 [expr {$bl - 0.1}] $ytop [expr {$bl + 0.1}] [expr {$yj1 + 0.25}]
 rect metal2 [expr {$bln - 0.1}] $ytop [expr {$bln + 0.1}] [expr {$yj2 + 0.25}]
 rect metal3 [expr {$cbl - 0.25}] [expr {$yj1 - 0.1}] [expr {$bl + 0.25}] [expr {$yj1 + 0.1}]
@@ -77,6 +77,7 @@ pin WL1 metal1 -0.05 [expr {$yarr + 2 * $H - 4.75}] 0.05 [expr {$yarr + 2 * $H -
 pin PCH_N metal1 [expr {$xp + 0.1}] [expr {$ypre + 0.22}] [expr {$xp + 0.3}] [expr {$ypre + 0.42}]
 pin DW metal1 [expr {$xp + 3.2}] [expr {$ywd + 1.52}] [expr {$xp + 3.4}] [expr {$ywd + 1.72}]
 pin WEN metal1 [expr {$xp + 0.1}] [expr {$ywd + 2.56}] [expr {$xp + 0.3}] [expr {$ywd + 2.76}]
+pin WEQ metal1 [expr {$xp + 0.1}] [expr {$ycl + 1.53}] [expr {$xp + 0.3}] [expr {$ycl + 1.73}]
 pin SAE metal1 0.5 18.395 0.7 18.605
 pin RST_N metal1 0.5 0.62 0.7 0.83
 pin DOUT metal2 5.035 0.05 5.235 0.25

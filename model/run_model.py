@@ -324,7 +324,8 @@ def upset_block_deck():
          "vvdd vdd 0 {vdd}", "vvdda vdda 0 {vdda}", "vpch pchc 0 {vdd}",
          "* the read level: a row driver reading, on its own bias",
          "xbias vdd vbp vdd 0 wlbias", "xclamp vdd vdd vdd vdd vbp wlread vdd 0 wldrv",
-         "vwl wl 0 dc 0", "vx vx 0 dc 0 ac 1", "vline vline 0 dc {vdda} ac 0"]
+         "vwl wl 0 dc 0", "vx vx 0 dc 0 ac 1", "vline vline 0 dc {vdda} ac 0",
+         "* a read cycle: the bitline clamps armed", "vweq weq 0 dc 0"]
     L += gen.probe_lines()
     names = []
     for stored, node in gen.CASES:

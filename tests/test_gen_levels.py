@@ -35,7 +35,7 @@ def test_array_word_line_k_reaches_row_k_of_every_column():
 def test_macro_data_bit_j_goes_to_column_j():
     text = gl.voust()
     for c in range(16):
-        assert f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio" in text
+        assert f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN WEQ SAE RST_N Q{c} VDD VDDA VSS colio" in text
     ctrl = next(l for l in text.splitlines() if l.startswith("xctrl"))
     assert ctrl.split()[10:26] == [f"D{b}" for b in range(16)]
     assert ctrl.split()[32:48] == [f"DQ{b}" for b in range(16)]
@@ -43,7 +43,7 @@ def test_macro_data_bit_j_goes_to_column_j():
 
 def test_critcol_keeps_the_critical_cell_and_row():
     text = gl.critcol()
-    assert "xcol15 BL15 BLN15" in text and "xcolio15 BL15 BLN15 PCH_N DQ15 WEN SAE RST_N Q VDD VDDA VSS colio" in text
+    assert "xcol15 BL15 BLN15" in text and "xcolio15 BL15 BLN15 PCH_N DQ15 WEN WEQ SAE RST_N Q VDD VDDA VSS colio" in text
     assert len(re.findall(r"^xr15c\d+ ", text, re.M)) == 15
     # the other columns keep their precharge; their write drivers and amplifiers are gate loads
     assert len(re.findall(r"^xpre\d+ BL\d+ BLN\d+ PCH_N VDDA precharge$", text, re.M)) == 15
@@ -148,3 +148,29 @@ def test_ctrl_subset_refuses_a_garbled_netlist(tmp_path, monkeypatch):
     bad.write_text(good.replace(".subckt ctrl ", ".subckt other "))
     with pytest.raises(ValueError):
         gl.ctrl_subset("x_ctrl", [15])
+
+
+def test_colio_gate_loads_are_the_leaf_cells_gates():
+    cells = gl.Path(gl.__file__).parent.parent / "cells"
+    colio = (cells / "colio.spice").read_text()
+    ports = colio.split("\n")[0].split()[2:]
+    shared = {net for net, *_ in gl.COLIO_GATES}
+    found = {}
+    for line in colio.splitlines():
+        tok = line.split()
+        if not tok or not tok[0].startswith("x"):
+            continue
+        leaf = (cells / f"{tok[-1]}.spice").read_text()
+        leaf_ports = leaf.split("\n")[0].split()[2:]
+        outer = dict(zip(leaf_ports, tok[1:-1]))
+        for dev in leaf.splitlines():
+            d = dev.split()
+            if len(d) > 5 and d[0].startswith("X") and outer.get(d[2]) in shared:
+                w = re.search(r" w=([\d.]+u)", dev).group(1)
+                key = (outer[d[2]], d[5], w)
+                found[key] = found.get(key, 0) + 1
+    want = {}
+    for net, dev, w, count, _ in gl.COLIO_GATES:
+        want[(net, dev, w)] = want.get((net, dev, w), 0) + count
+    assert set(ports) >= shared
+    assert found == want

@@ -19,6 +19,18 @@ def test_every_cell_written_and_read_both_ways():
             assert sorted(values) == [0, 1]
 
 
+def test_weq_high_for_writes_only_and_moved_while_clk_is_low():
+    weq = t.waves()["weq"]
+    for n, (wl, d0, d1) in enumerate(t.CYCLES):
+        start = t.T0 + n * t.PERIOD
+        level = [v for (when, v) in weq if when + 0.1 <= start][-1]
+        assert level == (d0 is not None)
+    # CLK is high for the first half of each cycle
+    for when, v in weq:
+        assert (when - t.T0) % t.PERIOD >= t.PERIOD / 2
+        assert (when + 0.1 - t.T0) % t.PERIOD >= t.PERIOD / 2
+
+
 def test_committed_deck_is_the_generated_one(tmp_path):
     t.main(["gen", str(tmp_path)])
     assert (tmp_path / "tile.sp").read_text() == (t.Path(t.__file__).parent / "tile.sp").read_text()

@@ -51,6 +51,8 @@ CROSSINGS = {
     "ff_1v08_125": ("ff_hot", {"vdd": 1.08, "vdda": 1.08}, "ff, 1.08 V, 125 C"),
     "sf_1v08_125": ("sf_cold", {"temp": 125}, "sf, 1.08 V, 125 C"),
     "fs_1v08_m40": ("fs_hot", {"temp": -40}, "fs, 1.08 V, -40 C"),
+    "tt_1v08_m40": ("tt", {"vdd": 1.08, "vdda": 1.08, "temp": -40}, "tt, 1.08 V, -40 C"),
+    "ff_1v08_m40": ("ff_hot", {"vdd": 1.08, "vdda": 1.08, "temp": -40}, "ff, 1.08 V, -40 C"),
     "ss_m40_rc_fast": ("ss_cold_rc_fast", {}, "ss, 1.08 V, -40 C, resistors and capacitors fast (bcs)"),
     "ff_125_rc_slow": ("ff_hot_rc_slow", {}, "ff, 1.32 V, 125 C, resistors and capacitors slow (wcs)"),
 }
@@ -78,6 +80,7 @@ CHECKS = {
     "leak": [("state_errors", "==", 0, "every cell holds"),
              ("array_ua", "<=", 20, "hot leakage stretch limit")],
     "upset_hold": [("recovery_hold_ns", "<=", 5, "upset_hold")],
+    "upset": [("recovery_ns", "<=", 5, "upset_single_node, every hold and read case")],
 }
 SAMPLED = {"wmargin", "offset"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)

@@ -130,7 +130,7 @@ def voust():
     out += periphery_lines()
     out.append(f"xarray {words('BL', COLS)} {words('BLN', COLS)} {words('WL', ROWS)} VDDA VSS array")
     for c in COLS:
-        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
+        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN WEQ SAE RST_N Q{c} VDD VDDA VSS colio")
     out.append(".ends voust")
     return "\n".join(out) + "\n"
 
@@ -165,7 +165,7 @@ def critcol():
         out.append(f"rwl{r}_15 WL{r} wl{r}_c15 {15 * int(R_WL_COL) + int(R_WL_COL)}")
         out.append(f"cwwl{r} WL{r} VSS {15 * 1.15:.2f}f")
     out.append("xcol15 BL15 BLN15 " + " ".join(f"wl{r}_c15" for r in ROWS) + " VDDA VSS column")
-    out.append("xcolio15 BL15 BLN15 PCH_N DQ15 WEN SAE RST_N Q VDD VDDA VSS colio")
+    out.append("xcolio15 BL15 BLN15 PCH_N DQ15 WEN WEQ SAE RST_N Q VDD VDDA VSS colio")
     out.append(".ends critcol")
     return "\n".join(out) + "\n"
 
@@ -181,7 +181,7 @@ def critper():
     out.append("xr15c15 BL15 BLN15 wl15_c15 VDDA VSS bitcell")
     out.append(f"cbl15 BL15 VSS {C_BL_OTHER}")
     out.append(f"cbln15 BLN15 VSS {C_BL_OTHER}")
-    out.append("xcolio15 BL15 BLN15 PCH_N VSS WEN SAE RST_N DOUT VDD VDDA VSS colio")
+    out.append("xcolio15 BL15 BLN15 PCH_N VSS WEN WEQ SAE RST_N DOUT VDD VDDA VSS colio")
     out.append(".ends critper")
     return "\n".join(out) + "\n"
 
@@ -214,7 +214,7 @@ def reduced_macro(name, whole_cols, purpose):
     for c in whole:
         out.append(f"xcol{c} BL{c} BLN{c} " + " ".join(f"wl{r}_c{c}" for r in ROWS) + " VDDA VSS column")
     for c in COLS:
-        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
+        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN WEQ SAE RST_N Q{c} VDD VDDA VSS colio")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -237,9 +237,11 @@ def word_line_load(r, whole):
 
 
 # Gates that one colio hangs on each shared control line and on its DQ (cells/precharge.spice,
-# wdriver.spice, senseamp.spice): (net, kit device, w, count, rail of its source and drain).
+# wdriver.spice, blclamp.spice, senseamp.spice): (net, kit device, w, count, rail of its source
+# and drain).
 COLIO_GATES = [("PCH_N", "sg13_lv_pmos", "1u", 2, "VDDA"), ("PCH_N", "sg13_lv_pmos", "0.5u", 1, "VDDA"),
                ("WEN", "sg13_lv_nmos", "2u", 2, "VSS"),
+               ("WEQ", "sg13_lv_nmos", "0.3u", 1, "VSS"), ("WEQ", "sg13_lv_pmos", "0.6u", 1, "VDD"),
                ("SAE", "sg13_lv_nmos", "6u", 1, "VSS"), ("SAE", "sg13_lv_pmos", "0.5u", 4, "VDD"),
                ("RST_N", "sg13_lv_pmos", "0.3u", 1, "VDD"), ("RST_N", "sg13_lv_nmos", "0.3u", 1, "VSS")]
 DW_GATES = [("sg13_lv_pmos", "1u", "VDD"), ("sg13_lv_nmos", "0.5u", "VSS"), ("sg13_lv_nmos", "2u", "VSS")]
@@ -281,7 +283,7 @@ def colmacro(name, cols, purpose, whole_ctrl=False):
         out += word_line_load(r, cols)
     for c in cols:
         out.append(f"xcol{c} BL{c} BLN{c} " + " ".join(f"wl{r}_c{c}" for r in ROWS) + " VDDA VSS column")
-        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN SAE RST_N Q{c} VDD VDDA VSS colio")
+        out.append(f"xcolio{c} BL{c} BLN{c} PCH_N DQ{c} WEN WEQ SAE RST_N Q{c} VDD VDDA VSS colio")
     out += colio_loads(len(other), [f"DQ{c}" for c in other] if whole_ctrl else [])
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"

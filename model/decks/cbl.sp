@@ -8,10 +8,12 @@ xbpch pch_n pchs vdd 0 sg13g2_buf_8
 vwl wl 0 0
 vsae sae 0 0
 vwen wen 0 0
+* the bitline clamp held off (WEQ high), so that the sink sees capacitance alone
+vweq weq 0 {vdd}
 vdw dw 0 0
 vrst rst_n 0 {vdd}
 xcol bl bln wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdda 0 column
-xcolio bl bln pch_n dw wen sae rst_n dout vdd vdda 0 colio
+xcolio bl bln pch_n dw wen weq sae rst_n dout vdd vdda 0 colio
 xqload qb dout vdd 0 sg13g2_buf_1
 isink_bl bl 0 pwl(0 0 0.6n 0 0.62n 0)
 isink_bln bln 0 pwl(0 0 0.6n 0 0.62n 20u)

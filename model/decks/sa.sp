@@ -12,9 +12,10 @@ vrsts rsts 0 pwl(0 0 0.3n 0 0.35n {vdd})
 xbrst rst_n rsts vdd 0 sg13g2_buf_2
 vwl wl 0 0
 vwen wen 0 0
+vweq weq 0 0
 vdw dw 0 0
 xcol bl bln wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl vdda 0 column
-xcolio bl bln pch_n dw wen sae rst_n dout vdd vdda 0 colio
+xcolio bl bln pch_n dw wen weq sae rst_n dout vdd vdda 0 colio
 xqload qb dout vdd 0 sg13g2_buf_1
 isink_bln bln 0 pwl(0 0 0.6n 0 0.61n {isink} 1.1n {isink} 1.11n 0)
 isink_bl bl 0 pwl(0 0 5.6n 0 5.61n {isink} 6.1n {isink} 6.11n 0)

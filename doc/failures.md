@@ -327,8 +327,40 @@ the rest. "signoff sim B C" is `signoff sim signoff/voust.toml B --corner C`.
 - Cause: the struck node is pulled below ground, its access device on the clamped word line
   conducts hard and drains the floating high bitline, to -0.13 V at ss_cold within about
   0.5 ns. The word line stays up until the read-done latch ends it after SAE, and the drained
-  line writes I3 and I5 (stored 1) through the other two access devices on that side. On 60 fF
-  the line stopped at 0.25 V and the cell recovered.
+  line writes I3 and I5 (stored 1) through the other two access devices on that side. With the
+  struck lines saved, the six read cases of a node at 1 at CLK + 1.0 ns drained their lines to
+  -0.115 to -0.144 V at ss_cold, -40 C (design run below).
+- Fix: a bitline clamp in each colio (cells/blclamp.spice, drawn in layout/blclamp.tcl): two
+  1 um NMOS followers from VDD hold a floating line near VDD - Vtn and feed the struck access
+  device, gated by an inverter of the latched WEQ, so they are off for a whole write cycle and
+  switch only while every word line is low. Sizing runs, ideal-gate followers on the upset bench
+  at ss_cold, -40 C (the lowest line of five struck cases): 0.15 um held 0.003 to 0.019 V, 0.5 um
+  0.09 to 0.10 V and 1 um 0.18 to 0.20 V, all recovered; at 150 fC 0.5 um held 0.007 to 0.019 V
+  and 1 um 0.13 to 0.14 V, all recovered. 1 um keeps the follower's leakage at the split to
+  0.12 uA at ff_hot (DC run of the kit device). The drawn clamp holds those lines at 0.183 to
+  0.200 V, where the same cases without it fall to -0.115 to -0.144 V (design run: the upset deck
+  with the lines of strike time 4 saved, with and without the clamps, `signoff sim` at ss_cold,
+  -40 C, extracted clamp).
+- Not taken, by reasoning, not simulated: more bitline capacitance (every read's split and access
+  time fall with it, and SAE at ss_cold already comes 3.27 ns after the word line); a clamp
+  released by WEN (it re-arms while a written word line is still falling and lifts the written
+  0 nodes through their access devices, the hazard that PCH_N's timing avoids); cross-coupled
+  PMOS keepers (an early strike drains the high line before the other line has fallen, and the
+  keeper on the other line then pulls the wrong side up).
+
+### A strike-time sweep on an overloaded periphery
+- Seen: decks of the upset bench with 23 strike times each (50 ps apart in all, fs_hot's process
+  at -40 C, clamp in place) flipped 1 to 6 read cases at CLK + 0.1, 0.15, 0.6, 0.65 and 0.7 ns.
+  The same strike times on decks of five groups, and on decks of eleven as the bench has, all
+  recovered.
+- Cause: each strike time adds a row driver on WLEN and VBP and twelve precharges on the bench's
+  PCH_N buffer, so 23 groups load the periphery twice as the bench does and move the word line's
+  rise and the lines' release.
+- Fix: the fine sweep runs in decks of eleven strike times, the bench's own loading. On those,
+  every hold and read case of 91 strike times 50 ps apart, CLK to 4.5 ns after it, recovered
+  at 1.08 V, -40 C: 3.08 ns worst at ss_cold, 2.45 ns at sf_cold, 2.78 ns at fs_hot's process
+  (design run: nine decks from gen_upset.py with its strike times changed, extracted cell and
+  clamp, not kept).
 
 ### Start values of an ammeter's node stop a KLU run
 - Seen: with the upset bench's start values in place ngspice printed "The needed element doesn't
@@ -434,6 +466,17 @@ bench lines (nominal models, 5 kohm bitline sources), run while sizing and not k
 - Not fixed: no sizing tried reaches 0.3 ns at ss even without the offset capacitors. The design
   keeps the offset row's margin; the 50 ps over budget comes out of the read access budget
   (1.5 ns, limit 5 ns).
+### The bitline clamp broke two decks
+- Seen: with the clamps in the colios, the model bench stopped on "cbl: the one line did not
+  fall 0.94 V" at every corner, and the distinct-words column deck stopped on 'timestep too
+  small' at 241.6 ns in an address latch at tt (signoff run of the working tree with the
+  clamp's schematic).
+- Cause: the model's bitline-charge deck sinks 20 uA from a floating line, which the armed
+  clamp holds near VDD - Vtn; the column deck ran at a 0.5 ns step ceiling, where the other
+  column decks had already stopped the same way.
+- Fix: the charge deck holds the clamp off (WEQ high), so the sink sees the line's capacitance,
+  the clamp's junctions included; the distinct column deck runs at a 0.2 ns ceiling, as the
+  other column decks do. Both then ran at tt (model rows met, 0 bit errors).
 
 ## Control: row decoder, sense-enable delay, timing, input latches
 Figures are schematic, from `signoff sim signoff/voust.toml timing_check --corner C` unless a note
