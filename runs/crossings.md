@@ -16,14 +16,14 @@ corner.
 
 ## ss, 1.32 V, -40 C
 
-- fight (9 s): `signoff sim build/crossings/crossings.toml fight --corner ss_cold --out build/crossings/ss_1v32_m40/fight --at vdda=1.32`
+- fight (6 s): `signoff sim build/crossings/crossings.toml fight --corner ss_cold --out build/crossings/ss_1v32_m40/fight --at vdda=1.32`
   - fight_margin_mv = 473.8 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (71 s): `signoff sim build/crossings/crossings.toml colio_check --corner ss_cold --out build/crossings/ss_1v32_m40/colio_check --at vdd=1.32 --at vdda=1.32`
+- colio_check (44 s): `signoff sim build/crossings/crossings.toml colio_check --corner ss_cold --out build/crossings/ss_1v32_m40/colio_check --at vdd=1.32 --at vdda=1.32`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.1312 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.3998 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.1979 (sense decision budget, <= 0.3): met
-- timing_check (154 s): `signoff sim build/crossings/crossings.toml timing_check --corner ss_cold --out build/crossings/ss_1v32_m40/timing_check --at vdd=1.32`
+  - wdrive_ns = 0.137 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4165 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.1976 (sense decision budget, <= 0.3): met
+- timing_check (109 s): `signoff sim build/crossings/crossings.toml timing_check --corner ss_cold --out build/crossings/ss_1v32_m40/timing_check --at vdd=1.32`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1254 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.1773 (CLK to WLEN budget, <= 0.3): met
@@ -32,30 +32,32 @@ corner.
   - write_wl_pct = 103.5 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 2.141 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 2.141 (word line to SAE window, >= 1.0): met
-- wordline (82 s): `signoff sim build/crossings/crossings.toml wordline --corner ss_cold --out build/crossings/ss_1v32_m40/wordline --at vdd=1.32 --at vdda=1.32`
+- wordline (51 s): `signoff sim build/crossings/crossings.toml wordline --corner ss_cold --out build/crossings/ss_1v32_m40/wordline --at vdd=1.32 --at vdda=1.32`
   - rise_ns = 0.2628 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.1144 (read level budget, <= 20): met
+  - read_level_mv = 0.1106 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
-- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner ss_cold --out build/crossings/ss_1v32_m40/wmargin --at vdda=1.32 --samples 2`
+- wmargin (2 s): `signoff sim build/crossings/crossings.toml wmargin --corner ss_cold --out build/crossings/ss_1v32_m40/wmargin --at vdda=1.32 --samples 2`
   - margin_mv = 459.4 (write margin limit (two samples), >= 200): met
-- offset (10 s): `signoff sim build/crossings/crossings.toml offset --corner ss_cold --out build/crossings/ss_1v32_m40/offset --at vdd=1.32 --at vdda=1.32 --samples 2`
-  - offset_mv = 9.691 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (57 s): `signoff sim build/crossings/crossings.toml leak --corner ss_cold --out build/crossings/ss_1v32_m40/leak --at vdd=1.32 --at vdda=1.32`
+- offset (7 s): `signoff sim build/crossings/crossings.toml offset --corner ss_cold --out build/crossings/ss_1v32_m40/offset --at vdd=1.32 --at vdda=1.32 --samples 2`
+  - offset_mv = -10.46 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (59 s): `signoff sim build/crossings/crossings.toml leak --corner ss_cold --out build/crossings/ss_1v32_m40/leak --at vdd=1.32 --at vdda=1.32`
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 0.04797 (hot leakage stretch limit, <= 20): met
-- upset_hold (5 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ss_cold --out build/crossings/ss_1v32_m40/upset_hold --at vdd=1.32 --at vdda=1.32`
+- upset_hold (10 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ss_cold --out build/crossings/ss_1v32_m40/upset_hold --at vdd=1.32 --at vdda=1.32`
   - recovery_hold_ns = 2.913 (upset_hold, <= 5): met
+- upset (320 s): `signoff sim build/crossings/crossings.toml upset --corner ss_cold --out build/crossings/ss_1v32_m40/upset --at vdd=1.32 --at vdda=1.32`
+  - recovery_ns = 3.017 (upset_single_node, every hold and read case, <= 5): met
 
 ## ff, 1.08 V, 125 C
 
-- fight (10 s): `signoff sim build/crossings/crossings.toml fight --corner ff_hot --out build/crossings/ff_1v08_125/fight --at vdda=1.08`
+- fight (6 s): `signoff sim build/crossings/crossings.toml fight --corner ff_hot --out build/crossings/ff_1v08_125/fight --at vdda=1.08`
   - fight_margin_mv = 204.5 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (59 s): `signoff sim build/crossings/crossings.toml colio_check --corner ff_hot --out build/crossings/ff_1v08_125/colio_check --at vdd=1.08 --at vdda=1.08`
+- colio_check (41 s): `signoff sim build/crossings/crossings.toml colio_check --corner ff_hot --out build/crossings/ff_1v08_125/colio_check --at vdd=1.08 --at vdda=1.08`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.3681 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.3926 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2319 (sense decision budget, <= 0.3): met
-- timing_check (116 s): `signoff sim build/crossings/crossings.toml timing_check --corner ff_hot --out build/crossings/ff_1v08_125/timing_check --at vdd=1.08`
+  - wdrive_ns = 0.3704 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4091 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2311 (sense decision budget, <= 0.3): met
+- timing_check (74 s): `signoff sim build/crossings/crossings.toml timing_check --corner ff_hot --out build/crossings/ff_1v08_125/timing_check --at vdd=1.08`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1197 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.1925 (CLK to WLEN budget, <= 0.3): met
@@ -64,30 +66,32 @@ corner.
   - write_wl_pct = 102.5 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 1.704 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 1.704 (word line to SAE window, >= 1.0): met
-- wordline (75 s): `signoff sim build/crossings/crossings.toml wordline --corner ff_hot --out build/crossings/ff_1v08_125/wordline --at vdd=1.08 --at vdda=1.08`
+- wordline (55 s): `signoff sim build/crossings/crossings.toml wordline --corner ff_hot --out build/crossings/ff_1v08_125/wordline --at vdd=1.08 --at vdda=1.08`
   - rise_ns = 0.2531 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.1442 (read level budget, <= 20): met
+  - read_level_mv = 0.137 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
-- wmargin (4 s): `signoff sim build/crossings/crossings.toml wmargin --corner ff_hot --out build/crossings/ff_1v08_125/wmargin --at vdda=1.08 --samples 2`
+- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner ff_hot --out build/crossings/ff_1v08_125/wmargin --at vdda=1.08 --samples 2`
   - margin_mv = 493 (write margin limit (two samples), >= 200): met
-- offset (9 s): `signoff sim build/crossings/crossings.toml offset --corner ff_hot --out build/crossings/ff_1v08_125/offset --at vdd=1.08 --at vdda=1.08 --samples 2`
-  - offset_mv = 11.67 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (76 s): `signoff sim build/crossings/crossings.toml leak --corner ff_hot --out build/crossings/ff_1v08_125/leak --at vdd=1.08 --at vdda=1.08` (exit 1)
+- offset (8 s): `signoff sim build/crossings/crossings.toml offset --corner ff_hot --out build/crossings/ff_1v08_125/offset --at vdd=1.08 --at vdda=1.08 --samples 2`
+  - offset_mv = -14.32 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (62 s): `signoff sim build/crossings/crossings.toml leak --corner ff_hot --out build/crossings/ff_1v08_125/leak --at vdd=1.08 --at vdda=1.08` (exit 1)
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 16.61 (hot leakage stretch limit, <= 20): met
-- upset_hold (6 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ff_hot --out build/crossings/ff_1v08_125/upset_hold --at vdd=1.08 --at vdda=1.08`
-  - recovery_hold_ns = 2.776 (upset_hold, <= 5): met
+- upset_hold (12 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ff_hot --out build/crossings/ff_1v08_125/upset_hold --at vdd=1.08 --at vdda=1.08`
+  - recovery_hold_ns = 2.775 (upset_hold, <= 5): met
+- upset (151 s): `signoff sim build/crossings/crossings.toml upset --corner ff_hot --out build/crossings/ff_1v08_125/upset --at vdd=1.08 --at vdda=1.08`
+  - recovery_ns = 3.162 (upset_single_node, every hold and read case, <= 5): met
 
 ## sf, 1.08 V, 125 C
 
-- fight (9 s): `signoff sim build/crossings/crossings.toml fight --corner sf_cold --out build/crossings/sf_1v08_125/fight --at temp=125`
+- fight (7 s): `signoff sim build/crossings/crossings.toml fight --corner sf_cold --out build/crossings/sf_1v08_125/fight --at temp=125`
   - fight_margin_mv = 254.7 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (53 s): `signoff sim build/crossings/crossings.toml colio_check --corner sf_cold --out build/crossings/sf_1v08_125/colio_check --at temp=125`
+- colio_check (48 s): `signoff sim build/crossings/crossings.toml colio_check --corner sf_cold --out build/crossings/sf_1v08_125/colio_check --at temp=125`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2263 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.4526 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2846 (sense decision budget, <= 0.3): met
-- timing_check (100 s): `signoff sim build/crossings/crossings.toml timing_check --corner sf_cold --out build/crossings/sf_1v08_125/timing_check --at temp=125`
+  - wdrive_ns = 0.2502 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4717 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.284 (sense decision budget, <= 0.3): met
+- timing_check (82 s): `signoff sim build/crossings/crossings.toml timing_check --corner sf_cold --out build/crossings/sf_1v08_125/timing_check --at temp=125`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1484 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.2341 (CLK to WLEN budget, <= 0.3): met
@@ -96,30 +100,32 @@ corner.
   - write_wl_pct = 102.8 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 2.23 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 2.23 (word line to SAE window, >= 1.0): met
-- wordline (54 s): `signoff sim build/crossings/crossings.toml wordline --corner sf_cold --out build/crossings/sf_1v08_125/wordline --at temp=125`
-  - rise_ns = 0.2917 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.0578 (read level budget, <= 20): met
+- wordline (48 s): `signoff sim build/crossings/crossings.toml wordline --corner sf_cold --out build/crossings/sf_1v08_125/wordline --at temp=125`
+  - rise_ns = 0.2919 (read word line rise budget, <= 1.0): met
+  - read_level_mv = 0.056 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
 - wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner sf_cold --out build/crossings/sf_1v08_125/wmargin --at temp=125 --samples 2`
   - margin_mv = 345.2 (write margin limit (two samples), >= 200): met
-- offset (7 s): `signoff sim build/crossings/crossings.toml offset --corner sf_cold --out build/crossings/sf_1v08_125/offset --at temp=125 --samples 2`
-  - offset_mv = 9.889 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (77 s): `signoff sim build/crossings/crossings.toml leak --corner sf_cold --out build/crossings/sf_1v08_125/leak --at temp=125` (exit 1)
+- offset (8 s): `signoff sim build/crossings/crossings.toml offset --corner sf_cold --out build/crossings/sf_1v08_125/offset --at temp=125 --samples 2`
+  - offset_mv = -14.3 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (52 s): `signoff sim build/crossings/crossings.toml leak --corner sf_cold --out build/crossings/sf_1v08_125/leak --at temp=125` (exit 1)
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 2.233 (hot leakage stretch limit, <= 20): met
-- upset_hold (5 s): `signoff sim build/crossings/crossings.toml upset_hold --corner sf_cold --out build/crossings/sf_1v08_125/upset_hold --at temp=125`
+- upset_hold (11 s): `signoff sim build/crossings/crossings.toml upset_hold --corner sf_cold --out build/crossings/sf_1v08_125/upset_hold --at temp=125`
   - recovery_hold_ns = 3.178 (upset_hold, <= 5): met
+- upset (142 s): `signoff sim build/crossings/crossings.toml upset --corner sf_cold --out build/crossings/sf_1v08_125/upset --at temp=125`
+  - recovery_ns = 3.509 (upset_single_node, every hold and read case, <= 5): met
 
 ## fs, 1.08 V, -40 C
 
-- fight (10 s): `signoff sim build/crossings/crossings.toml fight --corner fs_hot --out build/crossings/fs_1v08_m40/fight --at temp=-40`
+- fight (7 s): `signoff sim build/crossings/crossings.toml fight --corner fs_hot --out build/crossings/fs_1v08_m40/fight --at temp=-40`
   - fight_margin_mv = 419.2 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (51 s): `signoff sim build/crossings/crossings.toml colio_check --corner fs_hot --out build/crossings/fs_1v08_m40/colio_check --at temp=-40`
+- colio_check (52 s): `signoff sim build/crossings/crossings.toml colio_check --corner fs_hot --out build/crossings/fs_1v08_m40/colio_check --at temp=-40`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.1691 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.509 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.2603 (sense decision budget, <= 0.3): met
-- timing_check (88 s): `signoff sim build/crossings/crossings.toml timing_check --corner fs_hot --out build/crossings/fs_1v08_m40/timing_check --at temp=-40`
+  - wdrive_ns = 0.1762 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.5297 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2601 (sense decision budget, <= 0.3): met
+- timing_check (95 s): `signoff sim build/crossings/crossings.toml timing_check --corner fs_hot --out build/crossings/fs_1v08_m40/timing_check --at temp=-40`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.1736 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.2483 (CLK to WLEN budget, <= 0.3): met
@@ -128,30 +134,100 @@ corner.
   - write_wl_pct = 103.6 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 2.352 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 2.352 (word line to SAE window, >= 1.0): met
-- wordline (58 s): `signoff sim build/crossings/crossings.toml wordline --corner fs_hot --out build/crossings/fs_1v08_m40/wordline --at temp=-40` (exit 1)
+- wordline (61 s): `signoff sim build/crossings/crossings.toml wordline --corner fs_hot --out build/crossings/fs_1v08_m40/wordline --at temp=-40` (exit 1)
   - rise_ns = 0.3522 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.0388 (read level budget, <= 20): met
+  - read_level_mv = 0.0347 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
 - wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner fs_hot --out build/crossings/fs_1v08_m40/wmargin --at temp=-40 --samples 2`
   - margin_mv = 413.9 (write margin limit (two samples), >= 200): met
-- offset (9 s): `signoff sim build/crossings/crossings.toml offset --corner fs_hot --out build/crossings/fs_1v08_m40/offset --at temp=-40 --samples 2`
-  - offset_mv = 10.06 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (41 s): `signoff sim build/crossings/crossings.toml leak --corner fs_hot --out build/crossings/fs_1v08_m40/leak --at temp=-40`
+- offset (8 s): `signoff sim build/crossings/crossings.toml offset --corner fs_hot --out build/crossings/fs_1v08_m40/offset --at temp=-40 --samples 2`
+  - offset_mv = -10.46 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (66 s): `signoff sim build/crossings/crossings.toml leak --corner fs_hot --out build/crossings/fs_1v08_m40/leak --at temp=-40`
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 0.1248 (hot leakage stretch limit, <= 20): met
-- upset_hold (4 s): `signoff sim build/crossings/crossings.toml upset_hold --corner fs_hot --out build/crossings/fs_1v08_m40/upset_hold --at temp=-40`
-  - recovery_hold_ns = 2.391 (upset_hold, <= 5): met
+- upset_hold (12 s): `signoff sim build/crossings/crossings.toml upset_hold --corner fs_hot --out build/crossings/fs_1v08_m40/upset_hold --at temp=-40`
+  - recovery_hold_ns = 2.393 (upset_hold, <= 5): met
+- upset (155 s): `signoff sim build/crossings/crossings.toml upset --corner fs_hot --out build/crossings/fs_1v08_m40/upset --at temp=-40`
+  - recovery_ns = 2.8 (upset_single_node, every hold and read case, <= 5): met
+
+## tt, 1.08 V, -40 C
+
+- fight (9 s): `signoff sim build/crossings/crossings.toml fight --corner tt --out build/crossings/tt_1v08_m40/fight --at vdda=1.08 --at temp=-40`
+  - fight_margin_mv = 400.8 (contended node above VDD - |Vtp|, > 0): met
+- colio_check (53 s): `signoff sim build/crossings/crossings.toml colio_check --corner tt --out build/crossings/tt_1v08_m40/colio_check --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
+  - wdrive_ns = 0.1878 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.4804 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2624 (sense decision budget, <= 0.3): met
+- timing_check (90 s): `signoff sim build/crossings/crossings.toml timing_check --corner tt --out build/crossings/tt_1v08_m40/timing_check --at vdd=1.08 --at temp=-40`
+  - decode_errors = 0 (one word line a cycle, == 0): met
+  - r1_gap_ns = 0.1677 (word lines down before PCH_N falls, > 0): met
+  - clk_to_wlen_ns = 0.2453 (CLK to WLEN budget, <= 0.3): met
+  - clkf_to_pch_n_ns = 0.8007 (CLK fall to PCH_N budget, <= 1.0): met
+  - wlen_to_read90_ns = 0.3138 (read word line rise budget, <= 1.0): met
+  - write_wl_pct = 103.9 (write word line at WEN, >= 95): met
+  - wl15_to_sae_ns = 2.214 (word line to SAE window, <= 3.5): met
+  - wl15_to_sae_ns = 2.214 (word line to SAE window, >= 1.0): met
+- wordline (58 s): `signoff sim build/crossings/crossings.toml wordline --corner tt --out build/crossings/tt_1v08_m40/wordline --at vdd=1.08 --at vdda=1.08 --at temp=-40` (exit 1)
+  - rise_ns = 0.3404 (read word line rise budget, <= 1.0): met
+  - read_level_mv = 0.02 (read level budget, <= 20): met
+  - write_level_pct = 100 (write word line budget, >= 95): met
+- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner tt --out build/crossings/tt_1v08_m40/wmargin --at vdda=1.08 --at temp=-40 --samples 2`
+  - margin_mv = 342.3 (write margin limit (two samples), >= 200): met
+- offset (9 s): `signoff sim build/crossings/crossings.toml offset --corner tt --out build/crossings/tt_1v08_m40/offset --at vdd=1.08 --at vdda=1.08 --at temp=-40 --samples 2`
+  - offset_mv = -10.47 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (53 s): `signoff sim build/crossings/crossings.toml leak --corner tt --out build/crossings/tt_1v08_m40/leak --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - state_errors = 0 (every cell holds, == 0): met
+  - array_ua = 0.06393 (hot leakage stretch limit, <= 20): met
+- upset_hold (12 s): `signoff sim build/crossings/crossings.toml upset_hold --corner tt --out build/crossings/tt_1v08_m40/upset_hold --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - recovery_hold_ns = 2.37 (upset_hold, <= 5): met
+- upset (343 s): `signoff sim build/crossings/crossings.toml upset --corner tt --out build/crossings/tt_1v08_m40/upset --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - recovery_ns = 2.465 (upset_single_node, every hold and read case, <= 5): met
+
+## ff, 1.08 V, -40 C
+
+- fight (12 s): `signoff sim build/crossings/crossings.toml fight --corner ff_hot --out build/crossings/ff_1v08_m40/fight --at vdda=1.08 --at temp=-40`
+  - fight_margin_mv = 325.6 (contended node above VDD - |Vtp|, > 0): met
+- colio_check (40 s): `signoff sim build/crossings/crossings.toml colio_check --corner ff_hot --out build/crossings/ff_1v08_m40/colio_check --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
+  - wdrive_ns = 0.1611 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.3736 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.2099 (sense decision budget, <= 0.3): met
+- timing_check (76 s): `signoff sim build/crossings/crossings.toml timing_check --corner ff_hot --out build/crossings/ff_1v08_m40/timing_check --at vdd=1.08 --at temp=-40`
+  - decode_errors = 0 (one word line a cycle, == 0): met
+  - r1_gap_ns = 0.1311 (word lines down before PCH_N falls, > 0): met
+  - clk_to_wlen_ns = 0.1983 (CLK to WLEN budget, <= 0.3): met
+  - clkf_to_pch_n_ns = 0.6455 (CLK fall to PCH_N budget, <= 1.0): met
+  - wlen_to_read90_ns = 0.2401 (read word line rise budget, <= 1.0): met
+  - write_wl_pct = 103.4 (write word line at WEN, >= 95): met
+  - wl15_to_sae_ns = 1.583 (word line to SAE window, <= 3.5): met
+  - wl15_to_sae_ns = 1.583 (word line to SAE window, >= 1.0): met
+- wordline (49 s): `signoff sim build/crossings/crossings.toml wordline --corner ff_hot --out build/crossings/ff_1v08_m40/wordline --at vdd=1.08 --at vdda=1.08 --at temp=-40` (exit 1)
+  - rise_ns = 0.2531 (read word line rise budget, <= 1.0): met
+  - read_level_mv = 0.0517 (read level budget, <= 20): met
+  - write_level_pct = 100 (write word line budget, >= 95): met
+- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner ff_hot --out build/crossings/ff_1v08_m40/wmargin --at vdda=1.08 --at temp=-40 --samples 2`
+  - margin_mv = 407.4 (write margin limit (two samples), >= 200): met
+- offset (7 s): `signoff sim build/crossings/crossings.toml offset --corner ff_hot --out build/crossings/ff_1v08_m40/offset --at vdd=1.08 --at vdda=1.08 --at temp=-40 --samples 2`
+  - offset_mv = -10.51 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (42 s): `signoff sim build/crossings/crossings.toml leak --corner ff_hot --out build/crossings/ff_1v08_m40/leak --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - state_errors = 0 (every cell holds, == 0): met
+  - array_ua = 0.2561 (hot leakage stretch limit, <= 20): met
+- upset_hold (8 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ff_hot --out build/crossings/ff_1v08_m40/upset_hold --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - recovery_hold_ns = 2.043 (upset_hold, <= 5): met
+- upset (128 s): `signoff sim build/crossings/crossings.toml upset --corner ff_hot --out build/crossings/ff_1v08_m40/upset --at vdd=1.08 --at vdda=1.08 --at temp=-40`
+  - recovery_ns = 2.095 (upset_single_node, every hold and read case, <= 5): met
 
 ## ss, 1.08 V, -40 C, resistors and capacitors fast (bcs)
 
 - fight (6 s): `signoff sim build/crossings/crossings.toml fight --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/fight`
   - fight_margin_mv = 481.3 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (44 s): `signoff sim build/crossings/crossings.toml colio_check --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/colio_check`
+- colio_check (41 s): `signoff sim build/crossings/crossings.toml colio_check --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/colio_check`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2152 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.5697 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.3306 (sense decision budget, <= 0.3): miss
-- timing_check (120 s): `signoff sim build/crossings/crossings.toml timing_check --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/timing_check`
+  - wdrive_ns = 0.2236 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.5928 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.3301 (sense decision budget, <= 0.3): miss
+- timing_check (107 s): `signoff sim build/crossings/crossings.toml timing_check --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/timing_check`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.2102 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.2993 (CLK to WLEN budget, <= 0.3): met
@@ -160,30 +236,32 @@ corner.
   - write_wl_pct = 104.5 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 2.734 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 2.734 (word line to SAE window, >= 1.0): met
-- wordline (59 s): `signoff sim build/crossings/crossings.toml wordline --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/wordline`
+- wordline (45 s): `signoff sim build/crossings/crossings.toml wordline --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/wordline`
   - rise_ns = 0.4284 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.0524 (read level budget, <= 20): met
+  - read_level_mv = 0.0489 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
-- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/wmargin --samples 2`
+- wmargin (2 s): `signoff sim build/crossings/crossings.toml wmargin --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/wmargin --samples 2`
   - margin_mv = 284.3 (write margin limit (two samples), >= 200): met
-- offset (8 s): `signoff sim build/crossings/crossings.toml offset --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/offset --samples 2`
-  - offset_mv = 10.07 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (53 s): `signoff sim build/crossings/crossings.toml leak --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/leak`
+- offset (7 s): `signoff sim build/crossings/crossings.toml offset --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/offset --samples 2`
+  - offset_mv = -6.61 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (56 s): `signoff sim build/crossings/crossings.toml leak --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/leak`
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 0.01544 (hot leakage stretch limit, <= 20): met
-- upset_hold (4 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/upset_hold`
+- upset_hold (9 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/upset_hold`
   - recovery_hold_ns = 3.581 (upset_hold, <= 5): met
+- upset (322 s): `signoff sim build/crossings/crossings.toml upset --corner ss_cold_rc_fast --out build/crossings/ss_m40_rc_fast/upset`
+  - recovery_ns = 3.799 (upset_single_node, every hold and read case, <= 5): met
 
 ## ff, 1.32 V, 125 C, resistors and capacitors slow (wcs)
 
-- fight (6 s): `signoff sim build/crossings/crossings.toml fight --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/fight`
+- fight (5 s): `signoff sim build/crossings/crossings.toml fight --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/fight`
   - fight_margin_mv = 196.6 (contended node above VDD - |Vtp|, > 0): met
-- colio_check (49 s): `signoff sim build/crossings/crossings.toml colio_check --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/colio_check`
+- colio_check (41 s): `signoff sim build/crossings/crossings.toml colio_check --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/colio_check`
   - dout_order_errors = 0 (DOUT set and cleared in order, == 0): met
-  - wdrive_ns = 0.2876 (write drive budget, <= 0.5): met
-  - precharge_restore_ns = 0.3122 (precharge budget, <= 3.0): met
-  - sa_decision_ns = 0.1702 (sense decision budget, <= 0.3): met
-- timing_check (92 s): `signoff sim build/crossings/crossings.toml timing_check --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/timing_check`
+  - wdrive_ns = 0.2892 (write drive budget, <= 0.5): met
+  - precharge_restore_ns = 0.3265 (precharge budget, <= 3.0): met
+  - sa_decision_ns = 0.1697 (sense decision budget, <= 0.3): met
+- timing_check (77 s): `signoff sim build/crossings/crossings.toml timing_check --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/timing_check`
   - decode_errors = 0 (one word line a cycle, == 0): met
   - r1_gap_ns = 0.08419 (word lines down before PCH_N falls, > 0): met
   - clk_to_wlen_ns = 0.1361 (CLK to WLEN budget, <= 0.3): met
@@ -192,18 +270,20 @@ corner.
   - write_wl_pct = 102.4 (write word line at WEN, >= 95): met
   - wl15_to_sae_ns = 1.729 (word line to SAE window, <= 3.5): met
   - wl15_to_sae_ns = 1.729 (word line to SAE window, >= 1.0): met
-- wordline (68 s): `signoff sim build/crossings/crossings.toml wordline --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/wordline`
+- wordline (60 s): `signoff sim build/crossings/crossings.toml wordline --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/wordline`
   - rise_ns = 0.1779 (read word line rise budget, <= 1.0): met
-  - read_level_mv = 0.2995 (read level budget, <= 20): met
+  - read_level_mv = 0.2793 (read level budget, <= 20): met
   - write_level_pct = 100 (write word line budget, >= 95): met
-- wmargin (3 s): `signoff sim build/crossings/crossings.toml wmargin --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/wmargin --samples 2`
+- wmargin (2 s): `signoff sim build/crossings/crossings.toml wmargin --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/wmargin --samples 2`
   - margin_mv = 679.5 (write margin limit (two samples), >= 200): met
 - offset (9 s): `signoff sim build/crossings/crossings.toml offset --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/offset --samples 2`
-  - offset_mv = 13.14 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
-- leak (57 s): `signoff sim build/crossings/crossings.toml leak --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/leak` (exit 1)
+  - offset_mv = -16.25 (offset within 3 sigma of the 15 mV limit (two samples), |x| <= 45): met
+- leak (66 s): `signoff sim build/crossings/crossings.toml leak --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/leak` (exit 1)
   - state_errors = 0 (every cell holds, == 0): met
   - array_ua = 19.11 (hot leakage stretch limit, <= 20): met
-- upset_hold (5 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/upset_hold`
+- upset_hold (11 s): `signoff sim build/crossings/crossings.toml upset_hold --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/upset_hold`
   - recovery_hold_ns = 2.409 (upset_hold, <= 5): met
+- upset (137 s): `signoff sim build/crossings/crossings.toml upset --corner ff_hot_rc_slow --out build/crossings/ff_125_rc_slow/upset`
+  - recovery_ns = 2.642 (upset_single_node, every hold and read case, <= 5): met
 
-Misses: 1. Run on 2026-12-24.
+Misses: 1. Run on 2026-12-25.
