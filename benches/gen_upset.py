@@ -84,7 +84,9 @@ def probe_lines():
 
 def probe_control():
     """The probe run, then the cases' loads set from it; a load out of range stops the run."""
-    out = [".control", f"tran 10p {PROBE_STOP:g}n"]
+    # 100 ps steps: the ramps are straight, and the loads come out within 0.05% of 10 ps steps at
+    # less than half the CPU
+    out = [".control", f"tran 100p {PROBE_STOP:g}n 0 100p"]
     for side in ("bl", "bln"):
         t1 = PROBE_DOWN[side] + PROBE_FROM
         t2 = PROBE_DOWN[side] + PROBE_TO
@@ -129,9 +131,9 @@ def deck():
 * timing, rowdec and wlbias are the macro's; their outputs carry the macro's sixteen colios as
 * gate loads. Each case's bitlines float as timing releases PCH_N: its precharge follows PCH_N
 * through a buffer, so it is released tens of ps late, the harder case for a 0 node, and its
-* bitline clamp is armed by WEQ as in the macro. They carry
-* the rest of their column (other cells, write driver, sense amplifier) as the capacitance that a
-* probe run at the corner measures, before the main run.
+* bitline clamp is armed by WEQ as in the macro. The lines carry the rest of their column (other
+* cells, write driver, sense amplifier) as the capacitance that a probe run at the corner
+* measures before the main run.
 * I(t) = Ipeak (exp(-t/200 ps) - exp(-t/50 ps)), 100 fC, through a 0 V ammeter whose charge is
 * printed; the struck node must move by more than half the supply, else the source is off its
 * node and the case fails by name.

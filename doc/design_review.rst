@@ -97,8 +97,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - The read assist (R20 to R28): a read's word line is clamped at the access device's own
        Vgs, so the unheld 0 node is lifted by a few uA; three sizing attempts before it are in
        doc/failures.md.
-     - upset_single_node met at every corner and both temperatures (3.76 ns worst, CI run of
-       52da506).
+     - upset_single_node met at every corner and both temperatures on the column's own bitline
+       load with the bitline clamp (N16): 3.75 ns worst (CI run of 1725051).
    * - S2
      - A reset in the middle of an access clears the address latches while a word line is
        up, so word line 0 opens onto the accessed word's bitlines.
@@ -129,7 +129,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - recovery_hold_ns over the twelve hold cases; own row upset_hold (5 ns, every corner,
        -40 and 125 C), now on a short bench of its own (upset_hold) so that its planted fault
        reruns 12 cells, not the 144 of the upset bench.
-     - upset_hold met at every corner: 3.58 ns worst (ss_cold, 125 C, CI run of c2b6133); the
+     - upset_hold met at every corner: 3.58 ns worst (ss_cold, 125 C, CI run of 1725051); the
        planted fault bitcell_node_labels fails it.
    * - R13
      - Sense-amplifier kickback on floating bitlines, which the offset bench (lines held
@@ -160,8 +160,8 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        wlbias and timing (SAE, read-done latch and PCH_N as in the macro), in a read of word 15
        that follows a write of word 1 with WE and the address moved at the setup time, at eleven
        strike times 0.5 ns apart from 0.5 ns before CLK rises to 0.5 ns before it falls.
-     - upset at every corner, -40 and 125 C: all 144 cases recover, 3.76 ns worst (ss_cold,
-       125 C, CI run of c2b6133). Planted fault rowdec_read_clamp (the clamp's enable on the
+     - upset at every corner, -40 and 125 C: all 144 cases recover, 3.75 ns worst (ss_cold,
+       125 C, CI run of 1725051). Planted fault rowdec_read_clamp (the clamp's enable on the
        row's select, a read word line at VDD as in the first cut): see N15.
    * - R17
      - The model's upset table, keyed by node and value from hold strikes, predicts that every
@@ -203,7 +203,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        ss_cold, 125 C, 2.4% inside the 5 ns row.
      - medium
      - Pull-downs shortened to 1.8 um and redrawn (R21).
-     - upset_hold 3.58 ns, upset 3.76 ns at ss_cold, 125 C (CI run of c2b6133).
+     - upset_hold 3.58 ns, upset 3.75 ns at ss_cold, 125 C (CI run of 1725051).
    * - N4
      - With the cell drawn, a slip in cells/bitcell.spice no longer reaches any simulation:
        every bench simulates the extracted layout, so upset_hold cannot see a PMOS gate on the
@@ -294,10 +294,14 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - Planted fault tests/faults/rowdec_read_clamp.patch: the clamp's enable on WN, the select,
        instead of WEQN, so that a selected row reads with its clamp off and its line rises to VDD.
-     - upset_single_node fails in every run of the patched copy: 12 (ff_hot) to 30 (ss_cold) read
-       strikes unrecovered at each corner and temperature, no figure (signoff sim upset on a
-       patched copy at all five corners, -40 and 125 C); caught in the CI run of c2b6133, the same
-       counts.
+     - upset_single_node fails in every run of the patched copy: 12 (ff_hot) to 28 (ss_cold, 125 C) read strikes
+       unrecovered at each corner and temperature, no figure (faults check of the CI run of
+       1725051).
+   * - N16
+     - Read strikes drain a 34 fF column line below ground and flip the cell at 1.08 V, -40 C.
+     - high
+     - A bitline clamp in each colio, armed in reads.
+     - upset met on the column's load (CI run of 1725051).
    * - R20
      - The upset model cannot fail its row: each critical-charge entry starts from the upset
        bench's own 100 fC run.
@@ -316,7 +320,7 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - Recovery budget 4 ns; pull-downs 1.8 um (trials on the extracted netlist: 2.0 um 4.16 ns,
        1.7 um 3.61 ns), the cell redrawn at the same pitch.
-     - upset 3.76 ns and upset_hold 3.58 ns worst (ss_cold, 125 C, CI run of c2b6133). Cost:
+     - upset 3.75 ns and upset_hold 3.58 ns worst (ss_cold, 125 C, CI run of 1725051). Cost:
        write margin 236 mV, hot leakage 19.1 uA, 7 to 8 of the 8 claimed pairs fail.
    * - R22
      - The cell is not read-stable in DC at fs_hot with the word line at VDD.
@@ -339,9 +343,9 @@ is ``signoff sim signoff/voust.toml B --corner C``.
        pull-down on a bitline's load, on a read word line of its own from a copy of the row
        driver; SAE = CLK and CEQ and DLY and not WEQ, so the read-done latch can end the word
        line after SAE while SAE holds the decision.
-     - read_split (own row, the read bench's nominal reads): split at SAE 277 to 336 mV at every
-       corner and temperature; access 1.33 to 3.58 ns; bitline_split 212 mV minimum over 40
-       samples at ss_cold (CI run of c2b6133).
+     - read_split (own row, the read bench's nominal reads): split at SAE 265 to 321 mV at every
+       corner and temperature; access 1.33 to 3.58 ns; bitline_split 236 mV minimum over 40
+       samples at ss_cold (CI run of 1725051).
    * - R25
      - A shared generator cannot feed back-to-back reads.
      - high
@@ -360,9 +364,10 @@ is ``signoff sim signoff/voust.toml B --corner C``.
      - medium
      - The clamp is 50 copies of the access device; the level's margins are taken with mismatch.
      - bitline_split (40 samples, ss_cold); design run: the upset bench with 4 mismatch samples at
-       ss_cold and fs_hot, -40 C (576 strikes each): every case recovered, 3.07 and 3.01 ns worst
-       (`signoff sim signoff/voust.toml upset --corner C --at temp=-40 --samples 4`, commit
-       886bbab). Design run: the wordline bench with 40 mismatch samples at ss_cold, -40 C
+       ss_cold and fs_hot, -40 C (`signoff sim signoff/voust.toml upset --corner ss_cold,fs_hot
+       --at temp=-40 --samples 4`, commit 15bec7a): each fs sample leaves 1 to 3 read strikes on a
+       node at 1 unrecovered, one ss_cold sample one; unmet, signoff/pending
+       budget-read-strike-mismatch. Design run: the wordline bench with 40 mismatch samples at ss_cold, -40 C
        (`signoff sim signoff/voust.toml wordline --corner ss_cold --samples 40`, commit 886bbab):
        39 ran, one stopped at 133.5 ns on 'timestep too small' in the bench's CEQ buffer; clamp
        level 652 to 676 mV, rise 0.468 to 0.534 ns (budget 1 ns), written line 99.998% of VDD,

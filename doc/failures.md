@@ -637,6 +637,21 @@ says "design run" (a smaller deck of timing and rowdec alone, not kept).
   budget-ci): the faults phase runs each fault's reruns two at a time, so the read-clamp fault's
   ten upset runs take 682 s of wall after the spec phase's 1157 s.
 
+### CI further over its budget with the column probe and the bitline clamps
+- Seen: the CI run of 85a12b3 on a clean clone took 3354 s wall and 209 CPU-minutes, the CI run
+  of 1725051 (start values rewritten) 2975 s and 212, against 1968 s and 155 for c2b6133 on an
+  earlier machine. One run at a time on this machine: upset at ss_cold, -40 C took 138 s of CPU
+  against 91 s for 9a2057b, the march at tt 535 against 517 s.
+- Cause: each upset run now solves a probe run before its main run, and each of its 144 cases
+  carries a clamp (576 devices); the planted read-clamp fault reruns that bench ten times. In
+  85a12b3 both operating points of an upset run also fell back on dynamic gmin stepping at tt,
+  -40 C and ss_cold, 125 C (125 to 153 s each), for want of start values of the new nodes.
+- Fixes: start values rewritten (make nodesets): no gmin stepping at any corner, the probe run
+  17 to 24 s; the probe run's steps at 100 ps on its straight ramps: 7.5 to 8.7 s, the loads
+  within 0.05% (design runs at ss_cold and ff_hot, -40 C).
+- Not fixed (signoff/pending budget-ci): the read-clamp fault on a short row of its own, which
+  the design review plans (R31, R40), would save most of its ten upset runs.
+
 ### The known-answer test of the upset measurement found every case unrecovered
 - Seen: the measurement lines of benches/upset.sp, moved to benches/upset_measure.inc and read
   by the test deck through .include, judged all 24 ideal cases unrecovered; the real bench,
