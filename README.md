@@ -68,7 +68,7 @@ place of its column's load, so its upset figures are not shown.
 | row (specification) | limit | figure | where | netlist | status | c2b6133 |
 |---|---|---|---|---|---|---|
 | function_typical: march, critical row and column | 0 bit errors | 0 of 136 bits | tt | extracted | met | 0 of 136 |
-| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.82 (ff_hot) to 4.14 ns (ss_cold) | all five | extracted | met | 0; 1.82 to 4.14 ns |
+| function: the same march at every corner | 0 bit errors | 0 at all five corners; CLK to Q 1.82 (ff_hot) to 4.14 ns (ss_cold) on nominal devices; later with mismatch at ss_cold | all five | extracted | met | 0; 1.82 to 4.14 ns |
 | function_distinct_words (own row) | 0 bit errors | 0 of 148 bits | tt | extracted | met | 0 of 148 |
 | function, recorded longer run: all 256 cells (runs/march_full_tt.txt) | 0 bit errors | 0 of 624 bits, before the read assist; not rerun | tt | extracted | met, not rerun | not rerun |
 | upset_single_node: 100 fC on every node, hold and eleven strike times across a read after a write, each case's bitlines loaded as its column loads them (32.2 to 35.1 fF a line from the bench's probe) and held by its bitline clamp | <= 5 ns | 3.75 ns worst, all 144 cases recovered in every run; 3.05 ns at tt | ss_cold, 125 C | extracted | met | - |

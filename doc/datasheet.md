@@ -50,11 +50,11 @@ line is down.
 | parameter | min | typ (tt) | max | unit | source |
 |---|---|---|---|---|---|
 | clock period (as simulated) | | 10 | | ns | benches, 50% duty |
-| CLK high time | 4.2 | 5 | | ns | benches run 5 ns; at ss_cold Q settles 4.14 ns after CLK rises and SAE ends with CLK, so CLK must stay high at least that long (not simulated shorter) |
+| CLK high time | 5 | 5 | | ns | benches run 5 ns; 4.2 ns fails on mismatched devices at ss_cold, where SAE can come after CLK falls |
 | input setup to CLK rise | 1.0 | | | ns | flow constraint; setup slack 0.389 ns at the worse corner |
 | input hold after CLK rise | 0.5 | | | ns | flow constraint; hold slack 0.183 ns; input_hold bench, 0 errors at ss_cold and ff_hot (extracted) |
 | CE setup before the first read after standby | 1.0 | | | ns | wordline bench: the first read's word line reaches its level as later ones do (extracted row) |
-| CLK rise to Q (march, Q15) | 1.82 | 2.46 | 4.14 | ns | march, five corners (extracted) |
+| CLK rise to Q (march, Q15) | 1.82 | 2.46 | 4.14 on nominal devices; later with mismatch at ss_cold | ns | march, five corners (extracted) |
 | read access, word line 50% of its level to DOUT 50% | 1.33 | 2.02 / 2.27 | 3.58 | ns | read, five corners, -40 and 125 C (extracted) |
 | read word line, WLEN 50% to 90% of its level | 0.17 | 0.26 / 0.24 | 0.49 | ns | wordline, five corners, -40 and 125 C (extracted cell) |
 
@@ -152,7 +152,8 @@ bitlines carry the rest of its column (fifteen cells, the write driver and the s
 32.2 to 35.1 fF a line, measured by the bench's probe at each corner) and its bitline clamp.
 Recovery takes 3.75 ns at worst (ss_cold, 125 C) against the 5 ns limit and the 4 ns budget;
 hold alone 3.58 ns. A strike on a node at 0 recovers through that node's 1.8 um pull-down, and
-during a read the access device's few uA slow it by about 5%.
+during a read the access device's few uA slow it by about 5%. The read during which a storage
+node is struck can return the wrong bit; the recovery figures judge the stored word.
 
 A strike on a node at 1 pulls it below ground, and its access device then drains the floating
 bitline. The bitline clamp stops the line at 0.18 to 0.20 V at ss_cold, -40 C; without it the
