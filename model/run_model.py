@@ -314,10 +314,11 @@ def gated_nodes():
 
 
 def upset_block_deck():
-    """The bench's cell on its precharge and lines (gen_upset, with its column probe), one a case:
-    the struck node forced by vx, its line by vline, the other line at VDDA; the two nodes that the struck one gates follow it
-    through 10 Mohm to their stored levels, the other three are held there. Swept with the word
-    line low (hold) and at the clamp level of a row driver (read)."""
+    """The bench's cell on its precharge, clamp and lines (gen_upset, with its column probe), one a
+    case: the struck node forced by vx, its line by vline, the other line at VDDA; the two nodes
+    that the struck one gates follow it through 10 Mohm to their stored levels, the other three
+    are held there. Swept with the word line low (hold) and at the clamp level of a row driver
+    (read)."""
     gen = upset_generator()
     gated = gated_nodes()
     L = ["Voust model block: the struck node's and its line's currents against their levels, each case",
